@@ -1,0 +1,137 @@
+* vband comparator bench: detector, now and best holds, comparator
+
+.param pnom = {vdd < 1.17 ? -19 : (vdd > 1.23 ? -8 : -12)}
+.param pa = -12 pw = -15 pb = -12
+.func tone(p) {sqrt(8*50*1e-3*pow(10, p/10))}
+
+* SUPPLY
+vcc vcc 0 {vdd}
+vlevel level 0 {pnom}                                         ; carries the nominal level into the control block
+
+* TONE
+* Three codes a run: the first is taken unconditionally, the second is clearly worse so cmp starts low, the third is judged.
+vamp amp 0 pwl(0 {tone(pa)} 4n {tone(pa)} 4.02n {tone(pw)} 8n {tone(pw)} 8.02n {tone(pb)} 12n {tone(pb)})
+bsrc src 0 v = v(amp)*sin(2*pi*62.5e9*time)
+rsrc src rf_out 50
+rload rf_out 0 50
+
+* DEVICES UNDER TEST
+xdet rf_out vdet vcc 0 vband_detector
+xnow vdet vnow trk_now trkb_now vcc 0 vband_hold
+xbest vdet vbest trk_best trkb_best vcc 0 vband_hold
+xcmp vnow vbest strobe cmp vcc 0 vband_comparator
+xload cmpb cmp vcc 0 sg13g2_inv_1
+
+* LOGIC DRIVERS
+vtn tn_src 0 pulse(0 {vdd} 1.5n 20p 20p 0.48n 4n)
+rtn tn_src tn_in 100
+xbtn trk_now tn_in vcc 0 sg13g2_buf_1
+xitn trkb_now trk_now vcc 0 sg13g2_inv_1
+vtb tb_src 0 pwl(0 0 3n 0 3.02n {vdd} 3.5n {vdd} 3.52n 0)
+rtb tb_src tb_in 100
+xbtb trk_best tb_in vcc 0 sg13g2_buf_1
+xitb trkb_best trk_best vcc 0 sg13g2_inv_1
+vst st_src 0 pulse(0 {vdd} 2n 20p 20p 0.48n 4n)
+rst st_src st_in 100
+xbst strobe st_in vcc 0 sg13g2_buf_1
+
+.options method=trap reltol=1e-4
+.save v(vnow) v(vbest) v(cmp) v(strobe)
+
+.control
+set num_threads=1
+let pn = @vlevel[dc]
+let pworse = pn - 3
+let vmid = @vcc[dc]/2
+let dlo = -1
+let dhi = 1
+let decide_max = 0
+
+* THRESHOLD SEARCH
+* Bisection on the now level against the best level, -1 to +1 dB.
+let k = 0
+while k < 7
+  let dmid = (dlo + dhi)/2
+  let pbv = pn + dmid
+  alterparam pa = $&pn
+  alterparam pw = $&pworse
+  alterparam pb = $&pbv
+  reset
+  tran 0.5p 11.0n 0 0.5p
+  meas tran vb find v(vbest) at=10.95n
+  meas tran vn find v(vnow) at=10.95n
+  let held = vb - vn
+  meas tran vout find v(cmp) at=10.98n
+  if vout > vmid
+    let dhi = dmid
+    let held_hi = held
+  else
+    let dlo = dmid
+    let held_lo = held
+  end
+  destroy all
+  let k = k + 1
+end
+let threshold = 1000*(held_hi + held_lo)/2
+let slope = (held_hi - held_lo)/(dhi - dlo)
+let dstar = (dhi + dlo)/2
+
+* DECISIONS
+* Held difference at the threshold plus and minus 3 mV, now higher, then the same two levels with best higher.
+let wrong = 0
+let case = 0
+while case < 4
+  let dv = -0.003
+  if (case = 0) | (case = 2)
+    let dv = 0.003
+  end
+  let plevel = pn + dstar
+  let plevel = plevel + dv/slope
+  if case < 2
+    alterparam pa = $&pn
+    alterparam pb = $&plevel
+  else
+    alterparam pa = $&plevel
+    alterparam pb = $&pn
+  end
+  alterparam pw = $&pworse
+  reset
+  tran 0.5p 11.0n 0 0.5p
+  meas tran vb find v(vbest) at=10.95n
+  meas tran vn find v(vnow) at=10.95n
+  let held = vb - vn
+  meas tran vout find v(cmp) at=10.98n
+  meas tran tfall trig v(strobe) val=$&vmid rise=2 targ v(cmp) val=$&vmid fall=1
+  let expect = 0
+  if case = 0
+    let expect = 1
+  end
+  let got = 0
+  if vout > vmid
+    let got = 1
+  end
+  if got <> expect
+    let wrong = wrong + 1
+  end
+  if tfall > decide_max
+    let decide_max = tfall
+  end
+  if got = 1
+    meas tran trise trig v(strobe) val=$&vmid rise=3 targ v(cmp) val=$&vmid rise=1
+    if trise > decide_max
+      let decide_max = trise
+    end
+  end
+  let heldmv = 1000*held
+  echo "case $&case held $&heldmv mV expect $&expect got $&got"
+  destroy all
+  let case = case + 1
+end
+
+let decide = decide_max*1e12
+echo "wrong = $&wrong"
+echo "threshold_mv = $&threshold"
+echo "decide_ps = $&decide"
+.endc
+
+.end

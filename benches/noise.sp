@@ -1,0 +1,65 @@
+vband noise: trim search at 62.5 GHz, then .noise at the best code, NF referred to 290 K
+.include $ROOT/circuits/vband_top.sp
+.param code=8
+
+* SUPPLY AND REFERENCE
+vsup vcc 0 {vdd}
+iref ibias 0 100u
+rref ibias 0 100k
+
+* CODE AND CONTROL INPUTS
+vc0 d0 0 {vdd*(floor(code/1)-2*floor(code/2))}
+vc1 d1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vc2 d2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vc3 d3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+rc0 d0 code0 100
+rc1 d1 code1 100
+rc2 d2 code2 100
+rc3 d3 code3 100
+rtn trk_now 0 100
+rtb trk_best 0 100
+rst strobe 0 100
+ccmp cmp 0 2f
+
+* PORTS
+* Source and load resistors are noiseless, so the output noise is the block's own and
+* the source's 4kT0R at 290 K is added by hand whatever the corner temperature.
+vin src 0 dc 0 ac 1
+rsrc src rf_in 50 noisy=0
+rload rf_out 0 50 noisy=0
+xdut rf_in rf_out ibias code0 code1 code2 code3 trk_now trk_best strobe cmp vcc 0 vband_top
+
+.control
+set num_threads=1
+let center = vector(16)
+set n = 0
+while $n < 16
+  alterparam code = $n
+  reset
+  ac lin 1 62.5e9 62.5e9
+  let g = db(2*v(rf_out))
+  let const.center[$n] = g
+  destroy
+  let n = $n + 1
+  set n = "$&n"
+end
+setplot const
+let best = 0
+let j = 1
+while j < 16
+  if center[j] > center[best]
+    let best = j
+  end
+  let j = j + 1
+end
+alterparam code = $&best
+reset
+noise v(rf_out) vin lin 1 62.5e9 62.5e9
+setplot noise1
+let source = 4*1.380649e-23*290*50
+* ngspice gives the spectra as densities in V per root Hz
+let nf_db = 10*log10(1 + inoise_spectrum^2/source)
+echo "nf_db = $&nf_db"
+echo "code = $&const.best"
+.endc
+.end

@@ -1,0 +1,104 @@
+vband sparam: trim search at 62.5 GHz, then S-parameters 1 to 110 GHz over every code
+.include $ROOT/circuits/vband_top.sp
+.param code=8
+
+* SUPPLY AND REFERENCE
+vsup vcc 0 {vdd}
+iref ibias 0 100u
+rref ibias 0 100k
+
+* CODE AND CONTROL INPUTS
+* Held levels from sources through 100 ohm, as the logic's outputs would sit between edges.
+vc0 d0 0 {vdd*(floor(code/1)-2*floor(code/2))}
+vc1 d1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vc2 d2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vc3 d3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+rc0 d0 code0 100
+rc1 d1 code1 100
+rc2 d2 code2 100
+rc3 d3 code3 100
+rtn trk_now 0 100
+rtb trk_best 0 100
+rst strobe 0 100
+ccmp cmp 0 2f
+
+* PORTS
+xdut rf_in rf_out ibias code0 code1 code2 code3 trk_now trk_best strobe cmp vcc 0 vband_top
+vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
+vp2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
+
+.control
+set num_threads=1
+let codes = vector(16)
+let center = vector(16)
+let bandmin = vector(16)
+let s11max = vector(16)
+let kmin = vector(16)
+let dmax = vector(16)
+let peak = vector(16)
+set n = 0
+while $n < 16
+  alterparam code = $n
+  reset
+  sp lin 437 1e9 110e9
+  let s21db = db(s_2_1)
+  let s11db = db(s_1_1)
+  let delta = mag(s_1_1*s_2_2 - s_1_2*s_2_1)
+  let k = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + delta^2)/(2*mag(s_1_2*s_2_1))
+  meas sp m_center find s21db at=62.5e9
+  meas sp m_bandmin min s21db from=59e9 to=66e9
+  meas sp m_s11max max s11db from=59e9 to=66e9
+  meas sp m_peak max_at s21db from=40e9 to=90e9
+  let kk = minimum(k)
+  let dd = maximum(delta)
+  let const.center[$n] = m_center
+  let const.bandmin[$n] = m_bandmin
+  let const.s11max[$n] = m_s11max
+  let const.peak[$n] = m_peak
+  let const.kmin[$n] = kk
+  let const.dmax[$n] = dd
+  destroy
+  let n = $n + 1
+  set n = "$&n"
+end
+setplot const
+
+* SEARCH RESULT
+* Band and S11 are judged at the worst code whose centre gain is within the
+* 0.55 dB search loss of the best, because the on-chip search may stop there.
+let best = 0
+let j = 1
+while j < 16
+  if center[j] > center[best]
+    let best = j
+  end
+  let j = j + 1
+end
+let loss = 0.55
+let worst_band = 1e3
+let worst_s11 = -1e3
+let j = 0
+while j < 16
+  if center[j] >= center[best] - loss
+    if bandmin[j] < worst_band
+      let worst_band = bandmin[j]
+    end
+    if s11max[j] > worst_s11
+      let worst_s11 = s11max[j]
+    end
+  end
+  let j = j + 1
+end
+let s21_center_db = center[best]
+let offset_ghz = (peak[8] - 62.5e9)/1e9
+let k_min = minimum(kmin)
+let delta_max = maximum(dmax)
+echo "s21_center_db = $&s21_center_db"
+echo "s21_band_min_db = $&worst_band"
+echo "s11_band_max_db = $&worst_s11"
+echo "offset_ghz = $&offset_ghz"
+echo "k_min = $&k_min"
+echo "delta_max = $&delta_max"
+echo "code = $&best"
+.endc
+.end

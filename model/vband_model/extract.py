@@ -1,0 +1,115 @@
+"""S-parameters of the blocks around each line, simulated on the kit at one corner."""
+
+import numpy as np
+
+from . import spice, top
+
+TRIM_CODE = 8  # code at which every collector is sized
+F_START, F_STOP, F_POINTS = 1e9, 110e9, 110
+
+def _cell(k, probed, stages):
+    w, l = stages["coupler"][k]
+    nx, shunt = stages["nx"][k], stages["shunt"][k]
+    lines = [f"xcell{k} cin{k} cout{k} cb{k} bcold{k} cout{k} ccold{k} vb{k + 1} vcc 0 vband_gain_cell "
+             f"nx={nx} cw={w} cl={l} rsl={shunt}",
+             f"lbch{k} bcold{k} cb{k} 1",
+             f"lcch{k} ccold{k} cout{k} 1",
+             f"rcin{k} cin{k} 0 1meg"]
+    for port, node in enumerate((f"cin{k}", f"cb{k}", f"cout{k}"), start=1):
+        if probed:
+            lines += [f"cbk{k}{port} p{port} {node} 1", f"v{port} p{port} 0 dc 0 ac 1 portnum {port} z0 50"]
+        else:
+            lines += [f"cbk{k}{port} t{k}{port} {node} 1", f"rt{k}{port} t{k}{port} 0 50"]
+    return "\n".join(lines) + "\n"
+
+
+def _passives(stages, code_value):
+    bits = [(code_value >> k) & 1 for k in range(4)]
+    code = "\n".join(f"vcode{k} tc{k} 0 {{{bit}*vdd}}" for k, bit in enumerate(bits))
+    w, l = stages["output_coupler"]
+    wi, li = stages["input_coupler"]
+    return f"""xcout oa ob 0 cap_rfcmim w={w} l={l} wfeed=5u
+roa oa 0 1meg
+rob ob 0 1meg
+v1 oa 0 dc 0 ac 1 portnum 1 z0 50
+v2 ob 0 dc 0 ac 1 portnum 2 z0 50
+xtrim tnode tc0 tc1 tc2 tc3 vcc 0 vband_trim_bank
+{code}
+ltch vcc tnode 1
+cbk3 p3 tnode 1
+v3 p3 0 dc 0 ac 1 portnum 3 z0 50
+xcin ia ib 0 cap_rfcmim w={wi} l={li} wfeed=5u
+ria ia 0 1meg
+rib ib 0 1meg
+v5 ia 0 dc 0 ac 1 portnum 5 z0 50
+v6 ib 0 dc 0 ac 1 portnum 6 z0 50
+xdet dnode vdet vcc 0 vband_detector
+rdc dnode 0 1meg
+cbk4 p4 dnode 1
+v4 p4 0 dc 0 ac 1 portnum 4 z0 50
+"""
+
+
+def deck(corner_name, part, code_value=TRIM_CODE):
+    """part is 0, 1 or 2 (that cell probed, the others terminated) or 'passives'."""
+    stages = top.stages()
+    if part == "passives":
+        body, ports, blocks = _passives(stages, code_value), 6, ("vband_trim_bank", "vband_detector", "vband_bias")
+    else:
+        body = "".join(_cell(k, k == part, stages) for k in range(3))
+        ports, blocks = 3, ("vband_gain_cell", "vband_bias")
+    names = " ".join(f"s_{i}_{j}" for i in range(1, ports + 1) for j in range(1, ports + 1))
+    return f"""vband model extraction
+{spice.header(corner_name)}
+{spice.cells(*blocks)}
+vcc vcc 0 {{vdd}}
+* ibias as on the top-level bench: 100 uA out of the pin with a 100 kohm shunt
+xbias ibias vb1 vb2 vb3 vcc 0 vband_bias
+iref ibias 0 100u
+rref ibias 0 100k
+
+* LINES REPLACED BY CHOKES, PORTS BEHIND DC BLOCKS
+{body}
+.control
+set num_threads=1
+op
+let stage_ma = 1000*(-i(vcc))
+echo "supply_ma = $&stage_ma"
+sp lin {F_POINTS} {F_START} {F_STOP}
+wrdata sparams.txt {names}
+.endc
+.end
+"""
+
+
+def y_from_s(s, z0=50.0):
+    n = s.shape[-1]
+    eye = np.eye(n)
+    return np.linalg.solve((eye + s) * z0, eye - s)
+
+
+def _run(corner_name, part, ports, code_value=TRIM_CODE):
+    found, log = spice.run(deck(corner_name, part, code_value), ["sparams.txt"])
+    f, s = spice.read_sparams(found["sparams.txt"], ports)
+    return f, y_from_s(s), log
+
+
+def extract(corner_name="tt", code_value=TRIM_CODE):
+    """Y-parameters of the three cells (3 ports each), output coupler (2), trim bank and detector."""
+    cells = []
+    for k in range(3):
+        f, y, log = _run(corner_name, k, 3)
+        cells.append(y)
+    supply = [line for line in log.splitlines() if line.startswith("supply_ma")]
+    if not supply:
+        raise RuntimeError("the extraction printed no supply current")
+    f, y, _ = _run(corner_name, "passives", 6, code_value)
+    return {
+        "f": f,
+        "cells": cells,
+        "coupler": y[:, 0:2, 0:2],
+        "trim": y[:, 2, 2],
+        "detector": y[:, 3, 3],
+        "input_coupler": y[:, 4:6, 4:6],
+        "supply_ma": float(supply[0].split("=")[1]),
+    }

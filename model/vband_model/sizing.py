@@ -1,0 +1,172 @@
+"""Line sizing by the wave analysis: Eq. (15) on every collector at code 8 and Eq. (14)
+on every base, iterated because each node's loading depends on the other lines."""
+
+import numpy as np
+
+from . import wave
+from .chain import Chain
+
+DESIGN = {
+    "z0": 80.0,  # ohm, line characteristic impedance
+    "eps_eff": 4.1,  # effective permittivity
+    "q": 15.0,  # line Q at 60 GHz
+    "f_collector": 62.5e9,  # every collector at code 8
+    "f_base": (55.1e9, 61.3e9, 66.6e9),  # stagger on the bases, stage 1 set for the input match
+}
+
+
+def _at(f, values, f0):
+    return np.interp(f0, f, values.real) + 1j * np.interp(f0, f, values.imag)
+
+
+def size(parts, design=None, iterations=8, method="wave"):
+    """Return the design with base and collector lengths and the node figures at each step."""
+    design = dict(DESIGN, **(design or {}))
+    for key in ("z0", "eps_eff", "q", "f_collector", "f_base"):
+        if design.get(key) is None:
+            raise ValueError(f"missing parameter: {key}")
+    z0, eps = design["z0"], design["eps_eff"]
+    design["base_length"] = [wave.line_length(80e-12, z0, eps)] * 3
+    design["collector_length"] = [wave.line_length(100e-12, z0, eps)] * 3
+    chain = Chain(parts, design)
+    f = parts["f"]
+    nodes = []
+    for _ in range(iterations):
+        nodes = []
+        base_l, collector_l = [], []
+        for k in range(3):
+            w0 = 2 * np.pi * design["f_collector"]
+            y_c = _at(f, chain.collector_node(k), design["f_collector"])
+            c_ds = y_c.imag / w0
+            r_l = 1 / y_c.real
+            if method == "wave":
+                l_d = wave.collector_line_for(design["f_collector"], z0, c_ds)
+            else:
+                l_d = wave.lumped_collector_line_for(design["f_collector"], c_ds)
+
+            f01 = design["f_base"][k]
+            device, source = chain.base_node(k)
+            y_dev = _at(f, device, f01)
+            y_src = _at(f, source, f01)
+            z_dev = 1 / y_dev
+            r_gs = z_dev.real
+            c_gs = -1 / (2 * np.pi * f01 * z_dev.imag) + y_src.imag / (2 * np.pi * f01)
+            r_s = 1 / y_src.real
+            if method == "wave":
+                l_g = wave.base_line_for(f01, r_s, z0, c_gs, r_gs)
+            else:
+                l_g = wave.lumped_base_line_for(f01, r_s, c_gs, r_gs)
+
+            base_l.append(wave.line_length(l_g, z0, eps))
+            collector_l.append(wave.line_length(l_d, z0, eps))
+            nodes.append({"stage": k + 1, "c_gs_ff": c_gs * 1e15, "r_gs": r_gs, "r_s": r_s,
+                          "c_ds_ff": c_ds * 1e15, "r_l": r_l, "l_g_ph": l_g * 1e12,
+                          "l_d_ph": l_d * 1e12, "f01_target_ghz": f01 / 1e9,
+                          "f02_target_ghz": design["f_collector"] / 1e9})
+        design["base_length"] = base_l
+        design["collector_length"] = collector_l
+    for node in nodes:
+        k = node["stage"] - 1
+        q = design["q"]
+        node["f01_full_ghz"] = wave.f01_full(node["r_s"], z0, node["l_g_ph"] * 1e-12,
+                                             node["c_gs_ff"] * 1e-15, node["r_gs"], q) / 1e9
+        node["f02_full_ghz"] = wave.f02_full(node["r_l"], z0, node["l_d_ph"] * 1e-12,
+                                             node["c_ds_ff"] * 1e-15, 1e12, q) / 1e9
+    design["nodes"] = nodes
+    return design
+
+
+def compare_with_top(design, tolerance=0.5e-6):
+    """Line lengths in vband_top against the sizing; returns the rows that differ."""
+    from . import top
+    written = top.lines()
+    rows = []
+    for k in range(3):
+        for kind, lengths in (("b", design["base_length"]), ("c", design["collector_length"])):
+            name = f"xl{kind}{k + 1}"
+            have = written[name]["len"]
+            if abs(have - lengths[k]) > tolerance:
+                rows.append((name, have, lengths[k]))
+    return rows
+
+
+def main(argv=None):
+    import argparse
+    import json
+    from pathlib import Path
+
+    from . import extract
+    from .chain import Chain
+
+    parser = argparse.ArgumentParser(description="size the lines by the wave analysis")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--plot", help="PNG of lumped against wave sizing")
+    parser.add_argument("--out", default="build/model")
+    args = parser.parse_args(argv)
+
+    parts = extract.extract(args.corner)
+    wave_design = size(parts)
+    lumped_design = size(parts, method="lumped")
+
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    f = parts["f"]
+    band = (f >= 59e9) & (f <= 66e9)
+    summary = {"corner": args.corner, "supply_ma": parts["supply_ma"]}
+    print(f"corner {args.corner}, supply {parts['supply_ma']:.2f} mA (schematic, model extraction)")
+    print("stage  line       wave um  lumped um  C node fF  full-wave GHz")
+    for k in range(3):
+        w, l = wave_design["nodes"][k], lumped_design["nodes"][k]
+        print(f"{k + 1:5d}  base     {wave_design['base_length'][k] * 1e6:9.1f}  "
+              f"{lumped_design['base_length'][k] * 1e6:9.1f}  {w['c_gs_ff']:9.1f}  {w['f01_full_ghz']:8.2f}")
+        print(f"{k + 1:5d}  collector{wave_design['collector_length'][k] * 1e6:9.1f}  "
+              f"{lumped_design['collector_length'][k] * 1e6:9.1f}  {w['c_ds_ff']:9.1f}  {w['f02_full_ghz']:8.2f}")
+    for name, design in (("wave", wave_design), ("lumped", lumped_design)):
+        network = Chain(parts, design, line_model="ladder").network()
+        s21 = network.s_db[:, 1, 0]
+        peak = f[np.argmax(np.where((f > 40e9) & (f < 90e9), s21, -1e9))]
+        summary[name] = {
+            "base_length_um": [x * 1e6 for x in design["base_length"]],
+            "collector_length_um": [x * 1e6 for x in design["collector_length"]],
+            "s21_center_db": float(np.interp(62.5e9, f, s21)),
+            "s21_band_min_db": float(s21[band].min()),
+            "peak_ghz": float(peak / 1e9),
+            "nodes": design["nodes"],
+        }
+        print(f"{name:6s} sizing: S21 {summary[name]['s21_center_db']:.1f} dB at 62.5 GHz, "
+              f"peak at {summary[name]['peak_ghz']:.1f} GHz (model, ladder lines)")
+        summary[name]["s21_db"] = s21.tolist()
+    summary["f_ghz"] = (f / 1e9).tolist()
+    differ = compare_with_top(wave_design)
+    for name, have, want in differ:
+        print(f"vband_top {name}: {have * 1e6:.1f} um written, {want * 1e6:.1f} um sized")
+    (out / f"sizing_{args.corner}.json").write_text(json.dumps(summary, indent=1, default=float))
+    if args.plot:
+        plot(summary, args.plot)
+    return 1 if differ else 0
+
+
+def plot(summary, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    f = np.array(summary["f_ghz"])
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for name, style in (("wave", "-"), ("lumped", "--")):
+        axis.plot(f, summary[name]["s21_db"], style,
+                  label=f"{name} sizing, peak {summary[name]['peak_ghz']:.1f} GHz")
+    axis.axvspan(59, 66, color="0.9")
+    axis.set_xlim(40, 90)
+    axis.set_ylim(0, 30)
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("S21 (dB)")
+    axis.set_title(f"Chain model at {summary['corner']}, code 8, ladder lines")
+    axis.grid(True, alpha=0.4)
+    axis.legend(loc="lower center")
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

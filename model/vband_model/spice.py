@@ -1,0 +1,107 @@
+"""ngspice runs on the kit for the model: corners, decks and S-parameter files."""
+
+import os
+import shutil
+import subprocess
+import tempfile
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "signoff" / "vband.limits.toml"
+KIT = "ihp-sg13g2"
+
+PROCESS_LIB = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
+PASSIVE_LIB = {None: "typ", "typ": "typ", "wcs": "wcs", "bcs": "bcs"}
+
+
+def corners():
+    """Corners of the locked limits, by name."""
+    with open(LIMITS, "rb") as handle:
+        data = tomllib.load(handle)
+    return {entry["name"]: entry for entry in data["corner"]}
+
+
+def corner(name):
+    table = corners()
+    if name not in table:
+        raise ValueError(f"unknown corner {name!r}; the corners are {', '.join(table)}")
+    return table[name]
+
+
+def kit_models():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise RuntimeError("PDK_ROOT is not set")
+    path = Path(pdk_root) / KIT / "libs.tech" / "ngspice"
+    if not path.is_dir():
+        raise RuntimeError(f"no ngspice models for {KIT} under PDK_ROOT")
+    return path
+
+
+def header(name):
+    """Model libraries, temperature and vdd of a corner."""
+    entry = corner(name)
+    models = kit_models() / "models"
+    mos = PROCESS_LIB[entry["process"]]
+    res = "res_" + PASSIVE_LIB[entry.get("res")]
+    cap = "cap_" + PASSIVE_LIB[entry.get("cap")]
+    hbt = "hbt_" + PASSIVE_LIB[entry.get("hbt")]
+    lines = [
+        f".lib {models}/cornerMOSlv.lib {mos}",
+        f".lib {models}/cornerRES.lib {res}",
+        f".lib {models}/cornerCAP.lib {cap}",
+        f".lib {models}/cornerHBT.lib {hbt}",
+        f".temp {entry['temp']}",
+        f".param vdd={entry['vdd']}",
+        f".include {os.environ['PDK_ROOT']}/{KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def cells(*names):
+    return "".join((ROOT / "circuits" / f"{cell}.sp").read_text() + "\n" for cell in names)
+
+
+def run(deck, outputs, workdir=None):
+    """Run one ngspice deck in a folder of its own; return the folder's output files' text."""
+    folder = Path(workdir or tempfile.mkdtemp(prefix="vband_model_"))
+    folder.mkdir(parents=True, exist_ok=True)
+    init = kit_models() / ".spiceinit"
+    text = init.read_text().replace("$PDK_ROOT/$PDK", str(kit_models().parents[1]))
+    (folder / ".spiceinit").write_text(text + "\nset num_threads=1\n")
+    (folder / "deck.sp").write_text(deck)
+    env = dict(os.environ, PDK=KIT)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                            capture_output=True, text=True, timeout=600)
+    log = result.stdout + result.stderr
+    (folder / "deck.log").write_text(log)
+    if result.returncode != 0 or "Error" in log and "rror:" in log:
+        bad = [line for line in log.splitlines() if "rror" in line][:5]
+        raise RuntimeError(f"ngspice failed in {folder}: {bad}")
+    found = {}
+    for name in outputs:
+        path = folder / name
+        if not path.is_file():
+            raise RuntimeError(f"ngspice wrote no {name} in {folder}")
+        found[name] = path.read_text()
+    if workdir is None:
+        shutil.rmtree(folder, ignore_errors=True)
+    return found, log
+
+
+def read_sparams(text, ports):
+    """A wrdata file of s_i_j (real, imag pairs, each with its own frequency column)."""
+    rows = [line.split() for line in text.splitlines() if line.strip()]
+    data = np.array(rows, dtype=float)
+    if data.shape[1] != 3 * ports * ports:
+        raise RuntimeError(f"expected {3 * ports * ports} columns, found {data.shape[1]}")
+    f = data[:, 0]
+    s = np.zeros((len(f), ports, ports), dtype=complex)
+    for i in range(ports):
+        for j in range(ports):
+            k = 3 * (i * ports + j)
+            s[:, i, j] = data[:, k + 1] + 1j * data[:, k + 2]
+    return f, s

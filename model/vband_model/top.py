@@ -1,0 +1,60 @@
+"""Stage settings and line lengths as written in circuits/vband_top.sp."""
+
+import re
+
+from .spice import ROOT
+
+TOP = ROOT / "circuits" / "vband_top.sp"
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9}
+
+
+def number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
+    if not match:
+        raise ValueError(f"not a number: {text!r}")
+    value = float(match.group(1))
+    suffix = match.group(2).lower()
+    return value * UNITS[suffix[0]] if suffix and suffix[0] in UNITS else value
+
+
+def instances(path=TOP):
+    """Instance name to (raw parameter text, parsed numbers)."""
+    found = {}
+    for line in path.read_text().splitlines():
+        line = line.split(";")[0].strip()
+        if not line.lower().startswith("x"):
+            continue
+        words = line.split()
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        found[words[0].lower()] = {key.lower(): value for key, value in params.items()}
+    return found
+
+
+def stages(path=TOP):
+    """Per stage: nx, coupler w and l, shunt length; plus the two outer couplers."""
+    table = instances(path)
+    need = ["xcin0", "xcout"] + [f"xcell{k}" for k in (1, 2, 3)]
+    missing = [name for name in need if name not in table]
+    if missing:
+        raise ValueError(f"vband_top has no {', '.join(missing)}")
+    cells = [table[f"xcell{k}"] for k in (1, 2, 3)]
+    return {
+        "nx": [int(cell["nx"]) for cell in cells],
+        "coupler": [(cell["cw"], cell["cl"]) for cell in cells],
+        "shunt": [cell["rsl"] for cell in cells],
+        "input_coupler": (table["xcin0"]["w"], table["xcin0"]["l"]),
+        "output_coupler": (table["xcout"]["w"], table["xcout"]["l"]),
+    }
+
+
+def lines(path=TOP):
+    """Line parameters: base and collector of each stage, in metres and ohms."""
+    table = instances(path)
+    found = {}
+    for kind in ("b", "c"):
+        for k in (1, 2, 3):
+            name = f"xl{kind}{k}"
+            if name not in table:
+                raise ValueError(f"vband_top has no {name}")
+            found[name] = {key: number(value) for key, value in table[name].items()}
+    return found
