@@ -59,6 +59,9 @@ meas tran b2 find v(code2) at=72.01n
 meas tran b3 find v(code3) at=72.01n
 let code = (b3 gt half)*8 + (b2 gt half)*4 + (b1 gt half)*2 + (b0 gt half)
 let done = done_v gt half
+echo "done = $&done"
+echo "code = $&code"
+set calibrated = "$&done"
 
 * 62.5 GHZ COMPONENT OF THE OUTPUT, 150 TONE PERIODS
 linearize v(rf_out)
@@ -67,9 +70,8 @@ let re = 2*mean(v(rf_out)*cos(w*time))
 let im = 2*mean(v(rf_out)*sin(w*time))
 let amplitude = sqrt(re^2 + im^2)
 let gain_db = 20*log10(2*amplitude/11.25e-3)
-echo "done = $&done"
-echo "code = $&code"
-if done > 0
+* no gain is reported unless the search finished, so a stuck search fails the row
+if $calibrated > 0
   echo "gain_db = $&gain_db"
 end
 .endc

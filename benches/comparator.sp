@@ -23,11 +23,12 @@ xcmp vnow vbest strobe cmp vcc 0 vband_comparator
 xload cmpb cmp vcc 0 sg13g2_inv_1
 
 * LOGIC DRIVERS
-vtn tn_src 0 pulse(0 {vdd} 1.5n 20p 20p 0.48n 4n)
+* Both holds track for the first 0.1 ns, which gives their floating nodes an operating point.
+vtn tn_src 0 pwl(0 {vdd} 0.1n {vdd} 0.12n 0 1.5n 0 1.52n {vdd} 2n {vdd} 2.02n 0 5.5n 0 5.52n {vdd} 6n {vdd} 6.02n 0 9.5n 0 9.52n {vdd} 10n {vdd} 10.02n 0)
 rtn tn_src tn_in 100
 xbtn trk_now tn_in vcc 0 sg13g2_buf_1
 xitn trkb_now trk_now vcc 0 sg13g2_inv_1
-vtb tb_src 0 pwl(0 0 3n 0 3.02n {vdd} 3.5n {vdd} 3.52n 0)
+vtb tb_src 0 pwl(0 {vdd} 0.1n {vdd} 0.12n 0 3n 0 3.02n {vdd} 3.5n {vdd} 3.52n 0)
 rtb tb_src tb_in 100
 xbtb trk_best tb_in vcc 0 sg13g2_buf_1
 xitb trkb_best trk_best vcc 0 sg13g2_inv_1
@@ -46,6 +47,8 @@ let vmid = @vcc[dc]/2
 let dlo = -1
 let dhi = 1
 let decide_max = 0
+let held_hi = 0
+let held_lo = 0
 
 * THRESHOLD SEARCH
 * Bisection on the now level against the best level, -1 to +1 dB.
@@ -77,23 +80,24 @@ let slope = (held_hi - held_lo)/(dhi - dlo)
 let dstar = (dhi + dlo)/2
 
 * DECISIONS
-* Held difference at the threshold plus and minus 3 mV, now higher, then the same two levels with best higher.
+* Held difference of the threshold plus and minus 3 mV with now higher, then the same with best higher.
 let wrong = 0
 let case = 0
 while case < 4
-  let dv = -0.003
-  if (case = 0) | (case = 2)
-    let dv = 0.003
+  let target = threshold/1000 + 0.003
+  if case = 1
+    let target = threshold/1000 - 0.003
+  end
+  if case = 2
+    let target = -threshold/1000 - 0.003
+  end
+  if case = 3
+    let target = -threshold/1000 + 0.003
   end
   let plevel = pn + dstar
-  let plevel = plevel + dv/slope
-  if case < 2
-    alterparam pa = $&pn
-    alterparam pb = $&plevel
-  else
-    alterparam pa = $&plevel
-    alterparam pb = $&pn
-  end
+  let plevel = plevel + (target - threshold/1000)/slope
+  alterparam pa = $&pn
+  alterparam pb = $&plevel
   alterparam pw = $&pworse
   reset
   tran 0.5p 11.0n 0 0.5p
@@ -101,7 +105,7 @@ while case < 4
   meas tran vn find v(vnow) at=10.95n
   let held = vb - vn
   meas tran vout find v(cmp) at=10.98n
-  meas tran tfall trig v(strobe) val=$&vmid rise=2 targ v(cmp) val=$&vmid fall=1
+  meas tran tfall trig v(strobe) val=$&vmid td=5.5n rise=1 targ v(cmp) val=$&vmid td=5.5n fall=1
   let expect = 0
   if case = 0
     let expect = 1
@@ -117,7 +121,7 @@ while case < 4
     let decide_max = tfall
   end
   if got = 1
-    meas tran trise trig v(strobe) val=$&vmid rise=3 targ v(cmp) val=$&vmid rise=1
+    meas tran trise trig v(strobe) val=$&vmid td=9.5n rise=1 targ v(cmp) val=$&vmid td=9.5n rise=1
     if trise > decide_max
       let decide_max = trise
     end

@@ -31,11 +31,14 @@ xcmp vnow vbest strobe cmp vcc 0 vband_comparator
 xload cmpb cmp vcc 0 sg13g2_inv_1
 
 * LOGIC DRIVERS
-vtn tn_src 0 pulse(0 {vdd} 1.5n 20p 20p 0.48n 4n)
+* Both holds track for the first 0.1 ns, which gives their floating nodes an operating point.
+vtn tn_src 0 pwl(0 {vdd} 0.1n {vdd} 0.12n 0
++ 1.5n 0 1.52n {vdd} 2n {vdd} 2.02n 0 5.5n 0 5.52n {vdd} 6n {vdd} 6.02n 0 9.5n 0 9.52n {vdd} 10n {vdd} 10.02n 0 13.5n 0 13.52n {vdd} 14n {vdd} 14.02n 0 17.5n 0 17.52n {vdd} 18n {vdd} 18.02n 0 21.5n 0 21.52n {vdd} 22n {vdd} 22.02n 0 25.5n 0 25.52n {vdd} 26n {vdd} 26.02n 0 29.5n 0 29.52n {vdd} 30n {vdd} 30.02n 0 33.5n 0 33.52n {vdd} 34n {vdd} 34.02n 0)
 rtn tn_src tn_in 100
 xbtn trk_now tn_in vcc 0 sg13g2_buf_1
 xitn trkb_now trk_now vcc 0 sg13g2_inv_1
-vtb tb_src 0 pulse(0 {vdd} 3n 20p 20p 0.48n 4n)
+vtb tb_src 0 pwl(0 {vdd} 0.1n {vdd} 0.12n 0
++ 3n 0 3.02n {vdd} 3.5n {vdd} 3.52n 0 7n 0 7.02n {vdd} 7.5n {vdd} 7.52n 0 11n 0 11.02n {vdd} 11.5n {vdd} 11.52n 0 15n 0 15.02n {vdd} 15.5n {vdd} 15.52n 0 19n 0 19.02n {vdd} 19.5n {vdd} 19.52n 0 23n 0 23.02n {vdd} 23.5n {vdd} 23.52n 0 27n 0 27.02n {vdd} 27.5n {vdd} 27.52n 0 31n 0 31.02n {vdd} 31.5n {vdd} 31.52n 0 35n 0 35.02n {vdd} 35.5n {vdd} 35.52n 0)
 rtb tb_src tb_in 100
 xbtb trk_best tb_in vcc 0 sg13g2_buf_1
 xitb trkb_best trk_best vcc 0 sg13g2_inv_1

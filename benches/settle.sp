@@ -10,18 +10,20 @@ iref ibias 0 100u
 rref ibias 0 100k
 
 * TONE
-vrf tone 0 sin(0 11.25m 62.5e9)
+vrf tone 0 sin(0 11.25m 62.5e9) ac 1
 rrf tone rf_in 50
 rload rf_out 0 50
 
 * CODE SEQUENCE
-* 8, 0, 15, 7, 8 and then the corner's best code, each held 2 ns, with 20 ps edges
-* through 100 ohm into the block's code buffers.
+* init (8 in the transient, the searched code in the AC search), then 0, 15, 7, 8 and the
+* corner's best code, each held 2 ns, with 20 ps edges through 100 ohm into the code buffers.
+.param init=8 best=8
+.param i0={init-2*floor(init/2)} i1={floor(init/2)-2*floor(init/4)} i2={floor(init/4)-2*floor(init/8)} i3={floor(init/8)}
 .param b0={best-2*floor(best/2)} b1={floor(best/2)-2*floor(best/4)} b2={floor(best/4)-2*floor(best/8)} b3={floor(best/8)}
-vc0 d0 0 pwl(0 0 4n 0 4.02n {vdd} 6n {vdd} 6.02n {vdd} 8n {vdd} 8.02n 0 10n 0 10.02n {b0*vdd})
-vc1 d1 0 pwl(0 0 4n 0 4.02n {vdd} 6n {vdd} 6.02n {vdd} 8n {vdd} 8.02n 0 10n 0 10.02n {b1*vdd})
-vc2 d2 0 pwl(0 0 4n 0 4.02n {vdd} 6n {vdd} 6.02n {vdd} 8n {vdd} 8.02n 0 10n 0 10.02n {b2*vdd})
-vc3 d3 0 pwl(0 {vdd} 2n {vdd} 2.02n 0 4n 0 4.02n {vdd} 6n {vdd} 6.02n 0 8n 0 8.02n {vdd} 10n {vdd} 10.02n {b3*vdd})
+vc0 d0 0 pwl(0 {i0*vdd} 2n {i0*vdd} 2.02n 0 4n 0 4.02n {vdd} 6n {vdd} 6.02n {vdd} 8n {vdd} 8.02n 0 10n 0 10.02n {b0*vdd})
+vc1 d1 0 pwl(0 {i1*vdd} 2n {i1*vdd} 2.02n 0 4n 0 4.02n {vdd} 6n {vdd} 6.02n {vdd} 8n {vdd} 8.02n 0 10n 0 10.02n {b1*vdd})
+vc2 d2 0 pwl(0 {i2*vdd} 2n {i2*vdd} 2.02n 0 4n 0 4.02n {vdd} 6n {vdd} 6.02n {vdd} 8n {vdd} 8.02n 0 10n 0 10.02n {b2*vdd})
+vc3 d3 0 pwl(0 {i3*vdd} 2n {i3*vdd} 2.02n 0 4n 0 4.02n {vdd} 6n {vdd} 6.02n 0 8n 0 8.02n {vdd} 10n {vdd} 10.02n {b3*vdd})
 rc0 d0 code0 100
 rc1 d1 code1 100
 rc2 d2 code2 100
@@ -39,10 +41,10 @@ set num_threads=1
 let center = vector(16)
 set n = 0
 while $n < 16
-  alterparam best = $n
+  alterparam init = $n
   reset
   ac lin 1 62.5e9 62.5e9
-  let g = db(2*v(rf_out)/22.5e-3)
+  let g = db(2*v(rf_out))
   let const.center[$n] = g
   destroy
   let n = $n + 1
@@ -57,6 +59,7 @@ while j < 16
   end
   let j = j + 1
 end
+alterparam init = 8
 alterparam best = $&bestcode
 reset
 

@@ -1,14 +1,19 @@
 .subckt vband_comparator inp inn strobe cmp vcc gnd
 
-* STROBE INVERTER
-xmsn strobeb strobe gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmsp strobeb strobe vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* STROBE DELAY
+* Three inverters hold off the evaluation by some tens of ps, so the now hold, which opens on the same clock edge, is off before kickback arrives.
+xms1n s1 strobe gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xms1p s1 strobe vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xms2n s2 s1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xms2p s2 s1 vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn strobeb s2 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsp strobeb s2 vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * STRONGARM LATCH
-* PMOS inputs because vdet runs from about 0 to 0.4 V. The inn device is 8 % wider, so inp must sit about 6 mV below inn before the inp side wins.
+* PMOS inputs because vdet runs from about 0 to 0.4 V. The inn device is 12 % narrower, which sets the threshold of about 6 mV at tt in the comparator testbench. A wider inn device lowered the threshold there, so check its sign before resizing.
 xmt tail strobeb vcc vcc sg13_lv_pmos w=8u l=0.13u ng=4 as=1.8p ad=1.8p ps=18u pd=18u
 xmip dp inp tail vcc sg13_lv_pmos w=12u l=0.5u ng=4 as=1.4p ad=1.4p ps=16u pd=16u          ; 6 um2 for a 3-sigma offset under 4 mV
-xmin dn inn tail vcc sg13_lv_pmos w=13u l=0.5u ng=4 as=1.5p ad=1.5p ps=17u pd=17u        ; threshold imbalance
+xmin dn inn tail vcc sg13_lv_pmos w=10.5u l=0.5u ng=4 as=1.2p ad=1.2p ps=14u pd=14u      ; threshold imbalance
 xmlp outp outn dp vcc sg13_lv_pmos w=4u l=0.13u ng=2 as=0.8p ad=0.8p ps=9u pd=9u
 xmln outn outp dn vcc sg13_lv_pmos w=4u l=0.13u ng=2 as=0.8p ad=0.8p ps=9u pd=9u
 xmnp outp outn gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

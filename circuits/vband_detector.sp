@@ -5,7 +5,7 @@ xcin rfin b1 cap_cmim w=7.3u l=7.3u                          ; 80 fF, large agai
 xrb vb b1 gnd rppd w=0.5u l=19u b=0                           ; 10 kohm bias feed, well above the 25 ohm rf_out node
 xq1 c1 b1 e1 gnd npn13G2 Nx=1                                 ; smallest device keeps the input capacitance low
 xre e1 gnd gnd rppd w=1u l=0.77u b=0                          ; 200 ohm degeneration holds the average current nearly constant
-xce e1 gnd cap_cmim w=8.2u l=8.2u                             ; 100 fF returns the tone at the emitter, 40 ps with re
+xce e1 gnd cap_cmim w=8.2u l=8.2u                             ; 100 fF returns the tone at the emitter, 20 ps with xre
 
 * BIAS REFERENCE
 xrbias vcc vb gnd rppd w=0.5u l=7.7u b=0                       ; 4 kohm sets about 100 uA

@@ -11,7 +11,7 @@ DESIGN = {
     "eps_eff": 4.1,  # effective permittivity
     "q": 15.0,  # line Q at 60 GHz
     "f_collector": 62.5e9,  # every collector at code 8
-    "f_base": (55.1e9, 61.3e9, 66.6e9),  # stagger on the bases, stage 1 set for the input match
+    "f_base": (58.0e9, 61.3e9, 62.0e9),  # stagger on the bases, stage 1 set for the input match
 }
 
 
@@ -19,8 +19,40 @@ def _at(f, values, f0):
     return np.interp(f0, f, values.real) + 1j * np.interp(f0, f, values.imag)
 
 
-def size(parts, design=None, iterations=8, method="wave"):
-    """Return the design with base and collector lengths and the node figures at each step."""
+def node_parameters(chain, design, k):
+    """Collector and base of stage k at their targets, each without its own line."""
+    f = chain.f
+    w0 = 2 * np.pi * design["f_collector"]
+    y_c = _at(f, chain.collector_node(k), design["f_collector"])
+    f01 = design["f_base"][k]
+    device, source = chain.base_node(k)
+    y_dev = _at(f, device, f01)
+    y_src = _at(f, source, f01)
+    z_dev = 1 / y_dev
+    return {
+        "stage": k + 1,
+        "c_ds_ff": y_c.imag / w0 * 1e15,
+        "r_l": 1 / y_c.real,
+        "c_gs_ff": (-1 / (2 * np.pi * f01 * z_dev.imag) + y_src.imag / (2 * np.pi * f01)) * 1e15,
+        "r_gs": z_dev.real,
+        "r_s": 1 / y_src.real,
+        "f01_target_ghz": f01 / 1e9,
+        "f02_target_ghz": design["f_collector"] / 1e9,
+    }
+
+
+def full_wave(node, z0, q, base_length, collector_length, eps):
+    """Eqs. (5) and (7) with the lossy line: the node's centre frequencies in GHz."""
+    from .wave import C0
+    l_g = z0 * base_length * np.sqrt(eps) / C0
+    l_d = z0 * collector_length * np.sqrt(eps) / C0
+    f01 = wave.f01_full(node["r_s"], z0, l_g, node["c_gs_ff"] * 1e-15, node["r_gs"], q)
+    f02 = wave.f02_full(node["r_l"], z0, l_d, node["c_ds_ff"] * 1e-15, 1e12, q)
+    return f01 / 1e9, f02 / 1e9
+
+
+def size(parts, design=None, iterations=60, method="wave", relax=0.3):
+    """Return the design with base and collector lengths and the node figures."""
     design = dict(DESIGN, **(design or {}))
     for key in ("z0", "eps_eff", "q", "f_collector", "f_base"):
         if design.get(key) is None:
@@ -29,52 +61,51 @@ def size(parts, design=None, iterations=8, method="wave"):
     design["base_length"] = [wave.line_length(80e-12, z0, eps)] * 3
     design["collector_length"] = [wave.line_length(100e-12, z0, eps)] * 3
     chain = Chain(parts, design)
-    f = parts["f"]
     nodes = []
     for _ in range(iterations):
-        nodes = []
+        nodes = [node_parameters(chain, design, k) for k in range(3)]
         base_l, collector_l = [], []
-        for k in range(3):
-            w0 = 2 * np.pi * design["f_collector"]
-            y_c = _at(f, chain.collector_node(k), design["f_collector"])
-            c_ds = y_c.imag / w0
-            r_l = 1 / y_c.real
+        for node in nodes:
+            c_ds, c_gs = node["c_ds_ff"] * 1e-15, node["c_gs_ff"] * 1e-15
+            f01 = node["f01_target_ghz"] * 1e9
             if method == "wave":
                 l_d = wave.collector_line_for(design["f_collector"], z0, c_ds)
+                l_g = wave.base_line_for(f01, node["r_s"], z0, c_gs, node["r_gs"])
             else:
                 l_d = wave.lumped_collector_line_for(design["f_collector"], c_ds)
-
-            f01 = design["f_base"][k]
-            device, source = chain.base_node(k)
-            y_dev = _at(f, device, f01)
-            y_src = _at(f, source, f01)
-            z_dev = 1 / y_dev
-            r_gs = z_dev.real
-            c_gs = -1 / (2 * np.pi * f01 * z_dev.imag) + y_src.imag / (2 * np.pi * f01)
-            r_s = 1 / y_src.real
-            if method == "wave":
-                l_g = wave.base_line_for(f01, r_s, z0, c_gs, r_gs)
-            else:
-                l_g = wave.lumped_base_line_for(f01, r_s, c_gs, r_gs)
-
+                l_g = wave.lumped_base_line_for(f01, node["r_s"], c_gs, node["r_gs"])
+            node["l_g_ph"], node["l_d_ph"] = l_g * 1e12, l_d * 1e12
             base_l.append(wave.line_length(l_g, z0, eps))
             collector_l.append(wave.line_length(l_d, z0, eps))
-            nodes.append({"stage": k + 1, "c_gs_ff": c_gs * 1e15, "r_gs": r_gs, "r_s": r_s,
-                          "c_ds_ff": c_ds * 1e15, "r_l": r_l, "l_g_ph": l_g * 1e12,
-                          "l_d_ph": l_d * 1e12, "f01_target_ghz": f01 / 1e9,
-                          "f02_target_ghz": design["f_collector"] / 1e9})
-        design["base_length"] = base_l
-        design["collector_length"] = collector_l
-    for node in nodes:
-        k = node["stage"] - 1
-        q = design["q"]
-        node["f01_full_ghz"] = wave.f01_full(node["r_s"], z0, node["l_g_ph"] * 1e-12,
-                                             node["c_gs_ff"] * 1e-15, node["r_gs"], q) / 1e9
-        node["f02_full_ghz"] = wave.f02_full(node["r_l"], z0, node["l_d_ph"] * 1e-12,
-                                             node["c_ds_ff"] * 1e-15, 1e12, q) / 1e9
+        # under-relaxed, because each node's loading moves with its neighbours' lines
+        design["base_length"] = [old + relax * (new - old) for old, new in zip(design["base_length"], base_l)]
+        design["collector_length"] = [old + relax * (new - old)
+                                      for old, new in zip(design["collector_length"], collector_l)]
+    for k, node in enumerate(nodes):
+        node["f01_full_ghz"], node["f02_full_ghz"] = full_wave(
+            node, z0, design["q"], design["base_length"][k], design["collector_length"][k], eps)
     design["nodes"] = nodes
     return design
 
+
+def verify(parts, design, tolerance=1e9):
+    """Full-wave check (Eqs. 5 and 7) of given lengths; raises on every node off its target."""
+    design = dict(DESIGN, **design)
+    for key in ("base_length", "collector_length"):
+        if design.get(key) is None:
+            raise ValueError(f"missing parameter: {key}")
+    chain = Chain(parts, design)
+    misses = []
+    for k in range(3):
+        node = node_parameters(chain, design, k)
+        f01, f02 = full_wave(node, design["z0"], design["q"], design["base_length"][k],
+                             design["collector_length"][k], design["eps_eff"])
+        for name, found, target in (("base", f01, node["f01_target_ghz"]),
+                                    ("collector", f02, node["f02_target_ghz"])):
+            if abs(found - target) > tolerance / 1e9:
+                misses.append(f"stage {k + 1} {name} centre {found:.1f} GHz, target {target:.1f} GHz")
+    if misses:
+        raise ValueError("line sizing off target: " + "; ".join(misses))
 
 def compare_with_top(design, tolerance=0.5e-6):
     """Line lengths in vband_top against the sizing; returns the rows that differ."""
@@ -170,3 +201,4 @@ def plot(summary, path):
 
 if __name__ == "__main__":
     raise SystemExit(main())
+

@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, against the specification only. Each row is a fault that the review showed with a concrete case, the fix taken into the plan, and the test or run that now covers it. Rows marked open are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - With 3 cycles a code, the edge that registers a decision also applies the next code, so the best hold tracks code k+1 while k is recorded. The search runs away or skips codes. A stale hold after power-up, a second cal_start or a reset in mid-search does the same.
+     - high
+     - 4 cycles a code, best hold tracking from 3.0 to 3.5 ns with code k still applied, first code taken unconditionally, best code cleared by rst_n and cal_start.
+     - ``make logic-test`` (peaks at 0, 8, 15, offsets and pedestals of both signs, second cal_start, reset in mid-search, trk_best never high on a foreign code). The cal bench at tt. The function rows at the other corners and over mismatch are open.
+   * - R2
+     - StrongARM kickback of about 16 fC a side lands on a resistive vdet and a floating hold, giving 20 to 25 mV of one-sided error against 2 mV between codes near the peak.
+     - high
+     - Both comparator inputs are samples on identical holds, so kickback and pedestal are common mode.
+     - comparator bench (real detector and both holds, the threshold plus and minus 3 mV in both orders).
+   * - R3
+     - One 200 ps detector pole leaves 2 to 12 mV of 62.5 GHz ripple, so settling to 1 mV is never reached, and the largest steps need 1.1 to 1.4 ns.
+     - high
+     - Two output poles of at most 100 ps each, ripple at most 0.3 mV, settling judged with the holds and comparator as load.
+     - settle bench (code_settle, ripple printed) and detector bench.
+   * - R4
+     - sg13_lv switches have Ron times Coff of about 0.5 ps, so with on-state Q of 15 the bank reaches only about 3 GHz each way.
+     - high
+     - Range set from the collector spread with two spare codes, LSB about 0.5 GHz, on-state Q at least 8 at code 15 at ss_cold.
+     - trim bench (Q and steps at every corner). Open: the bank moves the band by about 1.3 GHz over 16 codes, so ss calibrates to code 0 and ff to code 15.
+   * - R5
+     - At ss the chain loses 7 to 8 dB against tt, so 20 dB at tt leaves 12 to 13 dB at ss.
+     - high
+     - Aim at 23 dB at tt and 16 dB at ss.
+     - cell bench (available gain at tt and ss) and s21_center at ss.
+   * - R6
+     - A single-tone search pulls every collector tank to 62.5 GHz, so the stagger collapses and the band edges fall at ss.
+     - high
+     - Every collector line resonates at 62.5 GHz at code 8 and the stagger is carried by the base lines.
+     - Line sizing (``make model``) and sparam at every corner, with the band judged at the calibrated code.
+   * - R7
+     - A 180:1 mirror from 100 uA also feeds three bases, so the stage current runs from -34 % to -10 % with beta, and the reference does not track self-heating.
+     - high
+     - A pre-mirror makes a reference at the RF device's density, with ballast rppd on both sides.
+     - bias bench at the five corners.
+   * - R8
+     - The paper's cell is a unilateral FET. The Miller Cbc of a CE npn13G2 puts lines sized from Cbe alone about 12 % low.
+     - high
+     - The model cascades two-ports with Cbc, and Eqs. (14) and (15) take the input capacitance from the simulated Y-parameters with the stage load.
+     - Line sizing in ``make model``. Open: the model's peak row and the test that Cbc moves the peak.
+   * - R9
+     - A 1 ps transient step warps a 62.5 GHz tank by 1.3 %, and gear damps every L and C.
+     - high
+     - trap with a maximum step of 0.5 ps in the cal and settle decks.
+     - cal and settle decks. Open: the recorded run of cal with the code forced against sparam.
+   * - R10
+     - Comparisons against the best so far drift down the far slope when offset and pedestal favour "better".
+     - medium
+     - A designed comparator threshold of about 6 mV above the residual error, detector slope of at least 20 mV/dB at ss.
+     - ``make logic-test`` (offsets of 4 mV and pedestals of 2 mV, both signs), detector bench at ss and ff.
+   * - R11
+     - L-first ladder sections leave a capacitor on the shorted end, so the ladder resonates 3 to 4 % high.
+     - medium
+     - vband_line uses symmetric pi sections.
+     - ``tests/test_wave.py`` (ladder against the continuous line within 0.2 GHz).
+   * - R12
+     - RF rows are judged at the best code, while the search may stop up to 0.55 dB short of it, where the band edge and S11 can be worse. A search stuck at a code still passes the gain rows.
+     - high
+     - The sparam bench judges band and S11 at the worst code within 0.55 dB of the best. The cal bench reports no gain unless cal_done is high.
+     - sparam and cal benches. Open: cal does not yet check that its code lies in that set.
+   * - R13
+     - Rollett K at the ports cannot reveal an oscillation inside the chain, and a gain taken from the output amplitude can be raised by one.
+     - high
+     - The cal gain is the 62.5 GHz Fourier component of the output.
+     - cal bench. Open: a net-admittance check at each interstage node at every corner and code.

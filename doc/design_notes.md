@@ -1,0 +1,37 @@
+# Design notes
+
+Each entry is a failure met while building the first cut, with its cause and the fix. Figures name the run that gave them and are schematic simulations unless stated.
+
+## Gain chain
+
+- **Collector and next base merged into one node.** The first model chain used 30 um cap_rfcmim couplers between stages. The collector node then showed a negative capacitance once its line was removed, because the next stage's base line sat on it through 1.35 pF, and the line sizing had nothing to resonate. The interstage couplers are now the smallest cap_rfcmim (7 um by 7 um, about 80 fF at 62.5 GHz), so the two tanks stay separate.
+- **Chain unstable with unloaded collectors.** With plain collector lines the model chain had K below 1 from 41 to 53 GHz and S11 above 0 dB. At a stage voltage gain near 30 the Miller capacitance through Cbc reached 300 fF on the next base. Each cell now has an rppd across its collector line (35, 63 and 62 ohm for stages 1 to 3). It carries no DC because both ends sit at vcc. The sparam bench gives k_min 7.6 at tt and 1.6 at ff.
+- **Input match out of reach with one coupler.** Stage 1's base node is about 170 ohm at resonance, which needs a series capacitance near 34 fF for the L-match to 50 ohm. One 7 um cap_rfcmim is about 80 fF, and the scan of the base line alone gave at best -6.7 dB of S11 across the band. A second 7 um cap_rfcmim in series at rf_in halves the series capacitance.
+- **Line sizing did not converge.** Each node's loading depends on the other five lines. The plain fixed-point iteration jumped between solutions and once gave a negative node capacitance on stage 2. The sizing now under-relaxes each update (factor 0.3, 60 passes), and the full-wave check of Eqs. (5) and (7) is run on the final lengths.
+- **Model and circuit disagree by several dB.** The model chain, cascaded from three-port Y-parameters of each cell, matches ngspice within 0.1 dB for one stage at 62 GHz but reads 2 dB high for two stages and 5 dB high for three. The cause is not found yet. Because of it the base stagger targets were chosen by simulating the circuit for 36 target sets, each sized by the wave analysis (58.0, 61.3 and 62.0 GHz gave 26.7 dB at 62.5 GHz and S11 of -8.6 dB). The agreement row (model_peak) stays open.
+- **Trim bank barely moves the band at the first line set.** With the first sizing the gain peak moved only 1.25 GHz over the 16 codes and the search picked code 0 at tt. The collector tanks were loaded to a Q near 2. With the present line set the peak moves from 64.25 to 63.0 GHz and tt calibrates to code 6. The range is still well short of the planned 8 GHz, so ss calibrates to code 0 and ff to code 15.
+
+## Model extraction
+
+- **ngspice .sp with many ports is very slow.** One deck with all 13 ports (three cells, couplers, trim bank, detector) did not finish in 10 minutes, and 9 ports at 11 points took 38 s. The extraction now runs one small deck for each cell (3 ports) and one for the passives (6 ports), 3 s in all.
+- **Base starved by the bias fixture.** A servo that held the stage current fed the base through 1 Mohm, so the device sat at 0.26 mA. The extraction now biases the cells from vband_bias itself, as on the chip.
+
+## Benches
+
+- **Noise figure of 93 dB.** ngspice gives noise spectra as densities in V per root Hz, and the first noise deck used them as power densities. It now squares inoise before dividing by 4kT0R.
+- **Cal result lost after linearize.** The cal deck computed the final code and cal_done in the transient plot, then called linearize, which makes a new plot, so neither vector was found and no gain was printed. The code and cal_done are now printed before the Fourier step.
+
+## Bias
+
+- **Stage current drift at ss and ff.** The first bias cut (50:5 PMOS mirror of 0.5 um length, textbook ballast) gave -12.4 % at ss, -12.9 % at ss_cold and +10.9 % at ff. Three errors added: the PMOS ratio fell to 8.4 to 9.7 because the diode and the output saw unequal Vsd, the base current was under-compensated as beta ran from 220 to 1760, and the Nx=6 device self-heats more than the Nx=1 reference at equal Vbe (10 % more current per Nx). The fix is a longer and wider PMOS pair with a 2.6 kohm level shift, a 15.5 kohm reference-side ballast and a 41:5 ratio. The bias bench now gives 0.5 % at tt and 7.7 % at ss_cold.
+
+## Trim bank
+
+- **Bit 3 stuck on.** With one inv_1 driving both the eight gates and the eight bias resistors of bit 3, code 8 read the same as code 0 (step_min_ff of -15.4 fF). The bias resistors pulled the driver toward the floating nodes, which sit at 0 V while the switches are on, and it latched. An inv_4 a bit worked with 21 kohm but latched again at ss_cold with 10 kohm, and a shared driver made the steps uneven (1.97 against 2.42 fF). Each unit now has its own inverter pair, and the steps are uniform.
+
+## Logic and co-simulation
+
+- **$isunknown on a concatenation.** Icarus 13 read `$isunknown({...})` as true inside an if, which gave 764 false unknown-output failures. The testbench tests with a reduction XOR against x instead.
+- **Closing line not last.** `$fatal` prints after the summary. The testbench ends with `$finish_and_return`.
+- **sim_args path lowered.** ngspice lowers the case of a d_cosim sim_args path, and with capitals in it d_cosim only warned and ran with every output at 0. The image sits under build/rtl, all lower case, and the smoke deck reaches it through a lower-case link.
+- **Timestep too small on the supply.** With an ideal source on vdd and a 0.5 ps maximum step, the smoke deck stopped at a pulse-source corner after dac_bridge edges. Moving source corners off the 0.5 ps grid fixed the deck with the logic but not every variant. Feeding vdd through 1 ohm with 10 pF of decoupling fixed every variant tried. The root cause is not established, and the cal and settle decks use both workarounds.
