@@ -5,16 +5,16 @@
 xcin0 rf_in in1 gnd cap_rfcmim w=7u l=7u wfeed=5u                 ; series with stage 1's own coupler, sets the input L-match
 
 * STAGES
-xcell1 in1 c1 b1 bc1 c1 cc1 vb1 vcc gnd vband_gain_cell nx=6 cw=7u cl=7u rsl=0.81u   ; 35 ohm shunt, lowest Miller for the input match
+xcell1 in1 c1 b1 bc1 c1 cc1 vb1 vcc gnd vband_gain_cell nx=6 cw=7u cl=7u rsl=0.5u   ; 25 ohm shunt, least Miller on the input match
 xcell2 c1 c2 b2 bc2 c2 cc2 vb2 vcc gnd vband_gain_cell nx=6 cw=7u cl=7u rsl=1.67u    ; 63 ohm shunt
 xcell3 c2 c3 b3 bc3 c3 cc3 vb3 vcc gnd vband_gain_cell nx=6 cw=7u cl=7u rsl=1.64u    ; 62 ohm shunt
 
 * LINES
 xlb1 b1 bc1 vband_line z0=80 len=146.5u eps=4.1 q=15
-xlc1 c1 cc1 vband_line z0=80 len=190.2u eps=4.1 q=15
-xlb2 b2 bc2 vband_line z0=80 len=97.5u eps=4.1 q=15
-xlc2 c2 cc2 vband_line z0=80 len=145.1u eps=4.1 q=15
-xlb3 b3 bc3 vband_line z0=80 len=102.3u eps=4.1 q=15
+xlc1 c1 cc1 vband_line z0=80 len=263.1u eps=4.1 q=15
+xlb2 b2 bc2 vband_line z0=80 len=94.3u eps=4.1 q=15
+xlc2 c2 cc2 vband_line z0=80 len=141.7u eps=4.1 q=15
+xlb3 b3 bc3 vband_line z0=80 len=102.4u eps=4.1 q=15
 xlc3 c3 cc3 vband_line z0=80 len=66.5u eps=4.1 q=15
 
 * TRIM BANKS

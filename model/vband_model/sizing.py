@@ -98,8 +98,12 @@ def verify(parts, design, tolerance=1e9):
     misses = []
     for k in range(3):
         node = node_parameters(chain, design, k)
-        f01, f02 = full_wave(node, design["z0"], design["q"], design["base_length"][k],
-                             design["collector_length"][k], design["eps_eff"])
+        try:
+            f01, f02 = full_wave(node, design["z0"], design["q"], design["base_length"][k],
+                                 design["collector_length"][k], design["eps_eff"])
+        except ValueError as error:
+            misses.append(f"stage {k + 1}: {error}")
+            continue
         for name, found, target in (("base", f01, node["f01_target_ghz"]),
                                     ("collector", f02, node["f02_target_ghz"])):
             if abs(found - target) > tolerance / 1e9:
@@ -145,13 +149,26 @@ def main(argv=None):
     band = (f >= 59e9) & (f <= 66e9)
     summary = {"corner": args.corner, "supply_ma": parts["supply_ma"]}
     print(f"corner {args.corner}, supply {parts['supply_ma']:.2f} mA (schematic, model extraction)")
-    print("stage  line       wave um  lumped um  C node fF  full-wave GHz")
+    print("stage  line       wave um  lumped um  C node fF  full wave, wave line  Eq. 10, wave line  "
+          "full wave, lumped line (GHz)")
+    rows = []
     for k in range(3):
-        w, l = wave_design["nodes"][k], lumped_design["nodes"][k]
-        print(f"{k + 1:5d}  base     {wave_design['base_length'][k] * 1e6:9.1f}  "
-              f"{lumped_design['base_length'][k] * 1e6:9.1f}  {w['c_gs_ff']:9.1f}  {w['f01_full_ghz']:8.2f}")
-        print(f"{k + 1:5d}  collector{wave_design['collector_length'][k] * 1e6:9.1f}  "
-              f"{lumped_design['collector_length'][k] * 1e6:9.1f}  {w['c_ds_ff']:9.1f}  {w['f02_full_ghz']:8.2f}")
+        w = wave_design["nodes"][k]
+        eps, z0, q = wave_design["eps_eff"], wave_design["z0"], wave_design["q"]
+        lumped_f01, lumped_f02 = full_wave(w, z0, q, lumped_design["base_length"][k],
+                                           lumped_design["collector_length"][k], eps)
+        first_f01 = wave.f01_first(w["r_s"], w["l_g_ph"] * 1e-12, w["c_gs_ff"] * 1e-15, w["r_gs"]) / 1e9
+        first_f02 = wave.f02_first(w["l_d_ph"] * 1e-12, w["c_ds_ff"] * 1e-15) / 1e9
+        for name, key, c_node, full, first, lumped in (
+                ("base", "base_length", w["c_gs_ff"], w["f01_full_ghz"], first_f01, lumped_f01),
+                ("collector", "collector_length", w["c_ds_ff"], w["f02_full_ghz"], first_f02, lumped_f02)):
+            row = {"stage": k + 1, "line": name, "wave_um": wave_design[key][k] * 1e6,
+                   "lumped_um": lumped_design[key][k] * 1e6, "c_node_ff": c_node,
+                   "full_wave_ghz": full, "eq10_of_wave_line_ghz": first, "full_wave_of_lumped_line_ghz": lumped}
+            rows.append(row)
+            print(f"{k + 1:5d}  {name:9s}{row['wave_um']:9.1f}  {row['lumped_um']:9.1f}  {c_node:9.1f}  "
+                  f"{full:19.2f}  {first:17.2f}  {lumped:17.2f}")
+    summary["lines"] = rows
     for name, design in (("wave", wave_design), ("lumped", lumped_design)):
         network = Chain(parts, design, line_model="ladder").network()
         s21 = network.s_db[:, 1, 0]

@@ -1,0 +1,88 @@
+vband forced: 62.5 GHz gain from a trapezoidal transient against the small-signal gain, same code
+.include $ROOT/circuits/vband_top.sp
+.param code=8 vtone=3.5576m
+
+* SUPPLY AND REFERENCE
+vsup vcc 0 {vdd}
+iref ibias 0 100u
+rref ibias 0 100k
+
+* CODE AND CONTROL INPUTS
+vc0 d0 0 {vdd*(floor(code/1)-2*floor(code/2))}
+vc1 d1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vc2 d2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vc3 d3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+rc0 d0 code0 100
+rc1 d1 code1 100
+rc2 d2 code2 100
+rc3 d3 code3 100
+rtn trk_now 0 100
+rtb trk_best 0 100
+rst strobe 0 100
+ccmp cmp 0 2f
+
+* TONE
+* -45 dBm available from 50 ohm, 10 dB under the cal tone, so the comparison sees the
+* integration alone. The cal level is run after it for the compression.
+vrf tone 0 sin(0 {vtone} 62.5e9) ac 1
+rrf tone rf_in 50
+rload rf_out 0 50
+xdut rf_in rf_out ibias code0 code1 code2 code3 trk_now trk_best strobe cmp vcc 0 vband_top
+
+.control
+set num_threads=1
+
+* BEST CODE
+let center = vector(16)
+set n = 0
+while $n < 16
+  alterparam code = $n
+  reset
+  ac lin 1 62.5e9 62.5e9
+  let g = db(2*v(rf_out))
+  let const.center[$n] = g
+  destroy
+  let n = $n + 1
+  set n = "$&n"
+end
+setplot const
+let best = 0
+let j = 1
+while j < 16
+  if center[j] > center[best]
+    let best = j
+  end
+  let j = j + 1
+end
+let sp_db = center[best]
+
+* TRANSIENTS AT THE SAME CODE
+alterparam code = $&best
+reset
+save v(rf_out)
+tran 0.25p 4n 1.6n 0.5p
+linearize v(rf_out)
+let w = 2*pi*62.5e9
+let re = 2*mean(v(rf_out)*cos(w*time))
+let im = 2*mean(v(rf_out)*sin(w*time))
+let tran_db = 20*log10(2*sqrt(re^2 + im^2)/3.5576e-3)
+let tran_minus_sp_db = tran_db - const.sp_db
+echo "sp_db = $&const.sp_db"
+echo "tran_db = $&tran_db"
+echo "tran_minus_sp_db = $&tran_minus_sp_db"
+echo "code = $&const.best"
+set small_db = "$&tran_db"
+
+alterparam vtone = 11.25m
+reset
+save v(rf_out)
+tran 0.25p 4n 1.6n 0.5p
+linearize v(rf_out)
+let w = 2*pi*62.5e9
+let re = 2*mean(v(rf_out)*cos(w*time))
+let im = 2*mean(v(rf_out)*sin(w*time))
+let cal_level_db = 20*log10(2*sqrt(re^2 + im^2)/11.25e-3)
+let compression_db = $small_db - cal_level_db
+echo "compression_db = $&compression_db"
+.endc
+.end
