@@ -37,6 +37,7 @@ model-test: $(SETUP)
 bench: $(SETUP) check-corner
 	$(SIGNOFF) sim $(CONFIG) sparam --corner $(CORNER)
 	$(SIGNOFF) sim $(CONFIG) noise --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) nodes --corner $(CORNER)
 
 cal: $(SETUP) check-corner cosim
 	$(SIGNOFF) sim $(CONFIG) cal --corner $(CORNER) --samples 0

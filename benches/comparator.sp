@@ -49,11 +49,13 @@ let dhi = 1
 let decide_max = 0
 let held_hi = 0
 let held_lo = 0
+let seen_hi = 0
+let seen_lo = 0
 
 * THRESHOLD SEARCH
-* Bisection on the now level against the best level, -1 to +1 dB.
+* Bisection on the now level against the best level, -1 to +1 dB in six steps (0.03 dB).
 let k = 0
-while k < 7
+while k < 6
   let dmid = (dlo + dhi)/2
   let pbv = pn + dmid
   alterparam pa = $&pn
@@ -68,9 +70,11 @@ while k < 7
   if vout > vmid
     let dhi = dmid
     let held_hi = held
+    let seen_hi = 1
   else
     let dlo = dmid
     let held_lo = held
+    let seen_lo = 1
   end
   destroy all
   let k = k + 1
@@ -79,9 +83,15 @@ let threshold = 1000*(held_hi + held_lo)/2
 let slope = (held_hi - held_lo)/(dhi - dlo)
 let dstar = (dhi + dlo)/2
 
+* A search that never saw both outcomes has no threshold inside +-1 dB, so it counts as a wrong decision.
+let wrong = 0
+if seen_hi + seen_lo < 2
+  let wrong = 1
+  echo "no threshold inside +-1 dB"
+end
+
 * DECISIONS
 * Held difference of the threshold plus and minus 3 mV with now higher, then the same with best higher.
-let wrong = 0
 let case = 0
 while case < 4
   let target = threshold/1000 + 0.003

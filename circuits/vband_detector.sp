@@ -1,37 +1,44 @@
 .subckt vband_detector rfin vdet vcc gnd
 
 * INPUT AND DETECTOR DEVICE
-xcin rfin b1 cap_cmim w=7.3u l=7.3u                          ; 80 fF, large against the base so the tone reaches it unattenuated
-xrb vb b1 gnd rppd w=0.5u l=19u b=0                           ; 10 kohm bias feed, well above the 25 ohm rf_out node
-xq1 c1 b1 e1 gnd npn13G2 Nx=1                                 ; smallest device keeps the input capacitance low
-xre e1 gnd gnd rppd w=1u l=0.77u b=0                          ; 200 ohm degeneration holds the average current nearly constant
-xce e1 gnd cap_cmim w=8.2u l=8.2u                             ; 100 fF returns the tone at the emitter, 20 ps with xre
+xcin rfin b1 cap_cmim w=7.3u l=7.3u                          ; 80 fF, large against the base so the tone reaches it
+xrb vb b1 gnd rppd w=0.5u l=3.85u b=0                         ; 2 kohm, low so the base-current tail after a step dies in 0.2 ns
+xq1 c1 b1 e1 gnd npn13G2 Nx=2                                 ; Nx=2 halves the self-heating of Nx=1 for little extra input load
+xre e1 gnd gnd rppd w=1u l=0.58u b=0                          ; 150 ohm, sets the detected current against the current budget
+xce e1 gnd cap_cmim w=10u l=10u                               ; 150 fF returns the tone at the emitter
 
 * BIAS REFERENCE
-xrbias vcc vb gnd rppd w=0.5u l=7.7u b=0                       ; 4 kohm sets about 100 uA
-xqb vb vb eb gnd npn13G2 Nx=1                                  ; matched to xq1
-xreb eb gnd gnd rppd w=1u l=0.77u b=0                          ; matched to xre
+xrbias vcc vb gnd rppd w=0.5u l=11.5u b=0                      ; 6 kohm, about 65 uA
+xqb vb vb eb gnd npn13G2 Nx=1                                  ; half of xq1 at the same density
+xreb eb gnd gnd rppd w=0.5u l=0.58u b=0                        ; 300 ohm, twice xre
 
 * QUIESCENT CURRENT REPLICA
-xrbr vb br gnd rppd w=0.5u l=19u b=0                           ; matched to xrb
-xqr cr br er gnd npn13G2 Nx=1                                  ; copy of xq1 without the tone
-xrer er gnd gnd rppd w=1u l=0.77u b=0                          ; matched to xre
-xpr cr cr vcc vcc sg13_lv_pmos w=16u l=0.5u ng=8 as=1.9p ad=1.9p ps=22u pd=22u   ; replica diode
-xpinj c3 cr vcc vcc sg13_lv_pmos w=14u l=0.5u ng=7 as=1.7p ad=1.7p ps=19u pd=19u   ; returns 0.875 of the quiescent current
+xrbr vb br gnd rppd w=0.5u l=7.7u b=0                          ; twice xrb
+xqr cr br er gnd npn13G2 Nx=1                                  ; half of xq1 without the tone
+xrer er gnd gnd rppd w=0.5u l=0.58u b=0                        ; twice xre
+xpr cr cr vcc vcc sg13_lv_pmos w=8u l=0.26u ng=4 as=1.4p ad=1.4p ps=12u pd=12u
+* The replica current is returned at the cascode source, not at c3, so its drain capacitance stays off the slow node.
+xpinj c1 cr vcc vcc sg13_lv_pmos w=12u l=0.26u ng=4 as=1.2p ad=1.2p ps=10u pd=10u   ; 1.5 times the replica, 0.75 of the quiescent current
 
 * CASCODE
-* The gate sits on vcc because a divider with a bypass capacitor recovers over nanoseconds after each step.
-xmc c3 vcc c1 gnd sg13_lv_nmos w=16u l=0.13u ng=8 as=3.5p ad=3.5p ps=36u pd=36u   ; wide for a low source impedance
-xccas c1 gnd cap_cmim w=5.2u l=5.2u                            ; 40 fF takes the tone current off the output
+xmc c3 vcc c1 gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=0.7p ad=0.35p ps=6u pd=3u   ; small drain on c3
+xccas c1 gnd cap_cmim w=3.7u l=3.7u                            ; 20 fF takes the tone current off the cascode
 
 * OUTPUT NODE
-xrc vcc c3 gnd rppd w=0.5u l=23u b=0                           ; 12 kohm sets the slope
-xpd c3 c3 vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; compresses the top of the range
+xrc vcc c3 gnd rppd w=0.5u l=9.6u b=0                          ; 5 kohm, first output pole with the node's own 15 fF
+xpd c3 c3 vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u   ; compresses the top of the range
 cw3 c3 gnd 3f                                                  ; wire-load estimate
 
-* FOLLOWER AND FILTER
-xmsf vcc c3 s1 gnd sg13_lv_nmos w=16u l=0.13u ng=8 as=3.5p ad=3.5p ps=36u pd=36u       ; wide for a small level shift
-xrsf s1 gnd gnd rppd w=0.5u l=3.85u b=0                         ; 2 kohm follower load
-xr2 s1 vdet gnd rppd w=1u l=1u b=0                              ; 260 ohm
-xc2 vdet gnd cap_cmim w=8.2u l=8.2u                             ; 100 fF
+* FILTER
+xr1 c3 f1 gnd rppd w=0.5u l=7.7u b=0                           ; 4 kohm, well above xrc so the two poles stay apart
+xc1 f1 gnd cap_cmim w=3.2u l=3.2u                              ; 15 fF, second pole about 60 ps
+
+* FOLLOWER
+* The filter sits ahead of the follower, so the holds share charge with a low-impedance node and vdet slews on a few fF.
+xmsf vcc f1 vdet gnd sg13_lv_nmos w=8u l=0.13u ng=2 as=0.7p ad=0.35p ps=6u pd=3u
+xmsk vdet nb gnd gnd sg13_lv_nmos w=5u l=0.5u ng=2 as=0.7p ad=0.35p ps=6u pd=3u      ; active pull-down, keeps its current at low vdet
+xpnb nb cr vcc vcc sg13_lv_pmos w=2.5u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u ; about 20 uA from the replica
+xmnb nb nb gnd gnd sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+xcnb nb gnd cap_cmim w=14u l=14u                               ; 300 fF holds nb against the kick through xmsk
+cwd vdet gnd 3f                                                ; wire-load estimate
 .ends

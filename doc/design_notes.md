@@ -35,3 +35,8 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Closing line not last.** `$fatal` prints after the summary. The testbench ends with `$finish_and_return`.
 - **sim_args path lowered.** ngspice lowers the case of a d_cosim sim_args path, and with capitals in it d_cosim only warned and ran with every output at 0. The image sits under build/rtl, all lower case, and the smoke deck reaches it through a lower-case link.
 - **Timestep too small on the supply.** With an ideal source on vdd and a 0.5 ps maximum step, the smoke deck stopped at a pulse-source corner after dac_bridge edges. Moving source corners off the 0.5 ps grid fixed the deck with the logic but not every variant. Feeding vdd through 1 ohm with 10 pF of decoupling fixed every variant tried. The root cause is not established, and the cal and settle decks use both workarounds.
+
+## Recorded runs
+
+- **Transient against .sp (R9).** The forced bench holds the best code from a 62.5 GHz AC search and runs a 4 ns trapezoidal transient at a 0.5 ps maximum step. At tt with code 7 (`signoff sim signoff/vband.toml forced --corner tt`, schematic) the transient gain at -45 dBm is 25.55 dB against 25.52 dB from the AC analysis, 0.03 dB apart. At the cal level of -35 dBm the same transient reads 0.37 dB lower. That difference is compression in the last stage, not integration error, so the cal gain carries it.
+- **First tt cal run.** Before the stage-1 shunt was lowered to 25 ohm, `signoff sim signoff/vband.toml cal --corner tt` calibrated to code 1 with cal_done high and a tone gain of 25.65 dB (schematic). Its transient took 647 s of analysis time while eight other simulations shared the machine.
