@@ -47,7 +47,7 @@ xdut rf_in rf_out ibias code0 code1 code2 code3 trk_now trk_best strobe cmp vcc 
 set num_threads=1
 save v(rf_out) v(code0) v(code1) v(code2) v(code3) v(done) v(vcc)
 tran 0.25p 74.4n 72n 0.5p
-rusage totcputime
+rusage time
 
 * RESULT AT THE END OF THE SEARCH
 meas tran vcc_end find v(vcc) at=72.01n

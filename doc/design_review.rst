@@ -16,17 +16,17 @@ The plan was reviewed before any circuit was designed, against the specification
      - With 3 cycles a code, the edge that registers a decision also applies the next code, so the best hold tracks code k+1 while k is recorded. The search runs away or skips codes. A stale hold after power-up, a second cal_start or a reset in mid-search does the same.
      - high
      - 4 cycles a code, best hold tracking from 3.0 to 3.5 ns with code k still applied, first code taken unconditionally, best code cleared by rst_n and cal_start.
-     - ``make logic-test`` (peaks at 0, 8, 15, offsets and pedestals of both signs, second cal_start, reset in mid-search, trk_best never high on a foreign code). The cal bench at tt. The function rows at the other corners and over mismatch are open.
+     - ``make logic-test`` (peaks at 0, 8, 15, offsets and pedestals of both signs, second cal_start, reset in mid-search, trk_best never high on a foreign code), and the cal bench at every corner and over 8 mismatch samples.
    * - R2
      - StrongARM kickback of about 16 fC a side lands on a resistive vdet and a floating hold, giving 20 to 25 mV of one-sided error against 2 mV between codes near the peak.
      - high
      - Both comparator inputs are samples on identical holds, so kickback and pedestal are common mode.
-     - comparator bench (real detector and both holds, the threshold plus and minus 3 mV in both orders).
+     - comparator bench (real detector and both holds, the threshold plus and minus 3 mV in both orders), met at tt, ff and ff_hot. Open: the latch does not resolve at ss and ss_cold.
    * - R3
      - One 200 ps detector pole leaves 2 to 12 mV of 62.5 GHz ripple, so settling to 1 mV is never reached, and the largest steps need 1.1 to 1.4 ns.
      - high
      - Two output poles of at most 100 ps each, ripple at most 0.3 mV, settling judged with the holds and comparator as load.
-     - settle bench (code_settle, ripple printed) and detector bench.
+     - settle bench (code_settle, ripple printed) and detector bench. Open: settling takes up to 1.57 ns at ss_cold, ripple is 0.32 mV at ff.
    * - R4
      - sg13_lv switches have Ron times Coff of about 0.5 ps, so with on-state Q of 15 the bank reaches only about 3 GHz each way.
      - high
@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was designed, against the specification
      - A single-tone search pulls every collector tank to 62.5 GHz, so the stagger collapses and the band edges fall at ss.
      - high
      - Every collector line resonates at 62.5 GHz at code 8 and the stagger is carried by the base lines.
-     - Line sizing (``make model``) and sparam at every corner, with the band judged at the calibrated code.
+     - Line sizing (``make model``) and sparam at every corner, with the band judged at the calibrated code. tt calibrates to code 6.
    * - R7
      - A 180:1 mirror from 100 uA also feeds three bases, so the stage current runs from -34 % to -10 % with beta, and the reference does not track self-heating.
      - high
@@ -56,12 +56,12 @@ The plan was reviewed before any circuit was designed, against the specification
      - A 1 ps transient step warps a 62.5 GHz tank by 1.3 %, and gear damps every L and C.
      - high
      - trap with a maximum step of 0.5 ps in the cal and settle decks.
-     - cal and settle decks. Open: the recorded run of cal with the code forced against sparam.
+     - forced bench at tt (transient against AC at the same code, row transient_against_sp), recorded in the design notes.
    * - R10
      - Comparisons against the best so far drift down the far slope when offset and pedestal favour "better".
      - medium
      - A designed comparator threshold of about 6 mV above the residual error, detector slope of at least 20 mV/dB at ss.
-     - ``make logic-test`` (offsets of 4 mV and pedestals of 2 mV, both signs), detector bench at ss and ff.
+     - ``make logic-test`` (offsets of 4 mV and pedestals of 2 mV, both signs), detector bench at ss and ff. Open: the slope at -19 dBm is 8.6 to 13.8 mV/dB.
    * - R11
      - L-first ladder sections leave a capacitor on the shorted end, so the ladder resonates 3 to 4 % high.
      - medium
@@ -75,5 +75,5 @@ The plan was reviewed before any circuit was designed, against the specification
    * - R13
      - Rollett K at the ports cannot reveal an oscillation inside the chain, and a gain taken from the output amplitude can be raised by one.
      - high
-     - The cal gain is the 62.5 GHz Fourier component of the output.
-     - cal bench. Open: a net-admittance check at each interstage node at every corner and code.
+     - The cal gain is the 62.5 GHz Fourier component of the output. The net admittance at every base and collector, with the real terminations, must have positive conductance at each parallel resonance.
+     - cal bench, and the nodes bench at every corner (row node_conductance, lowest 8.4 mS at ff). Open: the nodes bench covers codes 0, 8 and 15, not all 16.

@@ -18,7 +18,25 @@ This is the first cut. Every block is on transistors and the calibration runs at
              [trim1]     [trim2]     [trim3] <--code[3:0]             +--[vband_hold best]--vbest--+
 ```
 
-RESULTS_TABLE
+## Results
+
+Schematic figures from `signoff run signoff/vband.toml` on this revision (transistors, junction areas and estimated wire loads, no layout). The calibrated rows use the code that each bench finds for itself.
+
+| row | limit | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| S21 at 62.5 GHz, calibrated code (dB) | at least 14 | 25.4 | 17.1 | 33.1 | 23.2 | 26.5 |
+| lowest S21, 59 to 66 GHz (dB) | at least 11 | 21.2 | 15.1 | 26.1 | 19.8 | 21.3 |
+| highest S11, 59 to 66 GHz (dB) | at most -7 (stretch -10) | -9.1 | -10.6 | -7.8 | -9.9 | -9.3 |
+| noise figure at 62.5 GHz (dB) | at most 8 (stretch 6) | 5.63 | 7.25 | 4.53 | 5.48 | 6.02 |
+| lowest Rollett K, 1 to 110 GHz, 16 codes | above 1 | 10.34 | 31.64 | 2.45 | 11.53 | 8.77 |
+| highest abs(delta), 1 to 110 GHz, 16 codes | below 1 | 0.982 | 0.982 | 0.983 | 0.982 | 0.983 |
+| peak offset at code 8 before trim (GHz) | reported | 1.00 | 0.00 | 2.25 | 0.25 | 2.50 |
+| power (mW) | at most 40 at tt | 23.1 |  |  |  |  |
+| tone gain after the on-chip search (dB) | at least 14 | 24.7 | 15.7 | 31.4 | 21.7 | 25.9 |
+| detector settling after a code step (ns) | at most 1 | 0.95 | 1.17 | 0.54 | 1.57 | 1.15 |
+| lowest node conductance at a resonance (mS) | above 0 | 13.4 | 18.2 | 8.4 | 14.8 | 11.8 |
+
+Over 8 fixed-seed mismatch samples at tt the tone gain after the search runs from 21.4 to 26.5 dB (row function_mismatch, at least 14 dB). The detector settling row is unmet at ss, ss_cold and ff_hot and stays on the pending list. The model's peak-frequency row, the logic bench and the flow are not built yet.
 
 ## Using it
 
@@ -50,7 +68,24 @@ An unknown corner stops with a message that lists the corners (tt, ss, ff, ss_co
 
 `circuits/vband_top.sp` holds the analog part with the kit buffers that every logic output passes through. The logic (`rtl/vband_cal.sv`) runs next to it in ngspice through d_cosim with Icarus.
 
-LINES_SECTION
+## Line sizing
+
+Each line is a shorted 80 ohm line (eps_eff 4.1, Q of 15 at 60 GHz), built in the circuit as eight symmetric pi sections (`vband_line`). `make model` simulates the three cells, the trim bank at code 8, the couplers and the detector on the kit at the chosen corner, and reads each node's loading at its target frequency. The collector lines are then sized by Eq. (15) for 62.5 GHz at code 8, and the base lines by Eq. (14) with the input capacitance and resistance taken from the cell's simulated Y-parameters under its real collector load. The bases carry the stagger (58.0, 61.3 and 62.0 GHz). Because each node's loading depends on its neighbours' lines, the sizing is iterated to a fixed point, and the full-wave Eqs. (5) and (7) are solved on the result.
+
+The table compares the two sizings at tt (`make model`, model on the schematic cells). The third column of frequencies is where a lumped-sized line actually puts its node, and the second is where Eq. (10) claims the wave-sized line puts it.
+
+| node | wave length (um) | lumped length (um) | full wave, wave line (GHz) | Eq. (10), wave line (GHz) | full wave, lumped line (GHz) |
+|---|---|---|---|---|---|
+| stage 1 base | 146.5 | 154.1 | 57.6 | 59.3 | 56.1 |
+| stage 1 collector | 263.1 | 302.3 | 62.3 | 68.3 | 57.4 |
+| stage 2 base | 94.3 | 94.7 | 61.1 | 61.9 | 60.9 |
+| stage 2 collector | 141.7 | 127.7 | 62.4 | 64.0 | 65.9 |
+| stage 3 base | 102.4 | 105.6 | 61.8 | 62.8 | 60.9 |
+| stage 3 collector | 66.5 | 67.1 | 62.5 | 62.8 | 62.2 |
+
+The longest line (stage 1's collector, 263 um, beta l of 0.70 rad at 62.5 GHz) shows the effect most clearly. Eq. (10) places its node 9.6 % high, and a lumped-sized line lands the node 5 GHz low. The short lines on heavily loaded nodes differ by a few percent. In the whole chain the collector shunts keep every tank at low Q, so the two sizings move the chain's peak by only 1 GHz (`doc/lumped_vs_wave.png`, model).
+
+![lumped against wave sizing](doc/lumped_vs_wave.png)
 
 ## Calibration
 
@@ -70,4 +105,13 @@ Each code is held for 4 cycles of the 1 GHz clock. The now hold tracks vdet from
 
 ## Status
 
-STATUS_SECTION
+Every row of the specification that the transistors can be judged on today is met at all five corners, except detector settling (code_settle). `signoff run` ends in SIGNOFF OPEN, and `signoff/pending` lists every unmet row with its figure and every part not built yet. The main open items are:
+
+- The detector's slope at the slow corner's level (8.6 to 13.8 mV/dB against 20) and its settling after a falling step.
+- The comparator, which does not resolve at ss and ss_cold and takes 480 to 680 ps elsewhere against 200 ps. The search still finishes at every corner, because the gain is nearly flat across the codes.
+- The trim bank, which moves the gain peak by only about 1.3 GHz over 16 codes, so ss calibrates to code 0 and ff to code 15.
+- The model's peak-frequency row (the model chain reads several dB above the circuit, see `doc/design_notes.md`), the Verilator logic bench, the OpenROAD flow, the layout and the remaining planted faults.
+
+One planted circuit fault (`tests/faults/trim_unit_on_wrong_bit.patch`, a bank unit wired to the wrong bit) is caught by the trim bench. The design review and the tests or runs that cover it are in `doc/design_review.rst`.
+
+Where the specification names a package, the one used here is the same (numpy, scipy, scikit-rf); matplotlib draws the plots and pytest runs the model tests.

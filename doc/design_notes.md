@@ -29,6 +29,15 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 - **Bit 3 stuck on.** With one inv_1 driving both the eight gates and the eight bias resistors of bit 3, code 8 read the same as code 0 (step_min_ff of -15.4 fF). The bias resistors pulled the driver toward the floating nodes, which sit at 0 V while the switches are on, and it latched. An inv_4 a bit worked with 21 kohm but latched again at ss_cold with 10 kohm, and a shared driver made the steps uneven (1.97 against 2.42 fF). Each unit now has its own inverter pair, and the steps are uniform.
 
+## Detector, holds and comparator
+
+- **Detector slope at the ss level.** At -19 dBm the base swing is about one thermal voltage, so the rectified current changes little per dB. The first cut (Nx=1, 200 ohm degeneration, 12 kohm load with a replica subtraction and a cascode) gave 2.8 mV/dB, then 9.8 mV/dB at ss. Three attempts on the second cut: a 5 kohm load with the replica returned at the cascode source (12.7 mV/dB at tt in a scratch level-step deck), a triode NMOS in the degeneration to compress the current (4.6 to 5.5 mV/dB, dropped) and a 4 kohm load (10.3 mV/dB). The detector bench now gives 8.6 to 13.8 mV/dB against 20. The next step is a second gain stage or a two-cell piecewise-log detector, because the -25 to -5 dBm range must still fit in about 0.4 V.
+- **Detector settling.** In the first cut the 12 kohm output node carried about 60 fF and the follower fell through a 2 kohm pull-down, so the largest step took over 1.45 ns. The second cut moved the filter ahead of the follower and gave it an active pull-down biased at about 20 uA with 300 fF on its gate node, after the first bias (7.5 uA, unbypassed) was kicked through the gate-drain capacitance and took 1 ns to recover. The power-up step now settles in 1.0 ns at tt, but the power-down step still recovers through the 5 kohm node with about 0.25 ns of time constant (attempts: a 4 kohm, 15 fF filter, a 4 kohm load, a smaller replica return). The settle bench gives 0.95 ns at tt and up to 1.57 ns at ss_cold against 1 ns.
+- **Hold tracking.** With the first detector the now hold was 13.7 mV off after its 0.5 ns window, because vdet recovered from the charge sharing only through the 2 kohm pull-down. With the second detector the error is 0.57 mV for a falling and 1.48 mV for a rising 0.35 V step (scratch deck at tt). A 100 fF hold tracked worse, so the hold stays at 30 fF.
+- **Kickback left on the holds.** The PMOS pair moved the 30 fF holds by 0.15 to 0.27 V during the strobe and left 60 to 175 mV after reset, because the tail floated. A reset device on the tail brought the residue to 0.3 mV at tt. With a strobe every 4 ns at ff_hot the held value still drifts 18.9 mV over 70 ns.
+- **Threshold sign.** An 8 % wider inn device gave -7.3 mV, because the now hold opens on the same edge as the strobe. A three-inverter strobe delay brought it to -4 mV, and an inn device 12 % narrower gives +6.2 to +7.1 mV at tt but 3.5 to 3.8 mV at ff and ff_hot.
+- **Comparator at ss and ss_cold.** Kickback lifts both holds by about 0.3 V at ss_cold, which starves the PMOS pair, and the latch stalls at 0.5 to 0.6 V. At 1.14 V and -20 C the cross-coupled pair draws 16 uA at mid-rail against 57 uA at tt, so regeneration takes 500 to 700 ps. A static preamplifier in front of the latch decided correctly at ss_cold in the comparator bench (6.7 mV, 770 ps) but made three wrong decisions at tt, because its 47 fF input gates couple the two 30 fF holds through the common source. It was not adopted. Latch resizing did not move the 800 ps decision time at ss_cold, and doubling the preamplifier current did not either. The 55 mV dip of the now hold when it opens, which recovers in about 150 ps at ss_cold, also has to pass before a decision, so matched trk and trkb edges and larger holds come first.
+
 ## Logic and co-simulation
 
 - **$isunknown on a concatenation.** Icarus 13 read `$isunknown({...})` as true inside an if, which gave 764 false unknown-output failures. The testbench tests with a reduction XOR against x instead.
