@@ -2,24 +2,8 @@ vband nodes: net admittance at every base and collector, codes 0, 8 and 15, 1 to
 .include $ROOT/circuits/vband_top.sp
 .param code=8 probe=1
 
-* SUPPLY AND REFERENCE
-vsup vcc 0 {vdd}
-iref ibias 0 100u
-rref ibias 0 100k
-
-* CODE AND CONTROL INPUTS
-vc0 d0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-vc1 d1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vc2 d2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vc3 d3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-rc0 d0 code0 100
-rc1 d1 code1 100
-rc2 d2 code2 100
-rc3 d3 code3 100
-rtn trk_now 0 100
-rtb trk_best 0 100
-rst strobe 0 100
-ccmp cmp 0 2f
+* SUPPLY, REFERENCE AND HELD CODE
+.include $ROOT/benches/held_code.inc
 
 * PORTS AND PROBES
 * One probe at a time carries 1 A of AC, so v(node) is the node's impedance with every

@@ -2,25 +2,8 @@ vband sparam: trim search at 62.5 GHz, then S-parameters 1 to 110 GHz over every
 .include $ROOT/circuits/vband_top.sp
 .param code=8
 
-* SUPPLY AND REFERENCE
-vsup vcc 0 {vdd}
-iref ibias 0 100u
-rref ibias 0 100k
-
-* CODE AND CONTROL INPUTS
-* Held levels from sources through 100 ohm, as the logic's outputs would sit between edges.
-vc0 d0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-vc1 d1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vc2 d2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vc3 d3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-rc0 d0 code0 100
-rc1 d1 code1 100
-rc2 d2 code2 100
-rc3 d3 code3 100
-rtn trk_now 0 100
-rtb trk_best 0 100
-rst strobe 0 100
-ccmp cmp 0 2f
+* SUPPLY, REFERENCE AND HELD CODE
+.include $ROOT/benches/held_code.inc
 
 * PORTS
 xdut rf_in rf_out ibias code0 code1 code2 code3 trk_now trk_best strobe cmp vcc 0 vband_top
