@@ -11,11 +11,11 @@ xcell3 c2 c3 b3 bc3 c3 cc3 vb3 vcc gnd vband_gain_cell nx=6 cw=7u cl=7u rsl=1.64
 
 * LINES
 xlb1 b1 bc1 vband_line z0=80 len=146.5u eps=4.1 q=15
-xlc1 c1 cc1 vband_line z0=80 len=263.1u eps=4.1 q=15
+xlc1 c1 cc1 vband_line z0=80 len=262.8u eps=4.1 q=15
 xlb2 b2 bc2 vband_line z0=80 len=94.3u eps=4.1 q=15
 xlc2 c2 cc2 vband_line z0=80 len=141.7u eps=4.1 q=15
 xlb3 b3 bc3 vband_line z0=80 len=102.4u eps=4.1 q=15
-xlc3 c3 cc3 vband_line z0=80 len=66.5u eps=4.1 q=15
+xlc3 c3 cc3 vband_line z0=80 len=65.4u eps=4.1 q=15
 
 * TRIM BANKS
 xtrim1 c1 t0 t1 t2 t3 vcc gnd vband_trim_bank

@@ -77,11 +77,11 @@ The table compares the two sizings at tt (`make model`, model on the schematic c
 | node | wave length (um) | lumped length (um) | full wave, wave line (GHz) | Eq. (10), wave line (GHz) | full wave, lumped line (GHz) |
 |---|---|---|---|---|---|
 | stage 1 base | 146.5 | 154.1 | 57.6 | 59.3 | 56.1 |
-| stage 1 collector | 263.1 | 302.3 | 62.3 | 68.3 | 57.4 |
+| stage 1 collector | 262.8 | 301.8 | 62.3 | 68.3 | 57.4 |
 | stage 2 base | 94.3 | 94.7 | 61.1 | 61.9 | 60.9 |
 | stage 2 collector | 141.7 | 127.7 | 62.4 | 64.0 | 65.9 |
 | stage 3 base | 102.4 | 105.6 | 61.8 | 62.8 | 60.9 |
-| stage 3 collector | 66.5 | 67.1 | 62.5 | 62.8 | 62.2 |
+| stage 3 collector | 65.4 | 66.0 | 62.5 | 62.8 | 62.2 |
 
 The longest line (stage 1's collector, 263 um, beta l of 0.70 rad at 62.5 GHz) shows the effect most clearly. Eq. (10) places its node 9.6 % high, and a lumped-sized line lands the node 5 GHz low. The short lines on heavily loaded nodes differ by a few percent. In the whole chain the collector shunts keep every tank at low Q, so the two sizings move the chain's peak by only 1 GHz (`doc/lumped_vs_wave.png`, model).
 
