@@ -20,23 +20,23 @@ This is the first cut. Every block is on transistors and the calibration runs at
 
 ## Results
 
-Schematic figures from `signoff run signoff/vband.toml` on this revision (transistors, junction areas and estimated wire loads, no layout). The calibrated rows use the code that each bench finds for itself.
+Schematic figures from `signoff run signoff/vband.toml` as run by `.ci/run` on this revision (transistors, junction areas and estimated wire loads, no layout). The calibrated rows use the code that each bench finds for itself.
 
 | row | limit | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| S21 at 62.5 GHz, calibrated code (dB) | at least 14 | 25.4 | 17.1 | 33.1 | 23.2 | 26.5 |
-| lowest S21, 59 to 66 GHz (dB) | at least 11 | 21.2 | 15.1 | 26.1 | 19.8 | 21.3 |
-| highest S11, 59 to 66 GHz (dB) | at most -7 (stretch -10) | -9.1 | -10.6 | -7.8 | -9.9 | -9.3 |
-| noise figure at 62.5 GHz (dB) | at most 8 (stretch 6) | 5.63 | 7.25 | 4.53 | 5.48 | 6.02 |
-| lowest Rollett K, 1 to 110 GHz, 16 codes | above 1 | 10.34 | 31.64 | 2.45 | 11.53 | 8.77 |
+| S21 at 62.5 GHz, calibrated code (dB) | at least 14 | 25.4 | 17.0 | 33.0 | 23.1 | 26.4 |
+| lowest S21, 59 to 66 GHz (dB) | at least 11 | 21.0 | 15.0 | 25.9 | 19.6 | 21.1 |
+| highest S11, 59 to 66 GHz (dB) | at most -7 (stretch -10) | -9.1 | -10.6 | -7.7 | -9.9 | -9.3 |
+| noise figure at 62.5 GHz (dB) | at most 8 (stretch 6) | 5.64 | 7.25 | 4.53 | 5.48 | 6.03 |
+| lowest Rollett K, 1 to 110 GHz, 16 codes | above 1 | 10.40 | 31.80 | 2.47 | 11.59 | 8.82 |
 | highest abs(delta), 1 to 110 GHz, 16 codes | below 1 | 0.982 | 0.982 | 0.983 | 0.982 | 0.983 |
-| peak offset at code 8 before trim (GHz) | reported | 1.00 | 0.00 | 2.25 | 0.25 | 2.50 |
+| peak offset at code 8 before trim (GHz) | reported | 1.25 | 0.00 | 2.50 | 0.50 | 2.50 |
 | power (mW) | at most 40 at tt | 23.1 |  |  |  |  |
-| tone gain after the on-chip search (dB) | at least 14 | 24.7 | 15.7 | 31.4 | 21.7 | 25.9 |
-| detector settling after a code step (ns) | at most 1 | 0.95 | 1.17 | 0.54 | 1.57 | 1.15 |
-| lowest node conductance at a resonance (mS) | above 0 | 13.4 | 18.2 | 8.4 | 14.8 | 11.8 |
+| tone gain after the on-chip search (dB) | at least 14 | 24.6 | 15.7 | 31.2 | 21.7 | 25.7 |
+| detector settling after a code step (ns) | at most 1 | 1.01 | 1.14 | 0.55 | 1.55 | 1.19 |
+| lowest node conductance at a resonance (mS) | above 0 | 13.2 | 18.2 | 8.2 | 14.7 | 11.6 |
 
-Over 8 fixed-seed mismatch samples at tt the tone gain after the search runs from 21.4 to 26.5 dB (row function_mismatch, at least 14 dB). The detector settling row is unmet at ss, ss_cold and ff_hot and stays on the pending list. The model's peak-frequency row, the logic bench and the flow are not built yet.
+Over 8 fixed-seed mismatch samples at tt the tone gain after the search runs from 21.3 to 26.4 dB (row function_mismatch, at least 14 dB). The detector settling row is unmet at every corner but ff and stays on the pending list. The model's peak-frequency row, the logic bench and the flow are not built yet.
 
 ## Using it
 
