@@ -53,3 +53,12 @@ def test_extraction_has_all_parts(parts):
     for key in ("trim", "detector"):
         assert np.all(np.isfinite(parts[key]))
     assert len(parts["cells"]) == 3
+
+
+def test_cell_bench_is_stage_2():
+    # the cell bench copies stage 2 of vband_top; it must follow every re-sizing
+    bench = top.instances(top.ROOT / "benches" / "cell.sp")
+    written = top.stage(2)
+    assert bench["xcell"] == written["cell"]
+    assert bench["xlb"] == written["base"]
+    assert bench["xlc"] == written["collector"]

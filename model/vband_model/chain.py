@@ -39,14 +39,6 @@ def abcd_from_y(y):
     return a
 
 
-def shunt(y_shunt):
-    a = np.zeros((len(y_shunt), 2, 2), dtype=complex)
-    a[:, 0, 0] = 1
-    a[:, 1, 0] = y_shunt
-    a[:, 1, 1] = 1
-    return a
-
-
 class Chain:
     """Stage k: cell Y (in, base, collector), base line, collector line and trim bank."""
 
@@ -62,22 +54,13 @@ class Chain:
             return ladder.ladder_input_admittance(self.f, d["z0"], length, d["eps_eff"], d["q"])
         return ladder.line_input_admittance(self.f, d["z0"], length, d["eps_eff"], d["q"])
 
-    def stage_y(self, k, base_length=None, collector_length=None):
+    def stage_y(self, k):
         """Stage k as a two-port (input coupler to collector), with its lines and trim bank."""
         d = self.design
         y = self.parts["cells"][k].copy()
-        if base_length is None:
-            base_length = d["base_length"][k]
-        if collector_length is None:
-            collector_length = d["collector_length"][k]
-        if base_length > 0:
-            y[:, 1, 1] += self.line_y(base_length)
+        y[:, 1, 1] += self.line_y(d["base_length"][k])
         two = kron(y, [0, 2], [1])
-        if collector_length > 0:
-            two[:, 1, 1] += self.line_y(collector_length)
-        two[:, 1, 1] += self.parts["trim"]
-        if d.get("collector_shunt"):
-            two[:, 1, 1] += 1 / d["collector_shunt"][k]
+        two[:, 1, 1] += self.line_y(d["collector_length"][k]) + self.parts["trim"]
         return two
 
     def output_network(self):
@@ -86,16 +69,15 @@ class Chain:
         coupler[:, 1, 1] += self.parts["detector"]
         return coupler
 
-    def abcd(self, overrides=None):
-        overrides = overrides or {}
+    def abcd(self):
         a = abcd_from_y(self.parts["input_coupler"])
         for k in range(3):
-            a = a @ abcd_from_y(self.stage_y(k, **overrides.get(k, {})))
+            a = a @ abcd_from_y(self.stage_y(k))
         return a @ abcd_from_y(self.output_network())
 
-    def network(self, overrides=None):
+    def network(self):
         frequency = skrf.Frequency.from_f(self.f, unit="hz")
-        return skrf.Network(frequency=frequency, a=self.abcd(overrides), z0=Z_PORT)
+        return skrf.Network(frequency=frequency, a=self.abcd(), z0=Z_PORT)
 
     # NODE ADMITTANCES, EACH WITHOUT ITS OWN LINE
 
@@ -125,8 +107,6 @@ class Chain:
         d = self.design
         y = self.parts["cells"][k]
         collector = self.line_y(d["collector_length"][k]) + self.parts["trim"] + self._load_admittance(k)
-        if d.get("collector_shunt"):
-            collector = collector + 1 / d["collector_shunt"][k]
         device = driving_point(y, 1, {0: np.zeros(len(self.f)), 2: collector})
         total = driving_point(y, 1, {0: self._source_admittance(k), 2: collector})
         return device, total - device
@@ -137,5 +117,4 @@ class Chain:
         y = self.parts["cells"][k].copy()
         y[:, 1, 1] += self.line_y(d["base_length"][k])
         own = driving_point(y, 2, {0: self._source_admittance(k)})
-        shunt = 1 / d["collector_shunt"][k] if d.get("collector_shunt") else 0
-        return own + self.parts["trim"] + shunt + self._load_admittance(k)
+        return own + self.parts["trim"] + self._load_admittance(k)

@@ -78,8 +78,8 @@ def run(deck, outputs, workdir=None):
                             capture_output=True, text=True, timeout=600)
     log = result.stdout + result.stderr
     (folder / "deck.log").write_text(log)
-    if result.returncode != 0 or "Error" in log and "rror:" in log:
-        bad = [line for line in log.splitlines() if "rror" in line][:5]
+    bad = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")][:5]
+    if result.returncode != 0 or bad:
         raise RuntimeError(f"ngspice failed in {folder}: {bad}")
     found = {}
     for name in outputs:

@@ -30,6 +30,12 @@ def instances(path=TOP):
     return found
 
 
+def stage(k, path=TOP):
+    """Raw parameters of stage k's cell and lines (k from 1), as written."""
+    table = instances(path)
+    return {"cell": table[f"xcell{k}"], "base": table[f"xlb{k}"], "collector": table[f"xlc{k}"]}
+
+
 def stages(path=TOP):
     """Per stage: nx, coupler w and l, shunt length; plus the two outer couplers."""
     table = instances(path)
