@@ -12,7 +12,7 @@ rvb3 vb3 0 1meg
 * CELL
 xcell in c b bc c cc vb2 vcc 0 vband_gain_cell nx=6 cw=7u cl=7u rsl=1.67u
 xlb b bc vband_line z0=80 len=94.3u eps=4.1 q=15
-xlc c cc vband_line z0=80 len=141.7u eps=4.1 q=15
+xlc c cc vband_line z0=80 len=141.3u eps=4.1 q=15
 xtrim c t0 t1 t2 t3 vcc 0 vband_trim_bank
 vt3 t3 0 {vdd}
 vt2 t2 0 0

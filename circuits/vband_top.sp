@@ -11,10 +11,10 @@ xcell3 c2 c3 b3 bc3 c3 cc3 vb3 vcc gnd vband_gain_cell nx=6 cw=7u cl=7u rsl=1.64
 
 * LINES
 xlb1 b1 bc1 vband_line z0=80 len=146.5u eps=4.1 q=15
-xlc1 c1 cc1 vband_line z0=80 len=262.8u eps=4.1 q=15
+xlc1 c1 cc1 vband_line z0=80 len=261.7u eps=4.1 q=15
 xlb2 b2 bc2 vband_line z0=80 len=94.3u eps=4.1 q=15
-xlc2 c2 cc2 vband_line z0=80 len=141.7u eps=4.1 q=15
-xlb3 b3 bc3 vband_line z0=80 len=102.4u eps=4.1 q=15
+xlc2 c2 cc2 vband_line z0=80 len=141.3u eps=4.1 q=15
+xlb3 b3 bc3 vband_line z0=80 len=102.5u eps=4.1 q=15
 xlc3 c3 cc3 vband_line z0=80 len=65.4u eps=4.1 q=15
 
 * TRIM BANKS
@@ -34,7 +34,7 @@ xcmp vnow vbest strb cmpr vcc gnd vband_comparator
 
 * LOGIC BUFFERS
 * Every logic output reaches an analog input through a kit cell. buf_4 on the code bits,
-* because each bit fans out to three banks of inverter pairs.
+* because each bit fans out to the gate and bias drivers of three banks.
 xbc0 t0 code0 vcc gnd sg13g2_buf_4
 xbc1 t1 code1 vcc gnd sg13g2_buf_4
 xbc2 t2 code2 vcc gnd sg13g2_buf_4

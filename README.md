@@ -25,18 +25,18 @@ Schematic figures from `signoff run signoff/vband.toml` as run by `.ci/run` on t
 | row | limit | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | S21 at 62.5 GHz, calibrated code (dB) | at least 14 | 25.4 | 17.0 | 33.0 | 23.1 | 26.4 |
-| lowest S21, 59 to 66 GHz (dB) | at least 11 | 21.0 | 15.0 | 25.9 | 19.6 | 21.1 |
+| lowest S21, 59 to 66 GHz (dB) | at least 11 | 21.0 | 15.0 | 26.0 | 19.6 | 21.1 |
 | highest S11, 59 to 66 GHz (dB) | at most -7 (stretch -10) | -9.1 | -10.6 | -7.7 | -9.9 | -9.3 |
-| noise figure at 62.5 GHz (dB) | at most 8 (stretch 6) | 5.64 | 7.25 | 4.53 | 5.48 | 6.03 |
-| lowest Rollett K, 1 to 110 GHz, 16 codes | above 1 | 10.40 | 31.80 | 2.47 | 11.59 | 8.82 |
+| noise figure at 62.5 GHz (dB) | at most 8 (stretch 6) | 5.63 | 7.25 | 4.53 | 5.48 | 6.03 |
+| lowest Rollett K, 1 to 110 GHz, 16 codes | above 1 | 10.36 | 31.73 | 2.45 | 11.55 | 8.79 |
 | highest abs(delta), 1 to 110 GHz, 16 codes | below 1 | 0.982 | 0.982 | 0.983 | 0.982 | 0.983 |
-| peak offset at code 8 before trim (GHz) | reported | 1.25 | 0.00 | 2.50 | 0.50 | 2.50 |
+| peak offset at code 8 before trim (GHz) | reported | 1.25 | 0.00 | 2.50 | 0.25 | 2.50 |
 | power (mW) | at most 40 at tt | 23.1 |  |  |  |  |
 | tone gain after the on-chip search (dB) | at least 14 | 24.6 | 15.7 | 31.2 | 21.7 | 25.7 |
-| detector settling after a code step (ns) | at most 1 | 1.01 | 1.14 | 0.55 | 1.55 | 1.19 |
+| detector settling after a code step (ns) | at most 1 | 0.96 | 1.16 | 0.52 | 1.49 | 1.17 |
 | lowest node conductance at a resonance (mS) | above 0 | 13.2 | 18.2 | 8.2 | 14.7 | 11.6 |
 
-Over 8 fixed-seed mismatch samples at tt the tone gain after the search runs from 21.3 to 26.4 dB (row function_mismatch, at least 14 dB). The detector settling row is unmet at every corner but ff and stays on the pending list. The model's peak-frequency row, the logic bench and the flow are not built yet.
+Over 8 fixed-seed mismatch samples at tt the tone gain after the search runs from 21.7 to 25.6 dB (row function_mismatch, at least 14 dB). The detector settling row is met at tt and ff but not at ss, ss_cold and ff_hot, and stays on the pending list. The model's peak-frequency row, the logic bench and the flow are not built yet.
 
 ## Using it
 
@@ -77,13 +77,13 @@ The table compares the two sizings at tt (`make model`, model on the schematic c
 | node | wave length (um) | lumped length (um) | full wave, wave line (GHz) | Eq. (10), wave line (GHz) | full wave, lumped line (GHz) |
 |---|---|---|---|---|---|
 | stage 1 base | 146.5 | 154.1 | 57.6 | 59.3 | 56.1 |
-| stage 1 collector | 262.8 | 301.8 | 62.3 | 68.3 | 57.4 |
+| stage 1 collector | 261.7 | 300.1 | 62.3 | 68.2 | 57.5 |
 | stage 2 base | 94.3 | 94.7 | 61.1 | 61.9 | 60.9 |
-| stage 2 collector | 141.7 | 127.7 | 62.4 | 64.0 | 65.9 |
-| stage 3 base | 102.4 | 105.6 | 61.8 | 62.8 | 60.9 |
+| stage 2 collector | 141.3 | 127.3 | 62.4 | 64.0 | 65.9 |
+| stage 3 base | 102.5 | 105.6 | 61.8 | 62.8 | 60.8 |
 | stage 3 collector | 65.4 | 66.0 | 62.5 | 62.8 | 62.2 |
 
-The longest line (stage 1's collector, 263 um, beta l of 0.70 rad at 62.5 GHz) shows the effect most clearly. Eq. (10) places its node 9.6 % high, and a lumped-sized line lands the node 5 GHz low. The short lines on heavily loaded nodes differ by a few percent. In the whole chain the collector shunts keep every tank at low Q, so the two sizings move the chain's peak by only 1 GHz (`doc/lumped_vs_wave.png`, model).
+The longest line (stage 1's collector, 262 um, beta l of 0.70 rad at 62.5 GHz) shows the effect most clearly. Eq. (10) places its node 9.6 % high, and a lumped-sized line lands the node 5 GHz low. The short lines on heavily loaded nodes differ by a few percent. In the whole chain the collector shunts keep every tank at low Q, so the two sizings move the chain's peak by only 1 GHz (`doc/lumped_vs_wave.png`, model).
 
 ![lumped against wave sizing](doc/lumped_vs_wave.png)
 
@@ -105,13 +105,13 @@ Each code is held for 4 cycles of the 1 GHz clock. The now hold tracks vdet from
 
 ## Status
 
-Every row of the specification that the transistors can be judged on today is met at all five corners, except detector settling (code_settle). `signoff run` ends in SIGNOFF OPEN, and `signoff/pending` lists every unmet row with its figure and every part not built yet. The main open items are:
+Every row of the specification that the transistors can be judged on today is met at all five corners, except detector settling (code_settle), which is met at tt and ff only. `signoff run` ends in SIGNOFF OPEN, and `signoff/pending` lists every unmet row with its figure and every part not built yet. The main open items are:
 
 - The detector's slope at the slow corner's level (8.6 to 13.8 mV/dB against 20) and its settling after a falling step.
 - The comparator, which does not resolve at ss and ss_cold and takes 480 to 680 ps elsewhere against 200 ps. The search still finishes at every corner, because the gain is nearly flat across the codes.
 - The trim bank, which moves the gain peak by only about 1.3 GHz over 16 codes, so ss calibrates to code 0 and ff to code 15.
 - The model's peak-frequency row (the model chain reads several dB above the circuit, see `doc/design_notes.md`), the Verilator logic bench, the OpenROAD flow, the layout and the remaining planted faults.
 
-One planted circuit fault (`tests/faults/trim_unit_on_wrong_bit.patch`, a bank unit wired to the wrong bit) is caught by the trim bench. The design review and the tests or runs that cover it are in `doc/design_review.rst`.
+One planted circuit fault (`tests/faults/trim_bit3_multiplier.patch`, the bit 3 capacitor left with the multiplier of bit 2) is caught by the trim bench. The design review and the tests or runs that cover it are in `doc/design_review.rst`.
 
 Where the specification names a package, the one used here is the same (numpy, scipy, scikit-rf); matplotlib draws the plots and pytest runs the model tests.

@@ -27,12 +27,13 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 ## Trim bank
 
-- **Bit 3 stuck on.** With one inv_1 driving both the eight gates and the eight bias resistors of bit 3, code 8 read the same as code 0 (step_min_ff of -15.4 fF). The bias resistors pulled the driver toward the floating nodes, which sit at 0 V while the switches are on, and it latched. An inv_4 a bit worked with 21 kohm but latched again at ss_cold with 10 kohm, and a shared driver made the steps uneven (1.97 against 2.42 fF). Each unit now has its own inverter pair, and the steps are uniform.
+- **Bit 3 stuck on.** With one inv_1 driving both the eight gates and the eight bias resistors of bit 3, code 8 read the same as code 0 (step_min_ff of -15.4 fF). The bias resistors pulled the driver toward the floating nodes, which sit at 0 V while the switches are on, and it latched. An inv_4 a bit worked with 21 kohm but latched again at ss_cold with 10 kohm, and a shared driver made the steps uneven (1.97 against 2.42 fF). Each unit was then given its own inverter pair, and the steps became uniform.
+- **Cal runs over the CI time budget.** Each cal run took 546 to 719 s of analysis time, and the whole `signoff run` needed about 160 CPU minutes, far over the 30 minutes that CI aims at. A profile of the first 4 ns of the cal deck at tt showed that the 45 bank switches, their 45 bias resistors and the 90 per-unit inverters took 46 % of the load time, because every switch and resistor carries the 62.5 GHz swing of its collector. The bank is now written as one unit for each bit with m = 2^k (the same devices, 15 units on the chip), driven by a gate buffer and a separate bias inverter per bit. Gate and bias are driven in parallel from the bit, so the resistors no longer load the gate driver and the latch above cannot form. The trim bench at tt moved from 48.20 to 48.63 fF at code 0 and from 77.75 to 77.72 fF at code 15, with steps of 1.93 to 1.95 fF. The cal runs now take 277 to 368 s each. The faster gate drive also brought the settle bench at tt from 1.01 to 0.96 ns.
 
 ## Detector, holds and comparator
 
 - **Detector slope at the ss level.** At -19 dBm the base swing is about one thermal voltage, so the rectified current changes little per dB. The first cut (Nx=1, 200 ohm degeneration, 12 kohm load with a replica subtraction and a cascode) gave 2.8 mV/dB, then 9.8 mV/dB at ss. Three attempts on the second cut: a 5 kohm load with the replica returned at the cascode source (12.7 mV/dB at tt in a scratch level-step deck), a triode NMOS in the degeneration to compress the current (4.6 to 5.5 mV/dB, dropped) and a 4 kohm load (10.3 mV/dB). The detector bench now gives 8.6 to 13.8 mV/dB against 20. The next step is a second gain stage or a two-cell piecewise-log detector, because the -25 to -5 dBm range must still fit in about 0.4 V.
-- **Detector settling.** In the first cut the 12 kohm output node carried about 60 fF and the follower fell through a 2 kohm pull-down, so the largest step took over 1.45 ns. The second cut moved the filter ahead of the follower and gave it an active pull-down biased at about 20 uA with 300 fF on its gate node, after the first bias (7.5 uA, unbypassed) was kicked through the gate-drain capacitance and took 1 ns to recover. The power-up step now settles in 1.0 ns at tt, but the power-down step still recovers through the 5 kohm node with about 0.25 ns of time constant (attempts: a 4 kohm, 15 fF filter, a 4 kohm load, a smaller replica return). The settle bench gives 1.01 ns at tt and up to 1.55 ns at ss_cold against 1 ns.
+- **Detector settling.** In the first cut the 12 kohm output node carried about 60 fF and the follower fell through a 2 kohm pull-down, so the largest step took over 1.45 ns. The second cut moved the filter ahead of the follower and gave it an active pull-down biased at about 20 uA with 300 fF on its gate node, after the first bias (7.5 uA, unbypassed) was kicked through the gate-drain capacitance and took 1 ns to recover. The power-up step now settles in 1.0 ns at tt, but the power-down step still recovers through the 5 kohm node with about 0.25 ns of time constant (attempts: a 4 kohm, 15 fF filter, a 4 kohm load, a smaller replica return). The settle bench gave 1.01 ns at tt and up to 1.55 ns at ss_cold against 1 ns. With the second-cut trim drivers it gives 0.96 ns at tt and 1.49 ns at ss_cold. A saved-node rerun of the ss_cold settle deck shows two tails. After the 0 to 15 step every floating node is settled 0.5 ns after the edge, but c3 (the 5 kohm node) still rises with about 0.35 ns of time constant and sets the 1.45 ns. An AC probe of c3 in the detector alone at ss_cold puts its pole at 0.72 GHz (5.4 kohm against 41 fF), and at 3.35 GHz once the 4 kohm, 15 fF ripple filter is removed, so the filter and the follower gate behind it set the tail. Turning off the detector devices' self-heating moved the settle figure only from 1.487 to 1.472 ns. A faster node needs a lower load or a smaller filter, which the slope and ripple rows do not allow in this topology. After a step that turns a bit off, the bit's floating nodes recharge through their 10 kohm bias resistors with about 0.2 ns of time constant, starting about 0.45 ns after the edge, and the drain junction capacitance they carry moves the tank until they settle.
 - **Hold tracking.** With the first detector the now hold was 13.7 mV off after its 0.5 ns window, because vdet recovered from the charge sharing only through the 2 kohm pull-down. With the second detector the error is 0.57 mV for a falling and 1.48 mV for a rising 0.35 V step (scratch deck at tt). A 100 fF hold tracked worse, so the hold stays at 30 fF.
 - **Kickback left on the holds.** The PMOS pair moved the 30 fF holds by 0.15 to 0.27 V during the strobe and left 60 to 175 mV after reset, because the tail floated. A reset device on the tail brought the residue to 0.3 mV at tt. With a strobe every 4 ns at ff_hot the held value still drifts 18.9 mV over 70 ns.
 - **Threshold sign.** An 8 % wider inn device gave -7.3 mV, because the now hold opens on the same edge as the strobe. A three-inverter strobe delay brought it to -4 mV, and an inn device 12 % narrower gives +6.2 to +7.1 mV at tt but 3.5 to 3.8 mV at ff and ff_hot.
