@@ -27,16 +27,16 @@ Schematic figures from `signoff run signoff/vband.toml` as run by `.ci/run` on t
 | S21 at 62.5 GHz, calibrated code (dB) | at least 14 | 25.4 | 17.0 | 33.0 | 23.1 | 26.4 |
 | lowest S21, 59 to 66 GHz (dB) | at least 11 | 21.0 | 15.0 | 26.0 | 19.6 | 21.1 |
 | highest S11, 59 to 66 GHz (dB) | at most -7 (stretch -10) | -9.1 | -10.6 | -7.7 | -9.9 | -9.3 |
-| noise figure at 62.5 GHz (dB) | at most 8 (stretch 6) | 5.63 | 7.25 | 4.53 | 5.48 | 6.03 |
-| lowest Rollett K, 1 to 110 GHz, 16 codes | above 1 | 10.36 | 31.73 | 2.45 | 11.55 | 8.79 |
+| noise figure at 62.5 GHz (dB) | at most 8 (stretch 6) | 5.62 | 7.25 | 4.53 | 5.48 | 6.03 |
+| lowest Rollett K, 1 to 110 GHz, 16 codes | above 1 | 10.35 | 31.72 | 2.45 | 11.54 | 8.79 |
 | highest abs(delta), 1 to 110 GHz, 16 codes | below 1 | 0.982 | 0.982 | 0.983 | 0.982 | 0.983 |
 | peak offset at code 8 before trim (GHz) | reported | 1.25 | 0.00 | 2.50 | 0.25 | 2.50 |
 | power (mW) | at most 40 at tt | 23.1 |  |  |  |  |
-| tone gain after the on-chip search (dB) | at least 14 | 24.6 | 15.7 | 31.2 | 21.7 | 25.7 |
-| detector settling after a code step (ns) | at most 1 | 0.96 | 1.16 | 0.52 | 1.49 | 1.17 |
+| tone gain after the on-chip search (dB) | at least 14 | 24.6 | 15.7 | 31.2 | 21.7 | 25.8 |
+| detector settling after a code step (ns) | at most 1 | 0.96 | 1.10 | 0.53 | 1.49 | 1.17 |
 | lowest node conductance at a resonance (mS) | above 0 | 13.2 | 18.2 | 8.2 | 14.7 | 11.6 |
 
-Over 8 fixed-seed mismatch samples at tt the tone gain after the search runs from 21.7 to 25.6 dB (row function_mismatch, at least 14 dB). The detector settling row is met at tt and ff but not at ss, ss_cold and ff_hot, and stays on the pending list. The model's peak-frequency row, the logic bench and the flow are not built yet.
+Over 8 fixed-seed mismatch samples at tt the tone gain after the search runs from 21.8 to 25.6 dB (row function_mismatch, at least 14 dB). The detector settling row is met at tt and ff but not at ss, ss_cold and ff_hot, and stays on the pending list. The model's peak-frequency row, the logic bench and the flow are not built yet.
 
 ## Using it
 

@@ -28,7 +28,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 ## Trim bank
 
 - **Bit 3 stuck on.** With one inv_1 driving both the eight gates and the eight bias resistors of bit 3, code 8 read the same as code 0 (step_min_ff of -15.4 fF). The bias resistors pulled the driver toward the floating nodes, which sit at 0 V while the switches are on, and it latched. An inv_4 a bit worked with 21 kohm but latched again at ss_cold with 10 kohm, and a shared driver made the steps uneven (1.97 against 2.42 fF). Each unit was then given its own inverter pair, and the steps became uniform.
-- **Cal runs over the CI time budget.** Each cal run took 546 to 719 s of analysis time, and the whole `signoff run` needed about 160 CPU minutes, far over the 30 minutes that CI aims at. A profile of the first 4 ns of the cal deck at tt showed that the 45 bank switches, their 45 bias resistors and the 90 per-unit inverters took 46 % of the load time, because every switch and resistor carries the 62.5 GHz swing of its collector. The bank is now written as one unit for each bit with m = 2^k (the same devices, 15 units on the chip), driven by a gate buffer and a separate bias inverter per bit. Gate and bias are driven in parallel from the bit, so the resistors no longer load the gate driver and the latch above cannot form. The trim bench at tt moved from 48.20 to 48.63 fF at code 0 and from 77.75 to 77.72 fF at code 15, with steps of 1.93 to 1.95 fF. The cal runs now take 277 to 368 s each. The faster gate drive also brought the settle bench at tt from 1.01 to 0.96 ns.
+- **Cal runs over the CI time budget.** Each cal run took 546 to 719 s of analysis time, and the whole `signoff run` needed about 160 CPU minutes, far over the 30 minutes that CI aims at. A profile of the first 4 ns of the cal deck at tt showed that the 45 bank switches, their 45 bias resistors and the 90 per-unit inverters took 46 % of the load time, because every switch and resistor carries the 62.5 GHz swing of its collector. The bank is now written as one unit for each bit with m = 2^k (the same devices, 15 units on the chip), driven by a gate buffer and a separate bias inverter per bit. Gate and bias are driven in parallel from the bit, so the resistors no longer load the gate driver and the latch above cannot form. The trim bench at tt moved from 48.20 to 48.63 fF at code 0 and from 77.75 to 77.72 fF at code 15, with steps of 1.93 to 1.95 fF. The cal runs now take 241 to 354 s each. The faster gate drive also brought the settle bench at tt from 1.01 to 0.96 ns.
 
 ## Detector, holds and comparator
 
@@ -50,4 +50,4 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 - **Transient against .sp (R9).** The forced bench holds the best code from a 62.5 GHz AC search and runs a 4 ns trapezoidal transient at a 0.5 ps maximum step. At tt with code 7 (`signoff sim signoff/vband.toml forced --corner tt`, schematic) the transient gain at -45 dBm is 25.55 dB against 25.52 dB from the AC analysis, 0.03 dB apart. At the cal level of -35 dBm the same transient reads 0.37 dB lower. That difference is compression in the last stage, not integration error, so the cal gain carries it.
 - **First tt cal run.** Before the stage-1 shunt was lowered to 25 ohm, `signoff sim signoff/vband.toml cal --corner tt` calibrated to code 1 with cal_done high and a tone gain of 25.65 dB (schematic). Its transient took 647 s of analysis time while eight other simulations shared the machine.
-- **Cal CPU time.** In the `.ci/run` of this revision on a clean clone, the 13 cal runs (five corners and eight mismatch samples at tt, eight at a time on 8 cores) took 546 to 719 s of analysis time each, as ngspice reports in each run.log. The whole run took 23 minutes of wall time and 162 CPU minutes.
+- **Cal CPU time.** In the `.ci/run` of the revision with the per-unit trim drivers on a clean clone, the 13 cal runs (five corners and eight mismatch samples at tt, eight at a time on 8 cores) took 546 to 719 s of analysis time each, as ngspice reports in each run.log, and the whole run took 23 minutes of wall time and 162 CPU minutes. A CI run of that revision ended in SIGNOFF FAIL on the spec check after 61 minutes. The part of its log that was kept shows no failing item, so the cause is not established. A cal run that outlived the bench's 30-minute limit on a machine with less CPU than here would give that verdict. With the per-bit trim drivers the 13 cal runs took 241 to 354 s each in the clean-clone `.ci/run`, and the whole run took 11 minutes of wall time on 8 cores.
