@@ -1,4 +1,4 @@
-vband nodes: net admittance at every base and collector, codes 0, 8 and 15, 1 to 110 GHz
+vband nodes: net admittance at every base and collector, all 16 codes, 1 to 110 GHz
 .include $ROOT/circuits/vband_top.sp
 .param code=8 probe=1
 
@@ -26,7 +26,7 @@ let gmin = 1e3
 let worst_code = -1
 let worst_node = -1
 let worst_f = 0
-foreach c 0 8 15
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $c
   let n = 1
   while n < 7

@@ -26,7 +26,7 @@ The plan was reviewed before any circuit was designed, against the specification
      - One 200 ps detector pole leaves 2 to 12 mV of 62.5 GHz ripple, so settling to 1 mV is never reached, and the largest steps need 1.1 to 1.4 ns.
      - high
      - Two output poles of at most 100 ps each, ripple at most 0.3 mV, settling judged with the holds and comparator as load.
-     - settle bench (code_settle, ripple printed) and detector bench. Open: settling takes up to 1.55 ns at ss_cold, ripple is 0.32 mV at ff.
+     - settle bench (code_settle, ripple printed) and detector bench. Open: settling is met at tt and ff but takes up to 1.49 ns at ss_cold, and ripple is 0.32 mV at ff.
    * - R4
      - sg13_lv switches have Ron times Coff of about 0.5 ps, so with on-state Q of 15 the bank reaches only about 3 GHz each way.
      - high
@@ -76,4 +76,4 @@ The plan was reviewed before any circuit was designed, against the specification
      - Rollett K at the ports cannot reveal an oscillation inside the chain, and a gain taken from the output amplitude can be raised by one.
      - high
      - The cal gain is the 62.5 GHz Fourier component of the output. The net admittance at every base and collector, with the real terminations, must have positive conductance at each parallel resonance.
-     - cal bench, and the nodes bench at every corner (row node_conductance, lowest 8.2 mS at ff). Open: the nodes bench covers codes 0, 8 and 15, not all 16.
+     - cal bench, and the nodes bench at every corner and all 16 codes (row node_conductance, lowest 8.2 mS at ff, code 9).

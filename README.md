@@ -34,7 +34,7 @@ Schematic figures from `signoff run signoff/vband.toml` as run by `.ci/run` on t
 | power (mW) | at most 40 at tt | 23.1 |  |  |  |  |
 | tone gain after the on-chip search (dB) | at least 14 | 24.6 | 15.7 | 31.2 | 21.7 | 25.8 |
 | detector settling after a code step (ns) | at most 1 | 0.96 | 1.10 | 0.53 | 1.49 | 1.17 |
-| lowest node conductance at a resonance (mS) | above 0 | 13.2 | 18.2 | 8.2 | 14.7 | 11.6 |
+| lowest node conductance at a resonance, 16 codes (mS) | above 0 | 13.2 | 18.2 | 8.2 | 14.7 | 11.6 |
 
 Over 8 fixed-seed mismatch samples at tt the tone gain after the search runs from 21.8 to 25.6 dB (row function_mismatch, at least 14 dB). The detector settling row is met at tt and ff but not at ss, ss_cold and ff_hot, and stays on the pending list. The model's peak-frequency row, the logic bench and the flow are not built yet.
 
