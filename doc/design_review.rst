@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was designed, against the specification
      - A single-tone search pulls every collector tank to 62.5 GHz, so the stagger collapses and the band edges fall at ss.
      - high
      - Every collector line resonates at 62.5 GHz at code 8 and the stagger is carried by the base lines.
-     - Line sizing (``make model``) and sparam at every corner, with the band judged at the calibrated code. tt calibrates to code 7.
+     - Line sizing (``make model``) and sparam at every corner, with the band judged at the calibrated code. The sparam search picks code 6 at tt.
    * - R7
      - A 180:1 mirror from 100 uA also feeds three bases, so the stage current runs from -34 % to -10 % with beta, and the reference does not track self-heating.
      - high
