@@ -51,3 +51,4 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Transient against .sp (R9).** The forced bench holds the best code from a 62.5 GHz AC search and runs a 4 ns trapezoidal transient at a 0.5 ps maximum step. At tt with code 7 (`signoff sim signoff/vband.toml forced --corner tt`, schematic) the transient gain at -45 dBm is 25.55 dB against 25.52 dB from the AC analysis, 0.03 dB apart. At the cal level of -35 dBm the same transient reads 0.37 dB lower. That difference is compression in the last stage, not integration error, so the cal gain carries it.
 - **First tt cal run.** Before the stage-1 shunt was lowered to 25 ohm, `signoff sim signoff/vband.toml cal --corner tt` calibrated to code 1 with cal_done high and a tone gain of 25.65 dB (schematic). Its transient took 647 s of analysis time while eight other simulations shared the machine.
 - **Cal CPU time.** In the `.ci/run` of the revision with the per-unit trim drivers on a clean clone, the 13 cal runs (five corners and eight mismatch samples at tt, eight at a time on 8 cores) took 546 to 719 s of analysis time each, as ngspice reports in each run.log, and the whole run took 23 minutes of wall time and 162 CPU minutes. A CI run of that revision ended in SIGNOFF FAIL on the spec check after 61 minutes, and the part of its log that was kept shows no failing item. With the per-bit trim drivers the 13 cal runs took 234 to 329 s each in the clean-clone `.ci/run`, and the whole run took 14 minutes of wall time on 6 cores. The same revision, run by `signoff run -j 8` pinned to two cores, ended in SIGNOFF FAIL after 51 minutes, because four of the eight mismatch cal runs had not finished within the bench's 30-minute limit, while the cal runs that started first took 1104 to 1470 s. That is the likeliest cause of the CI failure. The cal bench now allows 60 minutes a run, and the same two-core run of the final revision ended in SIGNOFF OPEN after 49 minutes, with every cal run finished in 1134 to 1559 s. That is still over the 30 minutes that CI aims at on such a machine.
+- **Cal run time hangs on numerics.** Writing the bank switch's junction geometry once as .param expressions, the same values, left the trim bench unchanged to every printed digit, but the ff cal run of a clean-clone `.ci/run` was still computing after 19 minutes instead of about 5.5, on an otherwise idle machine. The change was withdrawn, and the cause, most likely a different time-step path at ff, is not found yet. A cal run's time can therefore jump with changes that do not alter the circuit, which the 60-minute limit covers only in part.
