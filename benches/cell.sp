@@ -1,5 +1,11 @@
-vband cell: one gain cell with its lines and trim bank at code 8, available gain at 62.5 GHz
-* Stage 2 of the chain, with its own bias block and the stage's line lengths.
+vband cell: each stage's gain cell with its lines, shunt and trim bank at code 8, available gain at 62.5 GHz
+* The one drawn cell serves all three stages. Each stage's shunt and line lengths are those
+* of vband_top, and the lowest of the three gains is the figure.
+
+.param stage=1
+.param rsl={stage == 1 ? 0.5u : (stage == 2 ? 1.67u : 1.64u)}
+.param lbase={stage == 1 ? 146.5u : (stage == 2 ? 94.3u : 102.5u)}
+.param lcoll={stage == 1 ? 261.7u : (stage == 2 ? 141.3u : 65.4u)}
 
 * SUPPLY AND REFERENCE
 vsup vcc 0 {vdd}
@@ -10,10 +16,13 @@ rvb1 vb1 0 1meg
 rvb3 vb3 0 1meg
 
 * CELL
-xcell in c b bc c cc vb2 vcc 0 vband_gain_cell nx=6 cw=7u cl=7u rsl=1.67u
-xlb b bc vband_line z0=80 len=94.3u eps=4.1 q=15
-xlc c cc vband_line z0=80 len=141.3u eps=4.1 q=15
-xtrim c t0 t1 t2 t3 vcc 0 vband_trim_bank
+xcell in c b bc cc vb2 0 vband_gain_cell
+rcv vcc cc 0.5
+xrsh c cc 0 rppd w=8u l={rsl} b=0
+xlb b bc vband_line z0=80 len={lbase} eps=4.1 q=15
+xlc c cc vband_line z0=80 len={lcoll} eps=4.1 q=15
+xtrim c g0 g1 g2 g3 s0 s1 s2 s3 0 vband_trim_bank
+xdrive t0 t1 t2 t3 g0 g1 g2 g3 s0 s1 s2 s3 vcc 0 vband_trim_drive
 vt3 t3 0 {vdd}
 vt2 t2 0 0
 vt1 t1 0 0
@@ -27,16 +36,31 @@ vp2 out 0 dc 0 ac 1 portnum 2 z0 50
 
 .control
 set num_threads=1
-op
-let ic_ma = -1000*i(vsup)
-sp lin 1 62.5e9 62.5e9
-let delta = s_1_1*s_2_2 - s_1_2*s_2_1
-let k = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(delta)^2)/(2*mag(s_1_2*s_2_1))
-* maximum available gain, conjugate terminations, valid while K > 1
-let msg_db = 10*log10(mag(s_2_1)/mag(s_1_2))
-let mag_db = msg_db + 10*log10(k - sqrt(k^2 - 1))
+let gains = vector(3)
+let kvalues = vector(3)
+let n = 1
+while n <= 3
+  alterparam stage = $&n
+  reset
+  sp lin 1 62.5e9 62.5e9
+  let delta = s_1_1*s_2_2 - s_1_2*s_2_1
+  let k = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(delta)^2)/(2*mag(s_1_2*s_2_1))
+  let msg = 10*log10(mag(s_2_1)/mag(s_1_2))
+* maximum available gain where K > 1, else the maximum stable gain
+  let gain = msg
+  if k > 1
+    let gain = msg + 10*log10(k - sqrt(k^2 - 1))
+  end
+  let const.gains[n - 1] = gain
+  let const.kvalues[n - 1] = k
+  echo "stage $&n gain $&gain dB K $&k"
+  destroy
+  let n = n + 1
+end
+setplot const
+let mag_db = vecmin(gains)
+let k_min = vecmin(kvalues)
 echo "mag_db = $&mag_db"
-echo "msg_db = $&msg_db"
-echo "k = $&k"
+echo "k_min = $&k_min"
 .endc
 .end

@@ -4,20 +4,17 @@ vband_trim_bank capacitance and Q at 62.5 GHz over all codes
 vsupply vcc 0 {vdd}
 
 * CODE
-* Bits reach the bank through kit buffers at full logic levels.
+* Bits reach the bank through its kit drivers at full logic levels.
 vbit0 bit0 0 {vdd * (floor(code / 1) - 2 * floor(code / 2))}
 vbit1 bit1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 vbit2 bit2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
 vbit3 bit3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
-xbuf0 c0 bit0 vcc 0 sg13g2_buf_1
-xbuf1 c1 bit1 vcc 0 sg13g2_buf_1
-xbuf2 c2 bit2 vcc 0 sg13g2_buf_1
-xbuf3 c3 bit3 vcc 0 sg13g2_buf_1
+xdrive bit0 bit1 bit2 bit3 g0 g1 g2 g3 s0 s1 s2 s3 vcc 0 vband_trim_drive
 
 * BANK AND PROBE
 * The bias resistor and probe are repeated without the bank, and that admittance
 * is subtracted to leave the bank alone.
-xbank node c0 c1 c2 c3 vcc 0 vband_trim_bank
+xbank node g0 g1 g2 g3 s0 s1 s2 s3 0 vband_trim_bank
 xrfeed vcc node 0 rppd w=0.5u l=20u b=0
 cblock node probe 1n
 vprobe probe 0 dc 0 ac 1

@@ -5,9 +5,27 @@
 xcin0 rf_in in1 gnd cap_rfcmim w=7u l=7u wfeed=5u                 ; series with stage 1's own coupler, sets the input L-match
 
 * STAGES
-xcell1 in1 c1 b1 bc1 c1 cc1 vb1 vcc gnd vband_gain_cell nx=6 cw=7u cl=7u rsl=0.5u   ; 25 ohm shunt, least Miller on the input match
-xcell2 c1 c2 b2 bc2 c2 cc2 vb2 vcc gnd vband_gain_cell nx=6 cw=7u cl=7u rsl=1.67u    ; 63 ohm shunt
-xcell3 c2 c3 b3 bc3 c3 cc3 vb3 vcc gnd vband_gain_cell nx=6 cw=7u cl=7u rsl=1.64u    ; 62 ohm shunt
+xcell1 in1 c1 b1 bc1 cc1 vb1 gnd vband_gain_cell
+xcell2 c1 c2 b2 bc2 cc2 vb2 gnd vband_gain_cell
+xcell3 c2 c3 b3 bc3 cc3 vb3 gnd vband_gain_cell
+rcv1 vcc cc1 0.5                                                   ; wire-load estimate, supply strap
+rcv2 vcc cc2 0.5                                                   ; wire-load estimate, supply strap
+rcv3 vcc cc3 0.5                                                   ; wire-load estimate, supply strap
+
+* COLLECTOR SHUNTS
+* Each loads its collector so the Miller feedback through Cbc leaves K well above 1. It sits
+* across the line, hot end to cold end, so it carries no DC.
+xrsh1 c1 cc1 gnd rppd w=8u l=0.5u b=0                              ; 25 ohm, least Miller on the input match
+xrsh2 c2 cc2 gnd rppd w=8u l=1.67u b=0                             ; 63 ohm
+xrsh3 c3 cc3 gnd rppd w=8u l=1.64u b=0                             ; 62 ohm
+
+* CORE TO LINE TAPS
+cwb1 b1 gnd 1f                                                     ; wire-load estimate
+cwc1 c1 gnd 2f                                                     ; wire-load estimate, line and shunt
+cwb2 b2 gnd 1f                                                     ; wire-load estimate
+cwc2 c2 gnd 2f                                                     ; wire-load estimate, line and shunt
+cwb3 b3 gnd 1f                                                     ; wire-load estimate
+cwc3 c3 gnd 2f                                                     ; wire-load estimate, line and shunt
 
 * LINES
 xlb1 b1 bc1 vband_line z0=80 len=146.5u eps=4.1 q=15
@@ -18,9 +36,12 @@ xlb3 b3 bc3 vband_line z0=80 len=102.5u eps=4.1 q=15
 xlc3 c3 cc3 vband_line z0=80 len=65.4u eps=4.1 q=15
 
 * TRIM BANKS
-xtrim1 c1 t0 t1 t2 t3 vcc gnd vband_trim_bank
-xtrim2 c2 t0 t1 t2 t3 vcc gnd vband_trim_bank
-xtrim3 c3 t0 t1 t2 t3 vcc gnd vband_trim_bank
+xtrim1 c1 g10 g11 g12 g13 s10 s11 s12 s13 gnd vband_trim_bank
+xtrim2 c2 g20 g21 g22 g23 s20 s21 s22 s23 gnd vband_trim_bank
+xtrim3 c3 g30 g31 g32 g33 s30 s31 s32 s33 gnd vband_trim_bank
+xdrive1 t0 t1 t2 t3 g10 g11 g12 g13 s10 s11 s12 s13 vcc gnd vband_trim_drive
+xdrive2 t0 t1 t2 t3 g20 g21 g22 g23 s20 s21 s22 s23 vcc gnd vband_trim_drive
+xdrive3 t0 t1 t2 t3 g30 g31 g32 g33 s30 s31 s32 s33 vcc gnd vband_trim_drive
 
 * OUTPUT
 xcout c3 rf_out gnd cap_rfcmim w=10u l=10u wfeed=5u                ; DC block into the 50 ohm load

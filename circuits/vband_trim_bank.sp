@@ -1,56 +1,38 @@
-.subckt vband_trim_bank node c0 c1 c2 c3 vcc gnd
+.subckt vband_trim_bank node gate0 gate1 gate2 gate3 bias0 bias1 bias2 bias3 gnd
+* Bit k is 2^k unit capacitors on one floating node, one switch of 2^k times eight fingers
+* and one bias resistor of 2^k times the unit width. The drivers are in vband_trim_drive.
+* An off bit's floating node is held at vcc through its resistor, an on bit's at ground,
+* so no static current flows.
 
-* UNIT SIZE
-* Capacitor area and switch width both follow unit_scale, so the on-state Q and the
-* on/off ratio hold when the bank is rescaled.
-.param unit_scale = 1
-.param cap_side = {1.80e-6 * sqrt(unit_scale)}
-.param finger_w = {2.03e-6 * unit_scale}
+* BIT 0, 1 UNIT
+xcap0_0 node float0 cap_cmim w=1.8u l=1.8u                ; 4.9 fF, a 2 fF step at 62.5 GHz
+xswitch0 float0 gate0 gnd gnd sg13_lv_nmos w=16.24u l=0.13u ng=8 ad=3.0856p pd=19.28u as=3.6946p ps=23.94u ; on-state Q 9.7 or more at every corner
+xrbias0 float0 bias0 gnd rppd w=0.5u l=20u b=0 ; 10 kohm, off node at 90 % of vcc 1 ns after turn-off at ss_cold
 
-* UNITS
-* Bit k is 2^k identical units, written once with m = 2^k. Each unit is a 4.9 fF cap_cmim
-* from the collector to its own floating node, a switch to ground and a 10 kohm bias resistor.
-* The bias inverter holds an off unit's floating node at vcc and pulls it to ground when the
-* unit is on, so no static current flows. The gate buffer and the bias inverter are driven
-* from the bit in parallel. Bias and gate must not be chained through one inverter, because
-* the bias resistors then load the gate driver's input and an on bit latches on.
+* BIT 1, 2 UNITS
+xcap1_0 node float1 cap_cmim w=1.8u l=1.8u
+xcap1_1 node float1 cap_cmim w=1.8u l=1.8u
+xswitch1 float1 gate1 gnd gnd sg13_lv_nmos w=32.48u l=0.13u ng=16 ad=6.1712p pd=38.56u as=6.7802p ps=43.22u
+xrbias1 float1 bias1 gnd rppd w=1u l=20u b=0
 
-* bit 0, 1 unit
-xgate0 gate0 c0 vcc gnd sg13g2_buf_1 ; one 16 um gate, drive doubles with each bit
-xbias0 bias0 c0 vcc gnd sg13g2_inv_1 ; one 10 kohm load, drive doubles with each bit
-xcap0 node float0 cap_cmim w={cap_side} l={cap_side} m=1 ; 4.9 fF, a 2 fF step at 62.5 GHz
-xswitch0 float0 gate0 gnd gnd sg13_lv_nmos w={8 * finger_w} l=0.13u ng=8 ad={4 * 0.38e-6 * finger_w} pd={8 * (finger_w + 0.38e-6)} as={(2 * 0.34e-6 + 3 * 0.38e-6) * finger_w} ps={4 * (finger_w + 0.34e-6) + 6 * (finger_w + 0.38e-6)} m=1 ; on-state Q 9.7 or more at every corner, against 8
-xrbias0 float0 bias0 gnd rppd w=0.5u l=20u b=0 m=1 ; off node at 90 % of vcc 1 ns after turn-off at ss_cold
-cwfloat0 float0 gnd 0.3f m=1 ; wire-load estimate
-cwgate0 gate0 gnd 2f ; wire-load estimate
+* BIT 2, 4 UNITS
+xcap2_0 node float2 cap_cmim w=1.8u l=1.8u
+xcap2_1 node float2 cap_cmim w=1.8u l=1.8u
+xcap2_2 node float2 cap_cmim w=1.8u l=1.8u
+xcap2_3 node float2 cap_cmim w=1.8u l=1.8u
+xswitch2 float2 gate2 gnd gnd sg13_lv_nmos w=64.96u l=0.13u ng=32 ad=12.3424p pd=77.12u as=12.9514p ps=81.78u
+xrbias2 float2 bias2 gnd rppd w=2u l=20u b=0
 
-* bit 1, 2 units
-xgate1 gate1 c1 vcc gnd sg13g2_buf_2
-xbias1 bias1 c1 vcc gnd sg13g2_inv_2
-xcap1 node float1 cap_cmim w={cap_side} l={cap_side} m=2
-xswitch1 float1 gate1 gnd gnd sg13_lv_nmos w={8 * finger_w} l=0.13u ng=8 ad={4 * 0.38e-6 * finger_w} pd={8 * (finger_w + 0.38e-6)} as={(2 * 0.34e-6 + 3 * 0.38e-6) * finger_w} ps={4 * (finger_w + 0.34e-6) + 6 * (finger_w + 0.38e-6)} m=2
-xrbias1 float1 bias1 gnd rppd w=0.5u l=20u b=0 m=2
-cwfloat1 float1 gnd 0.3f m=2 ; wire-load estimate
-cwgate1 gate1 gnd 4f ; wire-load estimate
-
-* bit 2, 4 units
-xgate2 gate2 c2 vcc gnd sg13g2_buf_4
-xbias2 bias2 c2 vcc gnd sg13g2_inv_4
-xcap2 node float2 cap_cmim w={cap_side} l={cap_side} m=4
-xswitch2 float2 gate2 gnd gnd sg13_lv_nmos w={8 * finger_w} l=0.13u ng=8 ad={4 * 0.38e-6 * finger_w} pd={8 * (finger_w + 0.38e-6)} as={(2 * 0.34e-6 + 3 * 0.38e-6) * finger_w} ps={4 * (finger_w + 0.34e-6) + 6 * (finger_w + 0.38e-6)} m=4
-xrbias2 float2 bias2 gnd rppd w=0.5u l=20u b=0 m=4
-cwfloat2 float2 gnd 0.3f m=4 ; wire-load estimate
-cwgate2 gate2 gnd 8f ; wire-load estimate
-
-* bit 3, 8 units
-xgate3 gate3 c3 vcc gnd sg13g2_buf_8
-xbias3 bias3 c3 vcc gnd sg13g2_inv_8
-xcap3 node float3 cap_cmim w={cap_side} l={cap_side} m=8
-xswitch3 float3 gate3 gnd gnd sg13_lv_nmos w={8 * finger_w} l=0.13u ng=8 ad={4 * 0.38e-6 * finger_w} pd={8 * (finger_w + 0.38e-6)} as={(2 * 0.34e-6 + 3 * 0.38e-6) * finger_w} ps={4 * (finger_w + 0.34e-6) + 6 * (finger_w + 0.38e-6)} m=8
-xrbias3 float3 bias3 gnd rppd w=0.5u l=20u b=0 m=8
-cwfloat3 float3 gnd 0.3f m=8 ; wire-load estimate
-cwgate3 gate3 gnd 16f ; wire-load estimate
-
-cwnode node gnd 2f ; wire-load estimate
+* BIT 3, 8 UNITS
+xcap3_0 node float3 cap_cmim w=1.8u l=1.8u
+xcap3_1 node float3 cap_cmim w=1.8u l=1.8u
+xcap3_2 node float3 cap_cmim w=1.8u l=1.8u
+xcap3_3 node float3 cap_cmim w=1.8u l=1.8u
+xcap3_4 node float3 cap_cmim w=1.8u l=1.8u
+xcap3_5 node float3 cap_cmim w=1.8u l=1.8u
+xcap3_6 node float3 cap_cmim w=1.8u l=1.8u
+xcap3_7 node float3 cap_cmim w=1.8u l=1.8u
+xswitch3 float3 gate3 gnd gnd sg13_lv_nmos w=129.92u l=0.13u ng=64 ad=24.6848p pd=154.24u as=25.2938p ps=158.90u
+xrbias3 float3 bias3 gnd rppd w=4u l=20u b=0
 
 .ends vband_trim_bank

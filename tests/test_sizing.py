@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -55,10 +57,17 @@ def test_extraction_has_all_parts(parts):
     assert len(parts["cells"]) == 3
 
 
-def test_cell_bench_is_stage_2():
-    # the cell bench copies stage 2 of vband_top; it must follow every re-sizing
-    bench = top.instances(top.ROOT / "benches" / "cell.sp")
-    written = top.stage(2)
-    assert bench["xcell"] == written["cell"]
-    assert bench["xlb"] == written["base"]
-    assert bench["xlc"] == written["collector"]
+def _bench_choices(name):
+    # ".param rsl={stage == 1 ? 0.5u : (stage == 2 ? 1.67u : 1.64u)}" gives the three values in order
+    text = (top.ROOT / "benches" / "cell.sp").read_text()
+    match = re.search(rf"^\.param {name}=\{{(.*)\}}$", text, re.MULTILINE)
+    assert match, f"cell bench has no .param {name}"
+    return re.findall(r"\?\s*([0-9.]+u)", match.group(1)) + re.findall(r":\s*([0-9.]+u)\)", match.group(1))
+
+
+def test_cell_bench_follows_every_stage():
+    # the cell bench repeats each stage's shunt and lines of vband_top; it must follow every re-sizing
+    written = [top.stage(k) for k in (1, 2, 3)]
+    assert _bench_choices("rsl") == [stage["shunt"]["l"] for stage in written]
+    assert _bench_choices("lbase") == [stage["base"]["len"] for stage in written]
+    assert _bench_choices("lcoll") == [stage["collector"]["len"] for stage in written]

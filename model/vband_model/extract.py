@@ -8,10 +8,10 @@ TRIM_CODE = 8  # code at which every collector is sized
 F_START, F_STOP, F_POINTS = 1e9, 110e9, 110
 
 def _cell(k, probed, stages):
-    w, l = stages["coupler"][k]
-    nx, shunt = stages["nx"][k], stages["shunt"][k]
-    lines = [f"xcell{k} cin{k} cout{k} cb{k} bcold{k} cout{k} ccold{k} vb{k + 1} vcc 0 vband_gain_cell "
-             f"nx={nx} cw={w} cl={l} rsl={shunt}",
+    w, l = stages["shunt"][k]
+    lines = [f"xcell{k} cin{k} cout{k} cb{k} bcold{k} ccold{k} vb{k + 1} 0 vband_gain_cell",
+             f"rcv{k} vcc ccold{k} 0.5",
+             f"xrsh{k} cout{k} ccold{k} 0 rppd w={w} l={l} b=0",
              f"lbch{k} bcold{k} cb{k} 1",
              f"lcch{k} ccold{k} cout{k} 1",
              f"rcin{k} cin{k} 0 1meg"]
@@ -33,7 +33,8 @@ roa oa 0 1meg
 rob ob 0 1meg
 v1 oa 0 dc 0 ac 1 portnum 1 z0 50
 v2 ob 0 dc 0 ac 1 portnum 2 z0 50
-xtrim tnode tc0 tc1 tc2 tc3 vcc 0 vband_trim_bank
+xtrim tnode tg0 tg1 tg2 tg3 ts0 ts1 ts2 ts3 0 vband_trim_bank
+xdrive tc0 tc1 tc2 tc3 tg0 tg1 tg2 tg3 ts0 ts1 ts2 ts3 vcc 0 vband_trim_drive
 {code}
 ltch vcc tnode 1
 cbk3 p3 tnode 1
@@ -54,7 +55,7 @@ def deck(corner_name, part, code_value=TRIM_CODE):
     """part is 0, 1 or 2 (that cell probed, the others terminated) or 'passives'."""
     stages = top.stages()
     if part == "passives":
-        body, ports, blocks = _passives(stages, code_value), 6, ("vband_trim_bank", "vband_detector", "vband_bias")
+        body, ports, blocks = _passives(stages, code_value), 6, ("vband_trim_bank", "vband_trim_drive", "vband_detector", "vband_bias")
     else:
         body = "".join(_cell(k, k == part, stages) for k in range(3))
         ports, blocks = 3, ("vband_gain_cell", "vband_bias")

@@ -31,23 +31,21 @@ def instances(path=TOP):
 
 
 def stage(k, path=TOP):
-    """Raw parameters of stage k's cell and lines (k from 1), as written."""
+    """Raw parameters of stage k's collector shunt and lines (k from 1), as written."""
     table = instances(path)
-    return {"cell": table[f"xcell{k}"], "base": table[f"xlb{k}"], "collector": table[f"xlc{k}"]}
+    return {"shunt": table[f"xrsh{k}"], "base": table[f"xlb{k}"], "collector": table[f"xlc{k}"]}
 
 
 def stages(path=TOP):
-    """Per stage: nx, coupler w and l, shunt length; plus the two outer couplers."""
+    """Per stage: collector shunt w and l; plus the two outer couplers."""
     table = instances(path)
-    need = ["xcin0", "xcout"] + [f"xcell{k}" for k in (1, 2, 3)]
+    need = ["xcin0", "xcout"] + [f"xrsh{k}" for k in (1, 2, 3)]
     missing = [name for name in need if name not in table]
     if missing:
         raise ValueError(f"vband_top has no {', '.join(missing)}")
-    cells = [table[f"xcell{k}"] for k in (1, 2, 3)]
+    shunts = [table[f"xrsh{k}"] for k in (1, 2, 3)]
     return {
-        "nx": [int(cell["nx"]) for cell in cells],
-        "coupler": [(cell["cw"], cell["cl"]) for cell in cells],
-        "shunt": [cell["rsl"] for cell in cells],
+        "shunt": [(shunt["w"], shunt["l"]) for shunt in shunts],
         "input_coupler": (table["xcin0"]["w"], table["xcin0"]["l"]),
         "output_coupler": (table["xcout"]["w"], table["xcout"]["l"]),
     }
