@@ -2,6 +2,10 @@ CORNER ?= tt
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/vband.toml
+CORE_CONFIG := signoff/vband_core.toml
+DRAWN := vband_gain_cell vband_trim_bank
+GDS := $(DRAWN:%=build/gds/%.gds)
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORNERS := $(shell $(PYTHON) -c "import tomllib; print(' '.join(c['name'] for c in tomllib.load(open('signoff/vband.limits.toml','rb'))['corner']))")
 SETUP := build/.setup
 
@@ -9,7 +13,7 @@ export PYTHONPATH := $(CURDIR)/model
 
 include tb/logic.mk
 
-.PHONY: setup tables model bench cal test model-test layout datasheet check-corner clean
+.PHONY: setup tables model bench cal test model-test gds layout layout-png datasheet check-corner clean
 
 # SET-UP
 $(SETUP): requirements.txt
@@ -34,21 +38,37 @@ model-test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 # BENCHES AT ONE CORNER
-bench: $(SETUP) check-corner
+bench: $(SETUP) check-corner gds
 	$(SIGNOFF) sim $(CONFIG) sparam --corner $(CORNER)
 	$(SIGNOFF) sim $(CONFIG) noise --corner $(CORNER)
 	$(SIGNOFF) sim $(CONFIG) nodes --corner $(CORNER)
 
-cal: $(SETUP) check-corner cosim
+cal: $(SETUP) check-corner cosim gds
 	$(SIGNOFF) sim $(CONFIG) cal --corner $(CORNER) --samples 0
 
+# LAYOUT
+# One KLayout script a drawn cell. gds only draws, so a layout fault can rebuild it quickly;
+# layout also runs DRC, LVS, extraction and the core benches on the extracted cells.
+build/gds/%.gds: layout/%.py
+	@mkdir -p $(@D)
+	$(KLAYOUT) -r $< -rd out=$@
+
+gds: $(GDS)
+
+layout: gds
+	$(SIGNOFF) run $(CORE_CONFIG)
+
+layout-png: gds
+	for cell in $(DRAWN); do $(KLAYOUT) -r layout/$$cell.py -rd out=build/gds/$$cell.gds -rd png=doc/$$cell.png; done
+
 # TESTS AND SIGN-OFF
-test: $(SETUP) cosim
+test: $(SETUP) cosim gds
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory logic-test
+	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
-layout datasheet:
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:
