@@ -13,7 +13,7 @@ export PYTHONPATH := $(CURDIR)/model
 
 include tb/logic.mk
 
-.PHONY: setup tables model bench cal test model-test gds layout layout-png datasheet check-corner clean
+.PHONY: setup tables model bench cal test model-test gds extracted layout layout-png crossings datasheet check-corner clean
 
 # SET-UP
 $(SETUP): requirements.txt
@@ -31,10 +31,10 @@ tables: $(SETUP)
 	$(PYTHON) benches/tables/make_tables.py
 
 # MODEL
-model: $(SETUP) check-corner
+model: $(SETUP) check-corner extracted
 	$(PYTHON) -m vband_model.sizing --corner $(CORNER) --plot doc/lumped_vs_wave.png
 
-model-test: $(SETUP)
+model-test: $(SETUP) extracted
 	$(PYTHON) -m pytest -q tests
 
 # BENCHES AT ONE CORNER
@@ -55,6 +55,13 @@ build/gds/%.gds: layout/%.py
 
 gds: $(GDS)
 
+# Magic's extraction of the drawn cells, which the model simulates. Magic gives every finger
+# of the bank's switches as a device of its own, 120 a bank, which slows the cal transient
+# several times over, so the benches take the bank with its fingers merged back.
+extracted: gds
+	$(SIGNOFF) extract $(CORE_CONFIG) -D trim_netlist=
+	$(PYTHON) layout/merge_fingers.py build/extracted/vband_trim_bank.spice build/extracted/merged/vband_trim_bank.spice
+
 layout: gds
 	$(SIGNOFF) run $(CORE_CONFIG)
 
@@ -62,7 +69,7 @@ layout-png: gds
 	for cell in $(DRAWN); do $(KLAYOUT) -r layout/$$cell.py -rd out=build/gds/$$cell.gds -rd png=doc/$$cell.png; done
 
 # TESTS AND SIGN-OFF
-test: $(SETUP) cosim gds
+test: $(SETUP) cosim extracted
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory logic-test
 	$(SIGNOFF) run $(CORE_CONFIG)
@@ -73,3 +80,16 @@ datasheet:
 
 clean:
 	rm -rf build
+
+# CROSSINGS
+# The shortest bench of each block at the corners that the ranges allow beyond the five,
+# run by hand outside CI. Results go in doc/design_notes.md.
+CROSSINGS := ff_hot_low ss_fast_passives ff_slow_passives
+BLOCK_BENCHES := cell trim bias detector comparator
+
+crossings: gds
+	@mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in $(BLOCK_BENCHES); do \
+	  $(SIGNOFF) sim tests/cases/crossings.toml $$bench --corner $$corner --samples 0 \
+	    > build/crossings/$$bench.$$corner.log 2>&1 || echo "$$bench at $$corner: no result"; \
+	  grep -E '^row ' build/crossings/$$bench.$$corner.log; done; done

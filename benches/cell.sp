@@ -4,8 +4,12 @@ vband cell: each stage's gain cell with its lines, shunt and trim bank at code 8
 
 .param stage=1
 .param rsl={stage == 1 ? 0.5u : (stage == 2 ? 1.67u : 1.64u)}
-.param lbase={stage == 1 ? 146.5u : (stage == 2 ? 94.3u : 102.5u)}
-.param lcoll={stage == 1 ? 261.7u : (stage == 2 ? 141.3u : 65.4u)}
+.param lbase={stage == 1 ? 129.0u : (stage == 2 ? 91.4u : 97.1u)}
+.param lcoll={stage == 1 ? 179.9u : (stage == 2 ? 117.1u : 59.9u)}
+
+* BLOCKS OUTSIDE THE DRAWN CORE
+.include $ROOT/circuits/vband_bias.sp
+.include $ROOT/circuits/vband_line.sp
 
 * SUPPLY AND REFERENCE
 vsup vcc 0 {vdd}
@@ -22,11 +26,15 @@ xrsh c cc 0 rppd w=8u l={rsl} b=0
 xlb b bc vband_line z0=80 len={lbase} eps=4.1 q=15
 xlc c cc vband_line z0=80 len={lcoll} eps=4.1 q=15
 xtrim c g0 g1 g2 g3 s0 s1 s2 s3 0 vband_trim_bank
-xdrive t0 t1 t2 t3 g0 g1 g2 g3 s0 s1 s2 s3 vcc 0 vband_trim_drive
-vt3 t3 0 {vdd}
-vt2 t2 0 0
-vt1 t1 0 0
-vt0 t0 0 0
+* code 8 at the bank's gate and bias pins, as its drivers hold it
+vg3 g3 0 {vdd}
+vg2 g2 0 0
+vg1 g1 0 0
+vg0 g0 0 0
+vs3 s3 0 0
+vs2 s2 0 {vdd}
+vs1 s1 0 {vdd}
+vs0 s0 0 {vdd}
 
 * PORTS
 rin in 0 1meg

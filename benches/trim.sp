@@ -4,21 +4,34 @@ vband_trim_bank capacitance and Q at 62.5 GHz over all codes
 vsupply vcc 0 {vdd}
 
 * CODE
-* Bits reach the bank through its kit drivers at full logic levels.
-vbit0 bit0 0 {vdd * (floor(code / 1) - 2 * floor(code / 2))}
-vbit1 bit1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
-vbit2 bit2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
-vbit3 bit3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
-xdrive bit0 bit1 bit2 bit3 g0 g1 g2 g3 s0 s1 s2 s3 vcc 0 vband_trim_drive
+* Gate and bias pins at the levels that the bank's drivers hold, through 100 ohm.
+.param bit0={floor(code / 1) - 2 * floor(code / 2)} bit1={floor(code / 2) - 2 * floor(code / 4)}
+.param bit2={floor(code / 4) - 2 * floor(code / 8)} bit3={floor(code / 8) - 2 * floor(code / 16)}
+vgate0 gd0 0 {vdd * bit0}
+vgate1 gd1 0 {vdd * bit1}
+vgate2 gd2 0 {vdd * bit2}
+vgate3 gd3 0 {vdd * bit3}
+vbias0 sd0 0 {vdd * (1 - bit0)}
+vbias1 sd1 0 {vdd * (1 - bit1)}
+vbias2 sd2 0 {vdd * (1 - bit2)}
+vbias3 sd3 0 {vdd * (1 - bit3)}
+rgate0 gd0 g0 100
+rgate1 gd1 g1 100
+rgate2 gd2 g2 100
+rgate3 gd3 g3 100
+rbias0 sd0 s0 100
+rbias1 sd1 s1 100
+rbias2 sd2 s2 100
+rbias3 sd3 s3 100
 
 * BANK AND PROBE
-* The bias resistor and probe are repeated without the bank, and that admittance
+* The feed resistor and probe are repeated without the bank, and that admittance
 * is subtracted to leave the bank alone.
 xbank node g0 g1 g2 g3 s0 s1 s2 s3 0 vband_trim_bank
-xrfeed vcc node 0 rppd w=0.5u l=20u b=0
+rfeed vcc node 10k
 cblock node probe 1n
 vprobe probe 0 dc 0 ac 1
-xrfeed_ref vcc node_ref 0 rppd w=0.5u l=20u b=0
+rfeed_ref vcc node_ref 10k
 cblock_ref node_ref probe_ref 1n
 vprobe_ref probe_ref 0 dc 0 ac 1
 

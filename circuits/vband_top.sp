@@ -2,7 +2,7 @@
 * Line lengths come from the wave-analysis sizing (make model), which reads the stage settings below.
 
 * INPUT MATCH
-xcin0 rf_in in1 gnd cap_rfcmim w=7u l=7u wfeed=5u                 ; series with stage 1's own coupler, sets the input L-match
+xcin0 rf_in in1 gnd cap_rfcmim w=9u l=9u wfeed=5u                 ; series with stage 1's own coupler, sets the input L-match
 
 * STAGES
 xcell1 in1 c1 b1 bc1 cc1 vb1 gnd vband_gain_cell
@@ -28,12 +28,12 @@ cwb3 b3 gnd 1f                                                     ; wire-load e
 cwc3 c3 gnd 2f                                                     ; wire-load estimate, line and shunt
 
 * LINES
-xlb1 b1 bc1 vband_line z0=80 len=146.5u eps=4.1 q=15
-xlc1 c1 cc1 vband_line z0=80 len=261.7u eps=4.1 q=15
-xlb2 b2 bc2 vband_line z0=80 len=94.3u eps=4.1 q=15
-xlc2 c2 cc2 vband_line z0=80 len=141.3u eps=4.1 q=15
-xlb3 b3 bc3 vband_line z0=80 len=102.5u eps=4.1 q=15
-xlc3 c3 cc3 vband_line z0=80 len=65.4u eps=4.1 q=15
+xlb1 b1 bc1 vband_line z0=80 len=129.0u eps=4.1 q=15
+xlc1 c1 cc1 vband_line z0=80 len=179.9u eps=4.1 q=15
+xlb2 b2 bc2 vband_line z0=80 len=91.4u eps=4.1 q=15
+xlc2 c2 cc2 vband_line z0=80 len=117.1u eps=4.1 q=15
+xlb3 b3 bc3 vband_line z0=80 len=97.1u eps=4.1 q=15
+xlc3 c3 cc3 vband_line z0=80 len=59.9u eps=4.1 q=15
 
 * TRIM BANKS
 xtrim1 c1 g10 g11 g12 g13 s10 s11 s12 s13 gnd vband_trim_bank

@@ -11,7 +11,7 @@ DESIGN = {
     "eps_eff": 4.1,  # effective permittivity
     "q": 15.0,  # line Q at 60 GHz
     "f_collector": 62.5e9,  # every collector at code 8
-    "f_base": (58.0e9, 61.3e9, 62.0e9),  # stagger on the bases, stage 1 set for the input match
+    "f_base": (59.8e9, 61.3e9, 62.0e9),  # stagger on the bases, stage 1 set for the input match
 }
 
 
@@ -148,7 +148,7 @@ def main(argv=None):
     f = parts["f"]
     band = (f >= 59e9) & (f <= 66e9)
     summary = {"corner": args.corner, "supply_ma": parts["supply_ma"]}
-    print(f"corner {args.corner}, supply {parts['supply_ma']:.2f} mA (schematic, model extraction)")
+    print(f"corner {args.corner}, supply {parts['supply_ma']:.2f} mA (extracted core, schematic blocks around it)")
     print("stage  line       wave um  lumped um  C node fF  full wave, wave line  Eq. 10, wave line  "
           "full wave, lumped line (GHz)")
     rows = []

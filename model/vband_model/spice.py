@@ -61,8 +61,22 @@ def header(name):
     return "\n".join(lines) + "\n"
 
 
+DRAWN = ("vband_gain_cell", "vband_trim_bank")
+EXTRACTED = ROOT / "build" / "extracted"
+
+
+def netlist(cell):
+    """A drawn cell's extracted netlist (make extracted), else the block's schematic."""
+    if cell in DRAWN:
+        path = EXTRACTED / f"{cell}.spice"
+        if not path.is_file():
+            raise RuntimeError(f"no extracted netlist of {cell}; run make extracted first")
+        return path.read_text()
+    return (ROOT / "circuits" / f"{cell}.sp").read_text()
+
+
 def cells(*names):
-    return "".join((ROOT / "circuits" / f"{cell}.sp").read_text() + "\n" for cell in names)
+    return "".join(netlist(cell) + "\n" for cell in names)
 
 
 def run(deck, outputs, workdir=None):
