@@ -34,10 +34,15 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 - **Detector slope at the ss level.** At -19 dBm the base swing is about one thermal voltage, so the rectified current changes little per dB. The first cut (Nx=1, 200 ohm degeneration, 12 kohm load with a replica subtraction and a cascode) gave 2.8 mV/dB, then 9.8 mV/dB at ss. Three attempts on the second cut: a 5 kohm load with the replica returned at the cascode source (12.7 mV/dB at tt in a scratch level-step deck), a triode NMOS in the degeneration to compress the current (4.6 to 5.5 mV/dB, dropped) and a 4 kohm load (10.3 mV/dB). The detector bench now gives 8.6 to 13.8 mV/dB against 20. The next step is a second gain stage or a two-cell piecewise-log detector, because the -25 to -5 dBm range must still fit in about 0.4 V.
 - **Detector settling.** In the first cut the 12 kohm output node carried about 60 fF and the follower fell through a 2 kohm pull-down, so the largest step took over 1.45 ns. The second cut moved the filter ahead of the follower and gave it an active pull-down biased at about 20 uA with 300 fF on its gate node, after the first bias (7.5 uA, unbypassed) was kicked through the gate-drain capacitance and took 1 ns to recover. The power-up step now settles in 1.0 ns at tt, but the power-down step still recovers through the 5 kohm node with about 0.25 ns of time constant (attempts: a 4 kohm, 15 fF filter, a 4 kohm load, a smaller replica return). The settle bench gave 1.01 ns at tt and up to 1.55 ns at ss_cold against 1 ns. With the second-cut trim drivers it gives 0.96 ns at tt and 1.49 ns at ss_cold. A saved-node rerun of the ss_cold settle deck shows two tails. After the 0 to 15 step every floating node is settled 0.5 ns after the edge, but c3 (the 5 kohm node) still rises with about 0.35 ns of time constant and sets the 1.45 ns. An AC probe of c3 in the detector alone at ss_cold puts its pole at 0.72 GHz (5.4 kohm against 41 fF), and at 3.35 GHz once the 4 kohm, 15 fF ripple filter is removed, so the filter and the follower gate behind it set the tail. Turning off the detector devices' self-heating moved the settle figure only from 1.487 to 1.472 ns. A faster node needs a lower load or a smaller filter, which the slope and ripple rows do not allow in this topology. After a step that turns a bit off, the bit's floating nodes recharge through their 10 kohm bias resistors with about 0.2 ns of time constant, starting about 0.45 ns after the edge, and the drain junction capacitance they carry moves the tank until they settle.
-- **Hold tracking.** With the first detector the now hold was 13.7 mV off after its 0.5 ns window, because vdet recovered from the charge sharing only through the 2 kohm pull-down. With the second detector the error is 0.57 mV for a falling and 1.48 mV for a rising 0.35 V step (scratch deck at tt). A 100 fF hold tracked worse, so the hold stays at 30 fF.
+- **Hold tracking.** With the first detector the now hold was 13.7 mV off after its 0.5 ns window, because vdet recovered from the charge sharing only through the 2 kohm pull-down. With the second detector the error is 0.57 mV for a falling and 1.48 mV for a rising 0.35 V step (scratch deck at tt). A 100 fF hold tracked worse, so the hold stays at 30 fF. A later scratch deck steps the tone so that vdet moves by about 0.34 V, waits 3.5 ns for the detector to settle and lets the now hold track for 0.5 ns. It left 3.4 mV on a falling and 1.5 mV on a rising step at tt, 44.5 and 10.0 mV at ss_cold, and 1.6 and 1.2 mV at ff_hot, where the step is only 0.27 V. At ss_cold the falling step is most likely slew-limited by the follower's pull-down (about 20 uA into 32 fF is 0.6 V/ns), which was not confirmed.
 - **Kickback left on the holds.** The PMOS pair moved the 30 fF holds by 0.15 to 0.27 V during the strobe and left 60 to 175 mV after reset, because the tail floated. A reset device on the tail brought the residue to 0.3 mV at tt. With a strobe every 4 ns at ff_hot the held value still drifts 18.9 mV over 70 ns.
 - **Threshold sign.** An 8 % wider inn device gave -7.3 mV, because the now hold opens on the same edge as the strobe. A three-inverter strobe delay brought it to -4 mV, and an inn device 12 % narrower gives +6.2 to +7.1 mV at tt but 3.5 to 3.8 mV at ff and ff_hot.
 - **Comparator at ss and ss_cold.** Kickback lifts both holds by about 0.3 V at ss_cold, which starves the PMOS pair, and the latch stalls at 0.5 to 0.6 V. At 1.14 V and -20 C the cross-coupled pair draws 16 uA at mid-rail against 57 uA at tt, so regeneration takes 500 to 700 ps. A static preamplifier in front of the latch decided correctly at ss_cold in the comparator bench (6.7 mV, 770 ps) but made three wrong decisions at tt, because its 47 fF input gates couple the two 30 fF holds through the common source. It was not adopted. Latch resizing did not move the 800 ps decision time at ss_cold, and doubling the preamplifier current did not either. The 55 mV dip of the now hold when it opens, which recovers in about 150 ps at ss_cold, also has to pass before a decision, so matched trk and trkb edges and larger holds come first.
+- **Kickback neutralisation (R14).** Three attempts on the comparator bench and a scratch deck, none adopted:
+  - Dummy PMOS devices the size of the pair on each input, source and drain driven by an inverted strobe, kept the rise of the holds under 14 mV at ss_cold (scratch deck), but the dummies switched before the tail rose and pulled the holds down by up to 0.17 V, and the latch still did not decide within the strobe. An inverted dummy channel also loads each hold with an estimated 90 fF while it tracks.
+  - A 30 fF cap_cmim from each input to a node that an inverter on the tail drops from vcc, with the hold capacitor cut to 6 fF so the tracking load stays near 35 fF, a 24 um by 0.25 um pair of equal devices, dp and dn shorted instead of grounded during reset, and one strobe inverter. The latch decided at ss_cold (no wrong decision, +11.7 mV, 652 ps), but at tt the threshold fell to -8.5 mV with two wrong decisions. The kick node falls about 100 ps after the tail rises, so the holds still bump by about 0.15 V while the now hold is closing.
+  - The same with the three-inverter strobe delay restored gave +16.1 mV and 729 ps at ss_cold and -4.8 mV with two wrong decisions at tt. The residual kick depends on the corner, so the threshold moves by about 20 mV from tt to ss_cold, and an imbalance that makes it positive at tt would leave it above 20 mV at ss_cold.
+  - The latch is also slow apart from the kick. At ss_cold the outputs regenerate from about 0.45 V, near the NMOS threshold, with a time constant of 80 to 100 ps, so even with the kick removed the decision takes 600 to 700 ps against 200 ps.
 
 ## Logic and co-simulation
 
@@ -52,3 +57,4 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **First tt cal run.** Before the stage-1 shunt was lowered to 25 ohm, `signoff sim signoff/vband.toml cal --corner tt` calibrated to code 1 with cal_done high and a tone gain of 25.65 dB (schematic). Its transient took 647 s of analysis time while eight other simulations shared the machine.
 - **Cal CPU time.** In the `.ci/run` of the revision with the per-unit trim drivers on a clean clone, the 13 cal runs (five corners and eight mismatch samples at tt, eight at a time on 8 cores) took 546 to 719 s of analysis time each, as ngspice reports in each run.log, and the whole run took 23 minutes of wall time and 162 CPU minutes. A CI run of that revision ended in SIGNOFF FAIL on the spec check after 61 minutes, and the part of its log that was kept shows no failing item. With the per-bit trim drivers the 13 cal runs took 234 to 329 s each in the clean-clone `.ci/run`, and the whole run took 14 minutes of wall time on 6 cores. The same revision, run by `signoff run -j 8` pinned to two cores, ended in SIGNOFF FAIL after 51 minutes, because four of the eight mismatch cal runs had not finished within the bench's 30-minute limit, while the cal runs that started first took 1104 to 1470 s. That is the likeliest cause of the CI failure. The cal bench now allows 60 minutes a run, and the same two-core run of the final revision ended in SIGNOFF OPEN after 49 minutes, with every cal run finished in 1134 to 1559 s. That is still over the 30 minutes that CI aims at on such a machine.
 - **Cal run time hangs on numerics.** Writing the bank switch's junction geometry once as .param expressions, the same values, left the trim bench unchanged to every printed digit, but the ff cal run of a clean-clone `.ci/run` was still computing after 19 minutes instead of about 5.5, on an otherwise idle machine. The change was withdrawn, and the cause, most likely a different time-step path at ff, is not found yet. A cal run's time can therefore jump with changes that do not alter the circuit, which the 60-minute limit covers only in part.
+- **Comparator mismatch run.** `signoff sim signoff/vband.toml comparator_offset --corner tt --samples 30` ran the threshold search of the comparator bench alone on 30 mismatch samples of the detector, holds and comparator, one run at a time. The threshold had a mean of 8.3 mV and a standard deviation of 5.0 mV (3-sigma 15.1 mV against 4 mV), from -1.44 to 17.3 mV, so two samples would call a worse code better. The nominal run gives 7.0 mV, as the comparator bench does. The 30 runs took 31.5 CPU minutes, about 63 s each.
