@@ -83,7 +83,8 @@ while k < 16
   if code_k ne k
     let slot_wrong = slot_wrong + 1
   end
-  let slot_gain[k] = 20*log10(2*sqrt(re_k^2 + im_k^2)/2n/11.25e-3)
+* the output amplitude is 2 sqrt(re^2 + im^2)/T, against half the open-circuit tone
+  let slot_gain[k] = 20*log10(4*sqrt(re_k^2 + im_k^2)/2n/11.25e-3)
   let k = k + 1
 end
 let best_slot = 0
@@ -101,7 +102,7 @@ echo "slot_wrong = $&slot_wrong"
 * 62.5 GHZ COMPONENT OF THE OUTPUT AFTER THE SEARCH, 150 TONE PERIODS
 meas tran re_end integ rf_cos from=72n to=74.4n
 meas tran im_end integ rf_sin from=72n to=74.4n
-let gain_db = 20*log10(2*sqrt(re_end^2 + im_end^2)/2.4n/11.25e-3)
+let gain_db = 20*log10(4*sqrt(re_end^2 + im_end^2)/2.4n/11.25e-3)
 
 * no gain is reported unless the search finished with every code in its slot, so a stuck
 * or skipped search fails the rows

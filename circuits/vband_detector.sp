@@ -30,8 +30,8 @@ xpd c3 c3 vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.
 cw3 c3 gnd 3f                                                  ; wire-load estimate
 
 * FILTER
-xr1 c3 f1 gnd rppd w=0.5u l=7.7u b=0                           ; 4 kohm, well above xrc so the two poles stay apart
-xc1 f1 gnd cap_cmim w=3.2u l=3.2u                              ; 15 fF, second pole about 60 ps
+xr1 c3 f1 gnd rppd w=0.5u l=15.4u b=0                          ; 8 kohm, well above xrc so the two poles stay apart
+xc1 f1 gnd cap_cmim w=2.25u l=2.25u                            ; 7.5 fF, second pole about 60 ps with half the load on c3
 
 * FOLLOWER
 * The filter sits ahead of the follower, so the holds share charge with a low-impedance node and vdet slews on a few fF.
