@@ -77,3 +77,63 @@ The plan was reviewed before any circuit was designed, against the specification
      - high
      - The cal gain is the 62.5 GHz Fourier component of the output. The net admittance at every base and collector, with the real terminations, must have positive conductance at each parallel resonance.
      - cal bench, and the nodes bench at every corner and all 16 codes (row node_conductance, lowest 8.2 mS at ff, code 9).
+
+Review of the first cut and of the drawing plan
+-----------------------------------------------
+
+The first cut was read block by block and run once from a clean clone at every corner on the schematic, and one further review read the plan for the corners and the drawn core. Figures below come from the clean-clone ``.ci/run`` of the revision that drew the core, on the extracted gain cells and trim banks, unless a bench run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R14
+     - The 12 um by 0.5 um PMOS pair kicks the 30 fF holds up by about 0.3 V and starves itself, so the latch never decides at ss and ss_cold. Larger holds would need 0.2 to 0.25 mA more follower current than the detector's budget.
+     - high
+     - Still open. Three mends inside the latch and holds (switched dummy pair, neutralising capacitors with smaller holds, the same with the strobe delay) decided at ss_cold but moved the threshold by about 20 mV between corners, negative at tt. An isolating follower stage decided with a positive threshold at tt and ss_cold in a scratch deck but is not built, because it changes the sensing path and must be reviewed first.
+     - comparator bench at all five corners (comparator_decisions, comparator_speed, listed) and the 30-sample threshold run (comparator_offset, comparator_offset_sign, listed). Hold tracking at ss_cold and ff_hot from a scratch deck, listed.
+   * - R15
+     - code_settle 1.10, 1.49 and 1.17 ns at ss, ss_cold and ff_hot on the schematic. The output node with its filter has a 0.72 GHz pole at ss_cold, and the bank's floating nodes recharge through 10 kohm.
+     - high
+     - Still open. The ripple filter at half the capacitance is kept (settling 1.45 ns at ss_cold, ripple at ff from 0.32 to 0.24 mV, which meets its row). A smaller filter capacitance again and a stronger follower pull-down did not help.
+     - settle bench at every corner (code_settle, listed: 1.00 to 1.45 ns, met at tt and ff).
+   * - R16
+     - The bank moves the gain peak 1.3 GHz over 16 codes, ss already calibrates to code 0, and the drawn bank adds capacitance.
+     - medium
+     - Judged on the extracted core. The bank adds about 19 fF at code 0, and the lines were sized again for it with the extracted cells in the model. ss still calibrates to code 0, where the centre and band rows are met (16.6 and 14.4 dB), so the reach is not widened.
+     - sparam and cal benches on the extracted core (calibrated_code_low, listed at ss).
+   * - R17
+     - S11 was -7.7 dB at ff on the schematic against -7 dB, and the drawn input adds capacitance.
+     - medium
+     - Fixed. With the lines sized for the extracted core S11 at ff was -5.7 dB. Stage 1's base target moved from 58.0 to 59.8 GHz and the input coupler from 7 to 9 um.
+     - s11_band on the extracted core: -8.5 dB at ff, -9.2 to -13.8 dB elsewhere.
+   * - R18
+     - A netlist change that printed the same figures took the ff cal run from 5.5 to over 19 minutes.
+     - medium
+     - Still open. The cal bench now prints its time points and rejected points. On the extracted core only the ff run rejects time points (13253 of about 168000, 721 s), and every other corner and sample rejects one (467 to 625 s), so the hazard lies in a time-step path at ff. Its node is not found yet.
+     - every cal run's analysis time, in ``doc/design_notes.md`` (listed as cal_run_time).
+   * - R19
+     - The search ends at codes 15, 15, 0, 0 and 11 at ss, ss_cold, tt, ff_hot and ff where the best codes differ, and the 16 codes move the 62.5 GHz gain only 0.3 to 1.0 dB, about the dead band.
+     - high
+     - Partly fixed. The cal bench takes each code's gain from the search transient (d_cosim cannot run a second analysis) and prints the loss of the code left against the best. The search lands within 0.19 dB at tt, ff and ff_hot and within 0.45 dB over 8 mismatch samples. At ss and ss_cold it takes every code and loses 1.15 and 1.01 dB, because the comparator never decides (R14).
+     - cal bench, rows search_loss (listed at ss and ss_cold) and search_loss_mismatch (met).
+   * - R20
+     - One vband_gain_cell with per-stage parameters cannot take one layout key.
+     - high
+     - Fixed. The cell has no parameters, since the couplers and devices were the same in all stages, and each stage's collector shunt sits in ``vband_top``. The cell bench runs each stage's cell, shunt and lines and reports the lowest.
+     - ``signoff extract`` and LVS of the drawn cell; core_cell_gain met at every corner (lowest 4.81 dB at ss). The per-stage budget rows are now missed by stage 1 (listed).
+   * - R21
+     - The planted fault patched the trim bank's schematic, which the benches no longer simulate once the bank is drawn.
+     - high
+     - Fixed. The slip is now in the layout script (bit 1's bias resistor drawn end for end), rebuilt by ``make -B gds``.
+     - faults check of ``signoff/vband_core.toml``, caught by LVS.
+   * - R22
+     - A bank drawn as 2^k units extracts every switch and resistor again and slows the cal runs.
+     - high
+     - Fixed. One multi-finger switch and one resistor a bit, in the schematic and the layout. Magic still extracts each finger as a device (120 a bank), and an ff cal run on that netlist was stopped unfinished after 32 CPU minutes. The benches take Magic's netlist with each switch's fingers merged back, which signoff matches against the schematic.
+     - cal runs of 467 to 721 s on the extracted core; the whole ``.ci/run`` in 24 minutes on 8 cores.

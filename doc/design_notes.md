@@ -34,6 +34,11 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 - **Detector slope at the ss level.** At -19 dBm the base swing is about one thermal voltage, so the rectified current changes little per dB. The first cut (Nx=1, 200 ohm degeneration, 12 kohm load with a replica subtraction and a cascode) gave 2.8 mV/dB, then 9.8 mV/dB at ss. Three attempts on the second cut: a 5 kohm load with the replica returned at the cascode source (12.7 mV/dB at tt in a scratch level-step deck), a triode NMOS in the degeneration to compress the current (4.6 to 5.5 mV/dB, dropped) and a 4 kohm load (10.3 mV/dB). The detector bench now gives 8.6 to 13.8 mV/dB against 20. The next step is a second gain stage or a two-cell piecewise-log detector, because the -25 to -5 dBm range must still fit in about 0.4 V.
 - **Detector settling.** In the first cut the 12 kohm output node carried about 60 fF and the follower fell through a 2 kohm pull-down, so the largest step took over 1.45 ns. The second cut moved the filter ahead of the follower and gave it an active pull-down biased at about 20 uA with 300 fF on its gate node, after the first bias (7.5 uA, unbypassed) was kicked through the gate-drain capacitance and took 1 ns to recover. The power-up step now settles in 1.0 ns at tt, but the power-down step still recovers through the 5 kohm node with about 0.25 ns of time constant (attempts: a 4 kohm, 15 fF filter, a 4 kohm load, a smaller replica return). The settle bench gave 1.01 ns at tt and up to 1.55 ns at ss_cold against 1 ns. With the second-cut trim drivers it gives 0.96 ns at tt and 1.49 ns at ss_cold. A saved-node rerun of the ss_cold settle deck shows two tails. After the 0 to 15 step every floating node is settled 0.5 ns after the edge, but c3 (the 5 kohm node) still rises with about 0.35 ns of time constant and sets the 1.45 ns. An AC probe of c3 in the detector alone at ss_cold puts its pole at 0.72 GHz (5.4 kohm against 41 fF), and at 3.35 GHz once the 4 kohm, 15 fF ripple filter is removed, so the filter and the follower gate behind it set the tail. Turning off the detector devices' self-heating moved the settle figure only from 1.487 to 1.472 ns. A faster node needs a lower load or a smaller filter, which the slope and ripple rows do not allow in this topology. After a step that turns a bit off, the bit's floating nodes recharge through their 10 kohm bias resistors with about 0.2 ns of time constant, starting about 0.45 ns after the edge, and the drain junction capacitance they carry moves the tank until they settle.
+- **Detector settling on the drawn core (R15).** The settle bench on the extracted core gave 1.49 ns at ss_cold. Three attempts, each on the settle bench at ss_cold and the detector bench at ff:
+  - The ripple filter at half the capacitance and twice the resistance (8 kohm, 7.5 fF, the same 60 ps) takes 7.5 fF off the output node. Settling went to 1.45 ns, and the ripple at ff fell from 0.32 to 0.24 mV, inside the 0.3 mV row, with slope and current unchanged. It is kept.
+  - Once more (16 kohm, 3.8 fF) the settling grew to 1.55 ns, because the follower gate and the resistor's own capacitance now set a slow second pole.
+  - The follower's pull-down at about 32 uA instead of 20 uA, in case the falling steps slew, gave 1.46 ns and raised the supply current at ff to 0.63 mA against 0.6 mA. It was withdrawn.
+  The tail is not the output node alone, so the next step is a saved-node run that splits it between the output node, the filter, the follower and the bank's floating nodes.
 - **Hold tracking.** With the first detector the now hold was 13.7 mV off after its 0.5 ns window, because vdet recovered from the charge sharing only through the 2 kohm pull-down. With the second detector the error is 0.57 mV for a falling and 1.48 mV for a rising 0.35 V step (scratch deck at tt). A 100 fF hold tracked worse, so the hold stays at 30 fF. A later scratch deck steps the tone so that vdet moves by about 0.34 V, waits 3.5 ns for the detector to settle and lets the now hold track for 0.5 ns. It left 3.4 mV on a falling and 1.5 mV on a rising step at tt, 44.5 and 10.0 mV at ss_cold, and 1.6 and 1.2 mV at ff_hot, where the step is only 0.27 V. At ss_cold the falling step is most likely slew-limited by the follower's pull-down (about 20 uA into 32 fF is 0.6 V/ns), which was not confirmed.
 - **Kickback left on the holds.** The PMOS pair moved the 30 fF holds by 0.15 to 0.27 V during the strobe and left 60 to 175 mV after reset, because the tail floated. A reset device on the tail brought the residue to 0.3 mV at tt. With a strobe every 4 ns at ff_hot the held value still drifts 18.9 mV over 70 ns.
 - **Threshold sign.** An 8 % wider inn device gave -7.3 mV, because the now hold opens on the same edge as the strobe. A three-inverter strobe delay brought it to -4 mV, and an inn device 12 % narrower gives +6.2 to +7.1 mV at tt but 3.5 to 3.8 mV at ff and ff_hot.
@@ -43,6 +48,20 @@ Each entry is a failure met while building the first cut, with its cause and the
   - A 30 fF cap_cmim from each input to a node that an inverter on the tail drops from vcc, with the hold capacitor cut to 6 fF so the tracking load stays near 35 fF, a 24 um by 0.25 um pair of equal devices, dp and dn shorted instead of grounded during reset, and one strobe inverter. The latch decided at ss_cold (no wrong decision, +11.7 mV, 652 ps), but at tt the threshold fell to -8.5 mV with two wrong decisions. The kick node falls about 100 ps after the tail rises, so the holds still bump by about 0.15 V while the now hold is closing.
   - The same with the three-inverter strobe delay restored gave +16.1 mV and 729 ps at ss_cold and -4.8 mV with two wrong decisions at tt. The residual kick depends on the corner, so the threshold moves by about 20 mV from tt to ss_cold, and an imbalance that makes it positive at tt would leave it above 20 mV at ss_cold.
   - The latch is also slow apart from the kick. At ss_cold the outputs regenerate from about 0.45 V, near the NMOS threshold, with a time constant of 80 to 100 ps, so even with the kick removed the decision takes 600 to 700 ps against 200 ps.
+
+## Drawn core
+
+- **One drawn cell for three stages.** The first cut passed each stage's collector shunt, coupler and device size to `vband_gain_cell` as parameters, which an extracted netlist cannot take. The couplers and devices were the same in all three stages, so the cell lost its parameters and the shunts (25, 63 and 62 ohm) moved into `vband_top`, across each collector line. The cell bench now runs each stage's cell, shunt and lines in turn and reports the lowest gain. At tt that is stage 1, with 7.83 dB on the schematic against 9.78 and 9.17 dB for stages 2 and 3, so the per-stage budget row of 8 dB is now missed at tt by stage 1, which the input match loads.
+- **Gain cell drawing.** Four slips were mended in the drawing script. The Metal1 to Metal5 ties of the capacitor bottom plates sat outside the Metal5 tab, so the four bottom plates came out as two nets apart from gnd (LVS). The TopMetal2 lead from the base stack was 1.6 um wide against 2.0 um (TM2.a). The emitter Via1 array was centred on the strip at y = 7.4075 um, off the 5 nm grid. The first extraction put 0.73 fF between bline and out, because the base lead ran 6 um from the collector lead and the two stacks sat 2.5 um apart, and stage 2 at ff fell to K = 0.996. Moving the stacks 4.4 um apart and the base lead 2.4 um further out gave 0.45 fF and K = 1.015 (cell bench, extracted cell, ff).
+- **Trim bank drawing.** 1 by 1 via stacks left Metal2 to Metal4 pads under the minimum area (M2.d to M4.d), so every stack is 2 by 2. Two flat rppd implants 0.08 um apart broke pSD.b and EXTB.b, and the bit 2 resistor moved to leave 0.31 um. The rppd head's Metal1 is too narrow for a Via1 end cap (V1.c1), so each head has its own 0.43 by 0.4 um pad.
+- **Bank capacitance after extraction.** The extracted bank reads 63.7 fF at code 0 and 89.3 fF at code 15 at tt, against 44.5 and 75.8 fF on the schematic (trim bench). About 8 fF is edge capacitance of the TopMetal1 and TopMetal2 node strap and about 2.7 fF a unit is drain to source coupling in the switch's own Metal1. A shorter TopMetal2 strap gave back only 2 fF. Every collector tank moved down, so with the lines of the schematic every corner calibrated to code 0 and S11 rose to -5.6 dB at ff (sparam bench). `make model` now simulates the extracted cells, and the lines were sized again (stage 1's collector from 261.7 to 179.9 um).
+- **S11 at ff after extraction.** With the lines sized for the extracted core, S11 was -5.7 dB at ff against -7 dB, worst at the band edge. A scan of stage 1's base line (125 to 146 um) and the input coupler (6 to 9 um) on the sparam bench put the best at 129 um and 9 um (-8.5 dB at ff, -9.2 to -13.6 dB at the other corners). The stage 1 base target moved from 58.0 to 59.8 GHz, which the wave sizing turns into 129 um, and the input coupler is now 9 um by 9 um. The sparam bench gives -8.2 dB at ff.
+- **Cal run time with the extracted bank.** Magic extracts each finger of the bank's switches as a device of its own, 120 in a bank and 360 in the chain. The first ff cal run on that netlist was stopped after 32 CPU minutes, and the tt run after 30, both unfinished, against about 5.5 minutes on the schematic. `layout/merge_fingers.py` merges the parallel fingers of each switch back into one device with the summed width, junction areas and perimeters, keeps every wiring capacitor, and the configurations take that netlist (signoff matches it against the schematic). The ff cal run then took 611 s of analysis time, with 155059 accepted and 12874 rejected time points. The merged bank reads 60.4 fF at code 0 against 63.6 fF for Magic's per-finger devices at tt (trim bench), because the two netlists do not give the PSP model the same finger layout. The merged netlist follows the kit's multi-finger device, as the schematic does.
+
+## Calibration search
+
+- **No second analysis with d_cosim.** The first loss figure ran a 62.5 GHz AC sweep of the 16 codes in the cal deck, forced through 1 ohm against the logic's 100 ohm, around the search transient. Every analysis after the first restarts the Icarus image, which refuses ("This VVP simulation has already run"), and the mismatched port counts that ngspice then prints void the run, before or after the transient. Ahead of the transient the logic never ran (code 0, cal_done low). The cal bench now takes each code's 62.5 GHz gain from the search itself, over 2 ns (125 tone periods) from 1.5 ns into the code's slot, and checks that every slot holds its own code. The loss is the best slot's gain less the gain of the code that the search left, at the real tone level, compression included.
+- **Gain read 6 dB low.** The first version of that Fourier step divided the output amplitude by the open-circuit tone and gave 24.9 dB at ff where the forced bench gives 31.3 dB at the same level. The amplitude is now taken against half the open-circuit tone, as the bench did before.
 
 ## Logic and co-simulation
 
@@ -58,3 +77,5 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Cal CPU time.** In the `.ci/run` of the revision with the per-unit trim drivers on a clean clone, the 13 cal runs (five corners and eight mismatch samples at tt, eight at a time on 8 cores) took 546 to 719 s of analysis time each, as ngspice reports in each run.log, and the whole run took 23 minutes of wall time and 162 CPU minutes. A CI run of that revision ended in SIGNOFF FAIL on the spec check after 61 minutes, and the part of its log that was kept shows no failing item. With the per-bit trim drivers the 13 cal runs took 234 to 329 s each in the clean-clone `.ci/run`, and the whole run took 14 minutes of wall time on 6 cores. The same revision, run by `signoff run -j 8` pinned to two cores, ended in SIGNOFF FAIL after 51 minutes, because four of the eight mismatch cal runs had not finished within the bench's 30-minute limit, while the cal runs that started first took 1104 to 1470 s. That is the likeliest cause of the CI failure. The cal bench now allows 60 minutes a run, and the same two-core run of the final revision ended in SIGNOFF OPEN after 49 minutes, with every cal run finished in 1134 to 1559 s. That is still over the 30 minutes that CI aims at on such a machine.
 - **Cal run time hangs on numerics.** Writing the bank switch's junction geometry once as .param expressions, the same values, left the trim bench unchanged to every printed digit, but the ff cal run of a clean-clone `.ci/run` was still computing after 19 minutes instead of about 5.5, on an otherwise idle machine. The change was withdrawn, and the cause, most likely a different time-step path at ff, is not found yet. A cal run's time can therefore jump with changes that do not alter the circuit, which the 60-minute limit covers only in part.
 - **Comparator mismatch run.** `signoff sim signoff/vband.toml comparator_offset --corner tt --samples 30` ran the threshold search of the comparator bench alone on 30 mismatch samples of the detector, holds and comparator, one run at a time. The threshold had a mean of 8.3 mV and a standard deviation of 5.0 mV (3-sigma 15.1 mV against 4 mV), from -1.44 to 17.3 mV, so two samples would call a worse code better. The nominal run gives 7.0 mV, as the comparator bench does. The 30 runs took 31.5 CPU minutes, about 63 s each.
+- **Cal runs on the extracted core.** In the clean-clone `.ci/run` of the revision that drew the core (8 cores, `make crossings` running beside it on one core), the 13 cal runs took 467 to 721 s of analysis time each: tt 571 s, ss 524 s, ff 721 s, ss_cold 531 s, ff_hot 626 s, and 467 to 565 s for the 8 mismatch samples. Each run rejects one time point except ff, which rejects 13253 of 168186. The whole `.ci/run` took 23.5 minutes of wall time and 170 CPU minutes, of which the 30 comparator mismatch runs take about 32.
+- **Crossings.** `make crossings` ran the cell, trim, bias, detector and comparator benches once, outside CI, at fast and hot at 1.14 V (ff, all passives bcs, 85 C), at slow devices with fast passives (ss and HBT wcs, res and cap bcs, 1.14 V, 85 C) and at fast devices with slow passives (ff and HBT bcs, res and cap wcs, 1.26 V, -20 C), on the extracted core. Slow and cold is the ss_cold corner. The trim bank (steps 1.32 to 1.93 fF, Q 12.2 to 14.0) and the bias (errors 0.2 to 6.7 %, own current 0.94 to 1.01 mA) meet their rows at all three. The detector misses only its slope row, as at the five corners (8.4 to 13.7 mV/dB), and meets ripple, loading and current. The gain cell gives 8.11 and 11.14 dB at the two fast crossings, but stage 1 falls to 4.34 dB with slow devices and fast passives, below the core's 4.7 dB, because the low-resistance shunt loads it further. At fast devices with slow passives stage 2 alone has K of 0.96, so the figure there is its maximum stable gain. The comparator does not decide at fast and hot at 1.14 V nor with slow devices and fast passives, and takes 470 ps at fast devices with slow passives. The cell and comparator cases are listed in `signoff/pending` (crossing_cell, crossing_comparator).
