@@ -61,7 +61,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 ## Calibration search
 
 - **No second analysis with d_cosim.** The first loss figure ran a 62.5 GHz AC sweep of the 16 codes in the cal deck, forced through 1 ohm against the logic's 100 ohm, around the search transient. Every analysis after the first restarts the Icarus image, which refuses ("This VVP simulation has already run"), and the mismatched port counts that ngspice then prints void the run, before or after the transient. Ahead of the transient the logic never ran (code 0, cal_done low). The cal bench now takes each code's 62.5 GHz gain from the search itself, over 2 ns (125 tone periods) from 1.5 ns into the code's slot, and checks that every slot holds its own code. The loss is the best slot's gain less the gain of the code that the search left, at the real tone level, compression included.
-- **Gain read 6 dB low.** The first version of that Fourier step divided the output amplitude by the open-circuit tone and gave 24.9 dB at ff where the forced bench gives 31.3 dB at the same level. The amplitude is now taken against half the open-circuit tone, as the bench did before.
+- **Gain read 6 dB low.** The first version of that Fourier step divided the output amplitude by the open-circuit tone and gave 24.9 dB at ff where the forced bench gives 31.3 dB at the same level. The amplitude is now taken against half the open-circuit tone, as the bench did before. The readout is kept in `benches/cal_readout.inc`, and a model test runs it on a synthetic search with known slot gains (the best code before and after the code left, and a slot that holds the wrong code).
 
 ## Logic and co-simulation
 
