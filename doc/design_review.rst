@@ -115,7 +115,7 @@ The first cut was read block by block and run once from a clean clone at every c
    * - R18
      - A netlist change that printed the same figures took the ff cal run from 5.5 to over 19 minutes.
      - medium
-     - Still open. The cal bench now prints its time points and rejected points. On the extracted core only the ff run rejects time points (13253 of about 168000, 721 s), and every other corner and sample rejects one (467 to 625 s), so the hazard lies in a time-step path at ff. Its node is not found yet.
+     - Cause found for the rejected time points, the jump itself not reproduced. The cal bench now prints its time points and rejected points. On the extracted core only the ff run rejects time points (13253, 721 s), every other corner and sample rejects one (467 to 625 s), and the rejections are spread evenly over the run, about 15 a nanosecond. In 30 ns scratch runs of the ff cal deck, 6153 points were rejected (273 s), one with the detector fed from a 50 ohm dummy instead of rf_out (226 s), and one with the tone 6 dB lower (225 s). The time step is therefore cut by the detector at the ff output level (0.2 V of 62.5 GHz at rf_out), where its response is steepest.
      - every cal run's analysis time, in ``doc/design_notes.md`` (listed as cal_run_time).
    * - R19
      - The search ends at codes 15, 15, 0, 0 and 11 at ss, ss_cold, tt, ff_hot and ff where the best codes differ, and the 16 codes move the 62.5 GHz gain only 0.3 to 1.0 dB, about the dead band.
