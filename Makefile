@@ -38,17 +38,17 @@ model-test: $(SETUP) extracted
 	$(PYTHON) -m pytest -q tests
 
 # BENCHES AT ONE CORNER
-bench: $(SETUP) check-corner gds
+bench: $(SETUP) check-corner extracted
 	$(SIGNOFF) sim $(CONFIG) sparam --corner $(CORNER)
 	$(SIGNOFF) sim $(CONFIG) noise --corner $(CORNER)
 	$(SIGNOFF) sim $(CONFIG) nodes --corner $(CORNER)
 
-cal: $(SETUP) check-corner cosim gds
+cal: $(SETUP) check-corner cosim extracted
 	$(SIGNOFF) sim $(CONFIG) cal --corner $(CORNER) --samples 0
 
 # LAYOUT
-# One KLayout script a drawn cell. gds only draws, so a layout fault can rebuild it quickly;
-# layout also runs DRC, LVS, extraction and the core benches on the extracted cells.
+# One KLayout script a drawn cell. The gds target only draws, which is all that the layout
+# fault rebuilds. The layout target adds DRC, LVS, extraction and the core benches.
 build/gds/%.gds: layout/%.py
 	@mkdir -p $(@D)
 	$(KLAYOUT) -r $< -rd out=$@
@@ -62,7 +62,7 @@ extracted: gds
 	$(SIGNOFF) extract $(CORE_CONFIG) -D trim_netlist=
 	$(PYTHON) layout/merge_fingers.py build/extracted/vband_trim_bank.spice build/extracted/merged/vband_trim_bank.spice
 
-layout: gds
+layout: extracted
 	$(SIGNOFF) run $(CORE_CONFIG)
 
 layout-png: gds
@@ -87,7 +87,7 @@ clean:
 CROSSINGS := ff_hot_low ss_fast_passives ff_slow_passives
 BLOCK_BENCHES := cell trim bias detector comparator
 
-crossings: gds
+crossings: extracted
 	@mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(BLOCK_BENCHES); do \
 	  $(SIGNOFF) sim tests/cases/crossings.toml $$bench --corner $$corner --samples 0 \

@@ -18,6 +18,8 @@ def number(text):
 def merge(lines, models=("sg13_lv_nmos", "sg13_lv_pmos")):
     groups, order, kept = {}, [], []
     for line in lines:
+        if line.startswith("+"):
+            raise ValueError(f"continuation lines are not read: {line.strip()}")
         words = line.split()
         if not (words and words[0][0] in "xX" and len(words) > 5 and words[5] in models):
             kept.append(line)
