@@ -136,4 +136,4 @@ The first cut was read block by block and run once from a clean clone at every c
      - A bank drawn as 2^k units extracts every switch and resistor again and slows the cal runs.
      - high
      - Fixed. One multi-finger switch and one resistor a bit, in the schematic and the layout. Magic still extracts each finger as a device (120 a bank), and an ff cal run on that netlist was stopped unfinished after 32 CPU minutes. The benches take Magic's netlist with each switch's fingers merged back, which signoff matches against the schematic.
-     - cal runs of 467 to 721 s on the extracted core; the whole ``.ci/run`` in 24 minutes on 8 cores.
+     - cal runs of 467 to 884 s on the extracted core over two clean-clone ``.ci/run`` passes, which took 23.5 and 28.5 minutes on 8 cores.
