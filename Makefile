@@ -12,8 +12,9 @@ SETUP := build/.setup
 export PYTHONPATH := $(CURDIR)/model
 
 include tb/logic.mk
+include flow/flow.mk
 
-.PHONY: setup tables model bench cal test model-test gds extracted layout layout-png crossings datasheet check-corner clean
+.PHONY: setup tables model bench cal test model-test gds extracted layout layout-png crossings datasheet compression cal-mismatch check-corner clean
 
 # SET-UP
 $(SETUP): requirements.txt
@@ -33,6 +34,7 @@ tables: $(SETUP)
 # MODEL
 model: $(SETUP) check-corner extracted
 	$(PYTHON) -m vband_model.sizing --corner $(CORNER) --plot doc/lumped_vs_wave.png
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0
 
 model-test: $(SETUP) extracted
 	$(PYTHON) -m pytest -q tests
@@ -75,8 +77,9 @@ test: $(SETUP) cosim extracted
 	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
-datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+# Reads the last signoff run only. The sparam and cal benches write the files that it plots.
+datasheet: $(SETUP)
+	$(PYTHON) doc/datasheet.py build/signoff/vband
 
 clean:
 	rm -rf build
@@ -93,3 +96,40 @@ crossings: extracted
 	  $(SIGNOFF) sim tests/cases/crossings.toml $$bench --corner $$corner --samples 0 \
 	    > build/crossings/$$bench.$$corner.log 2>&1 || echo "$$bench at $$corner: no result"; \
 	  grep -E '^row ' build/crossings/$$bench.$$corner.log; done; done
+
+# RECORDS
+# Runs too long for CI, by hand, from their own configuration. Each writes its figures to
+# build/records/NAME.txt, or the reason that it has none, and fails without a result.
+RECORDS := tests/cases/records.toml
+RECORD_JOBS ?= 1
+
+compression: $(SETUP) extracted
+	@mkdir -p build/records && : > build/records/compression.txt
+	$(SIGNOFF) sim $(RECORDS) compression --corner tt --samples 0 --out build/records/compression \
+	  > build/records/compression.log 2>&1 || echo "signoff sim failed, see build/records/compression.log" >> build/records/compression.txt
+	@grep -s -E '^(code|small_signal_db|level|ip1db_dbm|op1db_dbm|drift_at_p1db_db_ns) ' \
+	  build/records/compression/spec/compression/tt/run.log >> build/records/compression.txt; true
+	@cat build/records/compression.txt
+	@grep -q '^op1db_dbm = ' build/records/compression.txt || \
+	  { echo "compression: no 1 dB compression point" | tee -a build/records/compression.txt >&2; exit 1; }
+
+cal-mismatch: $(SETUP) cosim extracted
+	@mkdir -p build/records && : > build/records/cal_mismatch.txt
+	$(SIGNOFF) sim $(RECORDS) cal --corner tt --samples 30 -j $(RECORD_JOBS) --out build/records/cal_mismatch \
+	  > build/records/cal_mismatch.log 2>&1 || echo "signoff sim failed, see build/records/cal_mismatch.log" >> build/records/cal_mismatch.txt
+	@for sample in $$(seq 1 30); do \
+	  log=build/records/cal_mismatch/spec/cal/tt_sample_$$sample/run.log; \
+	  gain=$$(sed -n 's/^gain_db = //p' $$log 2>/dev/null); loss=$$(sed -n 's/^loss_db = //p' $$log 2>/dev/null); \
+	  echo "sample $$sample gain_db $${gain:-none} loss_db $${loss:-none}"; done >> build/records/cal_mismatch.txt
+	@awk '$$1 != "sample" { next } $$4 == "none" || $$6 == "none" { missing++; next } \
+	  { n++; gain += $$4; gain2 += $$4*$$4; loss += $$6; loss2 += $$6*$$6; \
+	    if (n == 1 || $$4 < gmin) gmin = $$4; if (n == 1 || $$4 > gmax) gmax = $$4; \
+	    if (n == 1 || $$6 < lmin) lmin = $$6; if (n == 1 || $$6 > lmax) lmax = $$6 } \
+	  END { if (n) { gvar = gain2/n - (gain/n)^2; lvar = loss2/n - (loss/n)^2; \
+	    printf "tone gain %.2f to %.2f dB, mean %.2f, sigma %.2f; search loss %.2f to %.2f dB, mean %.2f, sigma %.2f; %d samples\n", \
+	    gmin, gmax, gain/n, sqrt(gvar > 0 ? gvar : 0), lmin, lmax, loss/n, sqrt(lvar > 0 ? lvar : 0), n }; \
+	    if (missing) printf "%d samples gave no result\n", missing }' \
+	  build/records/cal_mismatch.txt > build/records/cal_mismatch.spread
+	@cat build/records/cal_mismatch.spread >> build/records/cal_mismatch.txt && rm build/records/cal_mismatch.spread
+	@cat build/records/cal_mismatch.txt
+	@! grep -q -e ' none' -e 'no result' -e 'failed' build/records/cal_mismatch.txt

@@ -42,7 +42,34 @@ cdone done 0 5f
 
 * DEVICE
 xdut rf_in rf_out ibias code0 code1 code2 code3 trk_now trk_best strobe cmp vcc 0 vband_top
+.save v(xdut.vdet) v(xdut.vnow) v(xdut.vbest) v(cmp)
 
 * SEARCH AND READOUT
 .include $ROOT/benches/cal_readout.inc
+
+* TRACE FOR THE DATASHEET
+* Sampled every 25 ps from the saved search, after every figure is printed. d_cosim allows
+* no second analysis, so the trace is interpolated from the transient itself. cal_done is left
+* out because the readout reuses its name for a scalar.
+.control
+setplot tran1
+let code_t = (v(code3) gt v(vcc)/2)*8 + (v(code2) gt v(vcc)/2)*4 + (v(code1) gt v(vcc)/2)*2 + (v(code0) gt v(vcc)/2)
+let vdet_t = v(xdut.vdet)
+let vnow_t = v(xdut.vnow)
+let vbest_t = v(xdut.vbest)
+let cmp_t = v(cmp)
+let trace_time = 5n + 25p*vector(2777)
+setplot new
+let time = tran1.trace_time
+setscale time
+let code = interpolate(tran1.code_t)
+let vdet = interpolate(tran1.vdet_t)
+let vnow = interpolate(tran1.vnow_t)
+let vbest = interpolate(tran1.vbest_t)
+let cmp = interpolate(tran1.cmp_t)
+set wr_singlescale
+set wr_vecnames
+set numdgt = 6
+wrdata cal_trace.txt code vdet vnow vbest cmp
+.endc
 .end

@@ -19,6 +19,7 @@ let s11max = vector(16)
 let kmin = vector(16)
 let dmax = vector(16)
 let peak = vector(16)
+let kfloor = 1e30 + 0*vector(437)
 set n = 0
 while $n < 16
   alterparam code = $n
@@ -33,6 +34,7 @@ while $n < 16
   meas sp m_s11max max s11db from=59e9 to=66e9
   meas sp m_peak max_at s21db from=40e9 to=90e9
   let kk = minimum(k)
+  let const.kfloor = (k lt const.kfloor)*k + (k ge const.kfloor)*const.kfloor
   let dd = maximum(delta)
   let const.center[$n] = m_center
   let const.bandmin[$n] = m_bandmin
@@ -83,5 +85,22 @@ echo "offset_ghz = $&offset_ghz"
 echo "k_min = $&k_min"
 echo "delta_max = $&delta_max"
 echo "code = $&best"
+
+* FILES FOR THE DATASHEET
+* ngspice refers NF and NFmin to the circuit temperature. They are moved to 290 K, as in the
+* noise bench, so that every corner has the same reference.
+alterparam code = $&best
+reset
+sp lin 437 1e9 110e9 1
+let Rbase = 50
+wrs2p calibrated.s2p
+let kelvin = $temp + 273.15
+let nf_db = 10*log10(1 + (10^(real(NF)/10) - 1)*kelvin/290)
+let nfmin_db = 10*log10(1 + (10^(real(NFmin)/10) - 1)*kelvin/290)
+let k_floor = const.kfloor
+set wr_singlescale
+set wr_vecnames
+wrdata calibrated_noise.txt nf_db nfmin_db
+wrdata k_floor.txt k_floor
 .endc
 .end

@@ -2,21 +2,31 @@
 LOGIC_RTL := rtl/vband_cal.sv
 LOGIC_COSIM_RTL := rtl/vband_cal_cosim.sv $(LOGIC_RTL)
 LOGIC_TB := tb/vband_cal_tb.sv
+LOGIC_RESET_TB := tb/vband_cal_reset_tb.sv
 LOGIC_COSIM := build/rtl/vband_cal_cosim.vvp
 LOGIC_SMOKE := build/tb/cosim_smoke
 
-.PHONY: logic-test cosim cosim-smoke logic-synth
+.PHONY: logic-test logic-bench cosim cosim-smoke logic-synth
 
-# SELF-CHECKING TESTBENCH
+# SELF-CHECKING TESTBENCH AND RESET TEST
 build/tb/vband_cal_tb.vvp: $(LOGIC_RTL) $(LOGIC_TB)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 
-logic-test: build/tb/vband_cal_tb.vvp
-	vvp -n $<
+build/tb/vband_cal_reset_tb.vvp: $(LOGIC_RTL) $(LOGIC_RESET_TB)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
+logic-test: build/tb/vband_cal_tb.vvp build/tb/vband_cal_reset_tb.vvp
+	vvp -n build/tb/vband_cal_tb.vvp
+	vvp -n build/tb/vband_cal_reset_tb.vvp
 
 logic-synth:
 	yosys -q -p "read_verilog -sv $(LOGIC_RTL); synth -top vband_cal; check -assert"
+
+# SIGNOFF COMMAND BENCH
+logic-bench:
+	SIGNOFF_DIR=build/tb/logic bash tb/run_logic.sh
 
 # D_COSIM IMAGE
 # d_cosim loads the compiled image through ivlng; the wrapper must be the only root.

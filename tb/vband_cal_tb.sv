@@ -84,6 +84,7 @@ module vband_cal_tb;
   int passed = 0;
   int failed = 0;
   int reset_unknowns = 0;
+  int searches = 0;
 
   task automatic check(input logic condition, input string what);
     if (condition === 1'b1) passed++;
@@ -205,6 +206,7 @@ module vband_cal_tb;
     #1.0 check(cal_done === 1'b0, "cal_done cleared by cal_start");
     for (int cycle = 0; cycle < 80 && !done_seen; cycle++) @(posedge clk);
     check(done_seen, "search finishes within 70 ns");
+    if (done_seen) searches++;
 
     // The final code must match the reference search, and its detector
     // output must be within threshold plus error of the peak.
@@ -226,6 +228,7 @@ module vband_cal_tb;
   endtask
 
   // CASES
+  localparam int SEARCHES = 47;
   real peaks[3] = '{0.0, 8.0, 15.0};
   real offsets[3] = '{0.0, 4.0, -4.0};
   real pedestals[5][2] = '{'{0.0, 0.0}, '{2.0, 2.0}, '{-2.0, -2.0}, '{2.0, -2.0}, '{-2.0, 2.0}};
@@ -255,6 +258,7 @@ module vband_cal_tb;
     search(450.0, 5.0, 4.0, 2.0, -2.0);
     search(700.0, 11.0, -4.0, -2.0, 2.0);
 
+    check(searches == SEARCHES, $sformatf("%0d of %0d searches finished", searches, SEARCHES));
     $display("reset_unknowns = %0d", reset_unknowns);
     $display("%0d passed, %0d failed", passed, failed);
 

@@ -1,5 +1,5 @@
 """The three-stage chain as cascaded two-ports: cells from their simulated Y-parameters,
-lines from gamma and Z0 (or the ladder), couplers, trim banks and the detector."""
+lines from gamma and Zc (or the ladder), couplers, trim banks and the detector."""
 
 import numpy as np
 import skrf
@@ -39,28 +39,68 @@ def abcd_from_y(y):
     return a
 
 
-class Chain:
-    """Stage k: cell Y (in, base, collector), base line, collector line and trim bank."""
+def stamp(y, nodes, two_port):
+    """Add a two-port between two nodes of a Y matrix, in place."""
+    for i, a in enumerate(nodes):
+        for j, b in enumerate(nodes):
+            y[:, a, b] += two_port[:, i, j]
 
-    def __init__(self, parts, design, line_model="continuous"):
+
+# cell ports, as the extraction places them
+IN, BASE, BASE_COLD, COLLECTOR, COLLECTOR_COLD = range(5)
+
+
+class Chain:
+    """Stage k: cell Y (ports above), base line, collector line and trim bank.
+
+    With cold_ends="network" each line runs from its hot node to the cell's bypass network,
+    as in the circuit. With "short" the cold ends are grounded, which is the shorted line
+    of the wave analysis.
+    """
+
+    def __init__(self, parts, design, line_model="continuous", cold_ends="network"):
+        if cold_ends not in ("network", "short"):
+            raise ValueError(f"cold_ends is network or short, not {cold_ends!r}")
         self.parts = parts
         self.design = design
         self.f = parts["f"]
         self.line_model = line_model
+        self.cold_ends = cold_ends
 
     def line_y(self, length):
+        """Input admittance of a shorted line."""
         d = self.design
         if self.line_model == "ladder":
             return ladder.ladder_input_admittance(self.f, d["z0"], length, d["eps_eff"], d["q"])
         return ladder.line_input_admittance(self.f, d["z0"], length, d["eps_eff"], d["q"])
 
-    def stage_y(self, k):
-        """Stage k as a two-port (input coupler to collector), with its lines and trim bank."""
+    def line_two_port(self, length):
+        d = self.design
+        if self.line_model == "ladder":
+            return ladder.ladder_two_port(self.f, d["z0"], length, d["eps_eff"], d["q"])
+        return ladder.line_two_port(self.f, d["z0"], length, d["eps_eff"], d["q"])
+
+    def three_port(self, k, base_line=False, collector_line=False):
+        """Stage k's cell as (in, base, collector), with the lines asked for."""
         d = self.design
         y = self.parts["cells"][k].copy()
-        y[:, 1, 1] += self.line_y(d["base_length"][k])
-        two = kron(y, [0, 2], [1])
-        two[:, 1, 1] += self.line_y(d["collector_length"][k]) + self.parts["trim"]
+        if self.cold_ends == "short":
+            y = y[:, [IN, BASE, COLLECTOR]][:, :, [IN, BASE, COLLECTOR]]
+            if base_line:
+                y[:, 1, 1] += self.line_y(d["base_length"][k])
+            if collector_line:
+                y[:, 2, 2] += self.line_y(d["collector_length"][k])
+            return y
+        if base_line:
+            stamp(y, (BASE, BASE_COLD), self.line_two_port(d["base_length"][k]))
+        if collector_line:
+            stamp(y, (COLLECTOR, COLLECTOR_COLD), self.line_two_port(d["collector_length"][k]))
+        return kron(y, [IN, BASE, COLLECTOR], [BASE_COLD, COLLECTOR_COLD])
+
+    def stage_y(self, k):
+        """Stage k as a two-port (input coupler to collector), with its lines and trim bank."""
+        two = kron(self.three_port(k, base_line=True, collector_line=True), [0, 2], [1])
+        two[:, 1, 1] += self.parts["trim"]
         return two
 
     def output_network(self):
@@ -104,17 +144,14 @@ class Chain:
 
     def base_node(self, k):
         """Device and source admittances at stage k's base, without its base line."""
-        d = self.design
-        y = self.parts["cells"][k]
-        collector = self.line_y(d["collector_length"][k]) + self.parts["trim"] + self._load_admittance(k)
+        y = self.three_port(k, collector_line=True)
+        collector = self.parts["trim"] + self._load_admittance(k)
         device = driving_point(y, 1, {0: np.zeros(len(self.f)), 2: collector})
         total = driving_point(y, 1, {0: self._source_admittance(k), 2: collector})
         return device, total - device
 
     def collector_node(self, k):
         """Everything on stage k's collector but its collector line."""
-        d = self.design
-        y = self.parts["cells"][k].copy()
-        y[:, 1, 1] += self.line_y(d["base_length"][k])
+        y = self.three_port(k, base_line=True)
         own = driving_point(y, 2, {0: self._source_admittance(k)})
         return own + self.parts["trim"] + self._load_admittance(k)

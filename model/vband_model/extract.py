@@ -5,17 +5,23 @@ import numpy as np
 from . import spice, top
 
 TRIM_CODE = 8  # code at which every collector is sized
-F_START, F_STOP, F_POINTS = 1e9, 110e9, 110
+F_START, F_STOP, F_POINTS = 1e9, 110e9, 437  # the sparam bench's grid, 0.25 GHz steps
+CELL_PORTS = ("in", "base", "base_cold", "collector", "collector_cold")
 
-def _cell(k, probed, stages):
+
+def _cell(k, probed, stages, wires):
+    """Stage k's cell with its shunt and wire loads; ports at both ends of both lines."""
     w, l = stages["shunt"][k]
+    nodes = (f"cin{k}", f"cb{k}", f"bcold{k}", f"cout{k}", f"ccold{k}")
     lines = [f"xcell{k} cin{k} cout{k} cb{k} bcold{k} ccold{k} vb{k + 1} 0 vband_gain_cell",
-             f"rcv{k} vcc ccold{k} 0.5",
+             f"rcv{k} vcc ccold{k} {wires[f'rcv{k + 1}']}",
              f"xrsh{k} cout{k} ccold{k} 0 rppd w={w} l={l} b=0",
+             f"cwb{k} cb{k} 0 {wires[f'cwb{k + 1}']}",
+             f"cwc{k} cout{k} 0 {wires[f'cwc{k + 1}']}",
              f"lbch{k} bcold{k} cb{k} 1",
              f"lcch{k} ccold{k} cout{k} 1",
              f"rcin{k} cin{k} 0 1meg"]
-    for port, node in enumerate((f"cin{k}", f"cb{k}", f"cout{k}"), start=1):
+    for port, node in enumerate(nodes, start=1):
         if probed:
             lines += [f"cbk{k}{port} p{port} {node} 1", f"v{port} p{port} 0 dc 0 ac 1 portnum {port} z0 50"]
         else:
@@ -51,18 +57,19 @@ v4 p4 0 dc 0 ac 1 portnum 4 z0 50
 """
 
 
-def deck(corner_name, part, code_value=TRIM_CODE):
+def deck(source, part, code_value=TRIM_CODE):
     """part is 0, 1 or 2 (that cell probed, the others terminated) or 'passives'."""
     stages = top.stages()
     if part == "passives":
-        body, ports, blocks = _passives(stages, code_value), 6, ("vband_trim_bank", "vband_trim_drive", "vband_detector", "vband_bias")
+        body, ports = _passives(stages, code_value), 6
     else:
-        body = "".join(_cell(k, k == part, stages) for k in range(3))
-        ports, blocks = 3, ("vband_gain_cell", "vband_bias")
+        wires = top.wire_loads()
+        body = "".join(_cell(k, k == part, stages, wires) for k in range(3))
+        ports = len(CELL_PORTS)
     names = " ".join(f"s_{i}_{j}" for i in range(1, ports + 1) for j in range(1, ports + 1))
     return f"""vband model extraction
-{spice.header(corner_name)}
-{spice.cells(*blocks)}
+{source.header}
+{source.cells}
 vcc vcc 0 {{vdd}}
 * ibias as on the top-level bench: 100 uA out of the pin with a 100 kohm shunt
 xbias ibias vb1 vb2 vb3 vcc 0 vband_bias
@@ -89,22 +96,24 @@ def y_from_s(s, z0=50.0):
     return np.linalg.solve((eye + s) * z0, eye - s)
 
 
-def _run(corner_name, part, ports, code_value=TRIM_CODE):
-    found, log = spice.run(deck(corner_name, part, code_value), ["sparams.txt"])
+def _run(source, part, ports, code_value=TRIM_CODE):
+    found, log = spice.run(deck(source, part, code_value), ["sparams.txt"])
     f, s = spice.read_sparams(found["sparams.txt"], ports)
     return f, y_from_s(s), log
 
 
-def extract(corner_name="tt", code_value=TRIM_CODE):
-    """Y-parameters of the three cells (3 ports each), output coupler (2), trim bank and detector."""
+def extract(corner_name="tt", code_value=TRIM_CODE, source=None):
+    """Y-parameters of the three cells (ports as CELL_PORTS), output coupler (2), trim bank
+    at one code and detector. source defaults to the kit at corner_name and make extracted."""
+    source = source or spice.local(corner_name)
     cells = []
     for k in range(3):
-        f, y, log = _run(corner_name, k, 3)
+        f, y, log = _run(source, k, len(CELL_PORTS))
         cells.append(y)
     supply = [line for line in log.splitlines() if line.startswith("supply_ma")]
     if not supply:
         raise RuntimeError("the extraction printed no supply current")
-    f, y, _ = _run(corner_name, "passives", 6, code_value)
+    f, y, _ = _run(source, "passives", 6, code_value)
     return {
         "f": f,
         "cells": cells,
@@ -113,4 +122,11 @@ def extract(corner_name="tt", code_value=TRIM_CODE):
         "detector": y[:, 3, 3],
         "input_coupler": y[:, 4:6, 4:6],
         "supply_ma": float(supply[0].split("=")[1]),
+        "code": code_value,
     }
+
+
+def trim_at(source, code_value):
+    """The trim bank's admittance alone at another code."""
+    f, y, _ = _run(source, "passives", 6, code_value)
+    return y[:, 2, 2]

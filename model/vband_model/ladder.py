@@ -33,13 +33,64 @@ def ladder_input_admittance(f, z0, length, eps_eff, q=15.0, f_q=60e9):
     return y
 
 
-def line_input_admittance(f, z0, length, eps_eff, q=15.0, f_q=60e9):
-    """Continuous shorted line, Y = 1 / (Z0 tanh(gamma l)) with alpha l fixed by Q at f_q."""
+def line_totals(z0, length, eps_eff, q=15.0, f_q=60e9):
+    """Total L, C and series R of a line, R fixed by Q at f_q as in the ladder."""
     require(z0=z0, length=length, eps_eff=eps_eff)
     tau = length * np.sqrt(eps_eff) / C0
+    inductance, capacitance = z0 * tau, tau / z0
+    resistance = 0.0 if q is None else 2 * np.pi * f_q * inductance / q
+    return inductance, capacitance, resistance
+
+
+def line_constants(f, z0, length, eps_eff, q=15.0, f_q=60e9):
+    """Characteristic impedance and gamma l of the continuous lossy line.
+
+    The loss is series R alone, so Zc is complex: Zc = sqrt((R + jwL) / jwC).
+    """
+    inductance, capacitance, resistance = line_totals(z0, length, eps_eff, q, f_q)
+    jw = 2j * np.pi * np.asarray(f, dtype=float)
+    series = resistance + jw * inductance
+    shunt = jw * capacitance
+    return np.sqrt(series / shunt), np.sqrt(series * shunt)
+
+
+def line_input_admittance(f, z0, length, eps_eff, q=15.0, f_q=60e9):
+    """Continuous shorted line, Y = 1 / (Zc tanh(gamma l))."""
+    zc, gamma_l = line_constants(f, z0, length, eps_eff, q, f_q)
+    return 1.0 / (zc * np.tanh(gamma_l))
+
+
+def line_two_port(f, z0, length, eps_eff, q=15.0, f_q=60e9):
+    """Y-parameters of the continuous line between its hot and cold ends."""
+    zc, gamma_l = line_constants(f, z0, length, eps_eff, q, f_q)
+    y = np.empty((len(zc), 2, 2), dtype=complex)
+    y[:, 0, 0] = y[:, 1, 1] = 1.0 / (zc * np.tanh(gamma_l))
+    y[:, 0, 1] = y[:, 1, 0] = -1.0 / (zc * np.sinh(gamma_l))
+    return y
+
+
+def ladder_two_port(f, z0, length, eps_eff, q=15.0, f_q=60e9):
+    """Y-parameters of the ladder between its hot and cold ends."""
+    l_section, c_section, r_section = ladder_values(z0, length, eps_eff, q, f_q)
     w = 2 * np.pi * np.asarray(f, dtype=float)
-    alpha_l = 0.0 if q is None else 2 * np.pi * f_q * tau / (2 * q)
-    return 1.0 / (z0 * np.tanh(alpha_l + 1j * w * tau))
+    one = np.ones(w.shape, dtype=complex)
+    zero = np.zeros(w.shape, dtype=complex)
+
+    def shunt(c):
+        return np.array([[one, zero], [1j * w * c, one]])
+
+    series = np.array([[one, r_section + 1j * w * l_section], [zero, one]])
+    abcd = shunt(c_section / 2)
+    for k in range(SECTIONS):
+        abcd = np.einsum("ijf,jkf->ikf", abcd, series)
+        abcd = np.einsum("ijf,jkf->ikf", abcd, shunt(c_section / 2 if k == SECTIONS - 1 else c_section))
+    a, b, c, d = abcd[0, 0], abcd[0, 1], abcd[1, 0], abcd[1, 1]
+    y = np.empty((len(w), 2, 2), dtype=complex)
+    y[:, 0, 0] = d / b
+    y[:, 0, 1] = -(a * d - b * c) / b
+    y[:, 1, 0] = -1 / b
+    y[:, 1, 1] = a / b
+    return y
 
 
 def resonance_with(admittance, capacitance, f_low=1e9, f_high=400e9, points=8000):

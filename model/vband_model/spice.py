@@ -62,13 +62,16 @@ def header(name):
 
 
 DRAWN = ("vband_gain_cell", "vband_trim_bank")
+BLOCKS = ("vband_gain_cell", "vband_trim_bank", "vband_trim_drive", "vband_line", "vband_bias", "vband_detector")
 EXTRACTED = ROOT / "build" / "extracted"
+EXTRACTED_FILES = {"vband_gain_cell": EXTRACTED / "vband_gain_cell.spice",
+                   "vband_trim_bank": EXTRACTED / "merged" / "vband_trim_bank.spice"}
 
 
 def netlist(cell):
     """A drawn cell's extracted netlist (make extracted), else the block's schematic."""
     if cell in DRAWN:
-        path = EXTRACTED / f"{cell}.spice"
+        path = EXTRACTED_FILES[cell]
         if not path.is_file():
             raise RuntimeError(f"no extracted netlist of {cell}; run make extracted first")
         return path.read_text()
@@ -77,6 +80,31 @@ def netlist(cell):
 
 def cells(*names):
     return "".join(netlist(cell) + "\n" for cell in names)
+
+
+class Source:
+    """Model libraries and block netlists that every deck of one corner starts from."""
+
+    def __init__(self, header_text, cells_text, name):
+        self.header = header_text
+        self.cells = cells_text
+        self.name = name
+
+
+def local(corner_name):
+    """The kit's libraries for a corner and the blocks as make extracted leaves them."""
+    return Source(header(corner_name), cells(*BLOCKS), corner_name)
+
+
+def from_signoff():
+    """Header and netlist that signoff hands a command bench."""
+    texts = []
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = os.environ.get(key)
+        if not path or not Path(path).is_file():
+            raise RuntimeError(f"{key} does not name a file; run under signoff")
+        texts.append(Path(path).read_text())
+    return Source(texts[0], texts[1], os.environ.get("SIGNOFF_CORNER", "signoff"))
 
 
 def run(deck, outputs, workdir=None):

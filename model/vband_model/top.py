@@ -62,3 +62,17 @@ def lines(path=TOP):
                 raise ValueError(f"vband_top has no {name}")
             found[name] = {key: number(value) for key, value in table[name].items()}
     return found
+
+
+def wire_loads(path=TOP):
+    """Wire-load estimates and supply straps on the stage nodes (cwb, cwc, rcv), as written."""
+    found = {}
+    for line in path.read_text().splitlines():
+        words = line.split(";")[0].split()
+        if len(words) == 4 and re.fullmatch(r"(cw[bc]|rcv)[123]", words[0].lower()):
+            found[words[0].lower()] = words[3]
+    need = [f"{name}{k}" for name in ("cwb", "cwc", "rcv") for k in (1, 2, 3)]
+    missing = [name for name in need if name not in found]
+    if missing:
+        raise ValueError(f"vband_top has no {', '.join(missing)}")
+    return found

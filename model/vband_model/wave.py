@@ -18,18 +18,26 @@ def require(**values):
 
 # LINES
 
-def line_tau(inductance, z0):
-    """Delay of a line whose total inductance is L = Z0 tau."""
-    require(inductance=inductance, z0=z0)
-    return inductance / z0
+
+def _line_series_shunt(f, inductance, z0, q, f_q):
+    """Series impedance and shunt admittance of the whole line, R from Q at f_q."""
+    jw = 2j * np.pi * np.asarray(f, dtype=float)
+    resistance = 0.0 if q is None else 2 * np.pi * f_q * inductance / q
+    return resistance + jw * inductance, jw * inductance / z0**2
 
 
 def line_gamma_l(f, inductance, z0, q=None, f_q=60e9):
-    """gamma l of a line with loss from series R, so alpha l is fixed by Q at f_q."""
-    tau = line_tau(inductance, z0)
-    beta_l = 2 * np.pi * np.asarray(f, dtype=float) * tau
-    alpha_l = 0.0 if q is None else 2 * np.pi * f_q * tau / (2 * q)
-    return alpha_l + 1j * beta_l
+    """gamma l = sqrt((R + jwL) jwC), with the series R fixed by Q at f_q."""
+    require(inductance=inductance, z0=z0)
+    series, shunt = _line_series_shunt(f, inductance, z0, q, f_q)
+    return np.sqrt(series * shunt)
+
+
+def line_impedance(f, inductance, z0, q=None, f_q=60e9):
+    """Characteristic impedance, complex once the line has loss."""
+    require(inductance=inductance, z0=z0)
+    series, shunt = _line_series_shunt(f, inductance, z0, q, f_q)
+    return np.sqrt(series / shunt)
 
 
 def line_length(inductance, z0, eps_eff):
@@ -86,13 +94,15 @@ def _zero_of_imag(func, f_low, f_high, points=4000):
 def f01_full(rs, z_g, l_g, c_gs, r_gs, q=None, f_low=1e9, f_high=400e9):
     """Im[H1] = 0 from Eq. (5) with the line's coth."""
     require(rs=rs, z_g=z_g, l_g=l_g, c_gs=c_gs, r_gs=r_gs)
-    return _zero_of_imag(lambda f: h1(f, rs, z_g, line_gamma_l(f, l_g, z_g, q), c_gs, r_gs), f_low, f_high)
+    return _zero_of_imag(lambda f: h1(f, rs, line_impedance(f, l_g, z_g, q), line_gamma_l(f, l_g, z_g, q), c_gs, r_gs),
+                         f_low, f_high)
 
 
 def f02_full(r_l, z_d, l_d, c_ds, r_ds, q=None, f_low=1e9, f_high=400e9):
     """Im[H2] = 0 from Eq. (7) with the line's coth."""
     require(r_l=r_l, z_d=z_d, l_d=l_d, c_ds=c_ds, r_ds=r_ds)
-    return _zero_of_imag(lambda f: h2(f, r_l, z_d, line_gamma_l(f, l_d, z_d, q), c_ds, r_ds), f_low, f_high)
+    return _zero_of_imag(lambda f: h2(f, r_l, line_impedance(f, l_d, z_d, q), line_gamma_l(f, l_d, z_d, q), c_ds, r_ds),
+                         f_low, f_high)
 
 
 def f01_first(rs, l_g, c_gs, r_gs):

@@ -1,0 +1,5 @@
+# DIGITAL FLOW
+.PHONY: flow
+
+flow:
+	bash flow/run.sh

@@ -2,7 +2,7 @@
 
 puck-vband is a 59 to 66 GHz receive gain block for the IHP SG13G2 front end of a 60 GHz point-to-point link. Three npn13G2 common-emitter cells are chained, each matched by a shorted shunt line at its base and at its collector. The line lengths come from the transmission-line wave analysis of "Wave Analysis for Inductively Matched Millimeter Wave Amplifier Design" (section 2, Eqs. 14 and 15, checked against the full-wave Eqs. 5 and 7), because lumped sizing misplaces the longer lines. A 4-bit cap_cmim bank on each collector absorbs process spread. At start-up a peak search sets the code: a 62.5 GHz bench tone is amplified, a square-law detector reads the output, and a StrongARM comparator between two track/holds decides whether the present code beats the best so far. The search logic is synthesisable SystemVerilog.
 
-Every block is on transistors, and the gain cells and trim banks are drawn and simulated from their extracted layouts. The calibration runs to the end at every corner and over mismatch, but the comparator, the detector's settling, the model's agreement row and the logic's bench and flow are still open (see Status).
+Every block is on transistors, and the gain cells and trim banks are drawn and simulated from their extracted layouts. The calibration runs to the end at every corner and over mismatch. The model agrees with the transistors' peak within 0.25 GHz at every corner, and the logic passes its self-checking bench and reset test and routes without violation through the kit's OpenROAD flow. The comparator, the detector's settling and the flow's slow-corner slack are still open (see Status).
 
 ## Block diagram
 
@@ -49,9 +49,12 @@ The project needs the `signoff` command (the project's sign-off tool, installed 
 | command | what it does |
 |---|---|
 | `make cal` | the peak search with the logic acting on the transistor circuit, then the tone gain (tt; `CORNER=ff` and the others work too) |
-| `make test` | model tests, the logic testbench, then `signoff run` on `signoff/vband_core.toml` and on `signoff/vband.toml` |
+| `make test` | model tests, the logic testbenches, then `signoff run` on `signoff/vband_core.toml` and on `signoff/vband.toml` |
+| `make flow` | `rtl/vband_cal.sv` through the kit's OpenROAD flow (1 GHz, 5 % derate) into `build/flow`, then slack at the slow and fast Liberty |
+| `make datasheet` | `doc/datasheet.md` and its plots from the last `signoff run` of `signoff/vband.toml` |
+| `make compression`, `make cal-mismatch` | records too long for CI (1 dB compression at tt, the calibration over 30 mismatch samples at tt) into `build/records/` |
 | `make bench CORNER=ss` | S-parameter, stability and noise benches at one corner |
-| `make model` | extracts the cells at a corner, sizes the lines and writes `doc/lumped_vs_wave.png` |
+| `make model` | extracts the cells at a corner, sizes the lines, writes `doc/lumped_vs_wave.png` and runs the model bench against the whole chain |
 | `make gds` | draws the gain cell and the trim bank into `build/gds/` |
 | `make extracted` | Magic's netlists of the drawn cells into `build/extracted/`, and the bank with its switch fingers merged |
 | `make layout` | draws the cells, then DRC, LVS, extraction and the core benches on the extracted cells (`signoff run` on `signoff/vband_core.toml`) |
@@ -81,20 +84,35 @@ An unknown corner stops with a message that lists the corners (tt, ss, ff, ss_co
 
 Each line is a shorted 80 ohm line (eps_eff 4.1, Q of 15 at 60 GHz), built in the circuit as eight symmetric pi sections (`vband_line`). `make model` simulates the three cells and the trim bank at code 8 as extracted from their layouts, the couplers and the detector on the kit at the chosen corner, and reads each node's loading at its target frequency. The collector lines are then sized by Eq. (15) for 62.5 GHz at code 8, and the base lines by Eq. (14) with the input capacitance and resistance taken from the cell's simulated Y-parameters under its real collector load. The bases carry the stagger (59.8, 61.3 and 62.0 GHz), with stage 1's base placed for the input match. Because each node's loading depends on its neighbours' lines, the sizing is iterated to a fixed point, and the full-wave Eqs. (5) and (7) are solved on the result.
 
-The table compares the two sizings at tt (`make model`, model on the extracted gain cells and trim banks with the schematic blocks around them). The third column of frequencies is where a lumped-sized line actually puts its node, and the second is where Eq. (10) claims the wave-sized line puts it.
+The table compares the two sizings at tt (`make model`, model on the extracted gain cells and trim banks with the schematic blocks around them). The third column of frequencies is where a lumped-sized line actually puts its node, and the second is where Eq. (10) claims the wave-sized line puts it. The last column is the length written in `vband_top`.
 
-| node | wave length (um) | lumped length (um) | full wave, wave line (GHz) | Eq. (10), wave line (GHz) | full wave, lumped line (GHz) |
-|---|---|---|---|---|---|
-| stage 1 base | 129.0 | 133.8 | 59.5 | 60.9 | 58.4 |
-| stage 1 collector | 179.9 | 177.2 | 62.5 | 65.0 | 63.0 |
-| stage 2 base | 91.4 | 92.0 | 61.1 | 61.9 | 60.9 |
-| stage 2 collector | 117.1 | 108.5 | 62.4 | 63.5 | 64.9 |
-| stage 3 base | 97.2 | 99.8 | 61.8 | 62.7 | 61.0 |
-| stage 3 collector | 59.9 | 60.5 | 62.5 | 62.8 | 62.2 |
+| node | wave length (um) | lumped length (um) | full wave, wave line (GHz) | Eq. (10), wave line (GHz) | full wave, lumped line (GHz) | written (um) |
+|---|---|---|---|---|---|---|
+| stage 1 base | 124.4 | 128.9 | 59.0 | 60.8 | 57.9 | 129.0 |
+| stage 1 collector | 108.8 | 117.1 | 62.4 | 63.4 | 60.0 | 179.9 |
+| stage 2 base | 90.5 | 91.4 | 60.6 | 61.9 | 60.3 | 91.4 |
+| stage 2 collector | 132.8 | 129.7 | 62.4 | 63.8 | 63.1 | 117.1 |
+| stage 3 base | 95.7 | 97.7 | 61.5 | 62.7 | 60.8 | 97.1 |
+| stage 3 collector | 66.4 | 65.9 | 62.4 | 62.8 | 62.6 | 59.9 |
 
-The longest line (stage 1's collector, 180 um) shows the effect most clearly. Eq. (10) places its node 4 % high, at 65.0 GHz. On stage 2's collector a lumped-sized line lands the node 2.5 GHz high. The short lines on heavily loaded nodes differ by a few percent. In the whole chain the collector shunts keep every tank at low Q, so the two sizings move the chain's peak by only 1 GHz (`doc/lumped_vs_wave.png`, model).
+Eq. (10) places every wave-sized node 0.4 to 1.8 GHz high, and a lumped-sized line lands its node up to 2.5 GHz off the target (stage 1's collector, low). In the whole chain the collector shunts keep every tank at low Q, so the two sizings move the chain's peak by only 0.5 GHz (`doc/lumped_vs_wave.png`, model).
+
+The written lines come from the first model, which grounded the cold end of every line and gave its lines half their loss, and from a scan of the base targets on the circuit. The corrected model sizes other collector lines, and on those the chain calibrates to code 0 at tt, ss and ss_cold with S11 at -7.7 dB at ff, against -8.6 dB with the written lines (model). The circuit keeps the written lines, and the difference is listed (line_sizing).
 
 ![lumped against wave sizing](doc/lumped_vs_wave.png)
+
+## Model against transistors
+
+The model cascades each cell as a five-port (input and both ends of both lines, from an ngspice .sp run of the cell with its shunt and wire loads), the lines as lossy two-ports from Zc and gamma l, the couplers, the trim bank at one code and the detector. Its bench (`model` in `signoff/vband.toml`) makes those block runs at the corner on the extracted core, runs the whole chain at the 16 codes, takes the code with the highest S21 at 62.5 GHz, and compares the peak-gain frequencies of the model and the chain at that code.
+
+| corner | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| calibrated code | 4 | 0 | 14 | 1 | 8 |
+| chain peak (GHz) | 64.0 | 63.5 | 64.25 | 63.75 | 64.75 |
+| model peak (GHz) | 63.75 | 63.5 | 64.25 | 63.75 | 64.75 |
+| S21 at 62.5 GHz, model less chain (dB) | 0.02 | 0.01 | 0.03 | 0.01 | 0.03 |
+
+The figures are from `signoff sim signoff/vband.toml model` at each corner (extracted core, 0.25 GHz grid). The first model, with grounded cold ends, read 2.8 dB high on three stages, and `doc/design_notes.md` records the search for the cause.
 
 ## Calibration
 
@@ -139,8 +157,9 @@ Every row of the specification judged today is met at all five corners on the ex
 - The trim bank, which moves the gain peak by only about 1.3 GHz over 16 codes, so ss calibrates to code 0. The centre and band rows are met there, so the reach is not widened yet.
 - Stage 1's cell, loaded for the input match, is below the 8 dB a stage of the gain budget at tt (7.56 dB) and below 5.5 dB at ss (4.81 dB).
 - At the crossings (`make crossings`), stage 1 falls to 4.34 dB with slow devices and fast passives, and the comparator does not decide at fast and hot at 1.14 V.
-- The model's peak-frequency row, the logic bench, the OpenROAD flow and the circuit and logic faults.
+- The flow's slack at the platform's slow Liberty (1.08 V, 125 C): -0.203 ns from cmp to best_code, with full-cycle paths at -0.20 ns (`make flow`). Three flow attempts are recorded, and the rest needs the RTL to change. Fast-corner slack is 0.127 ns and the router leaves no violation.
+- The written line lengths, which differ from the corrected model's sizing (line_sizing).
 
-One planted layout fault (`tests/faults/trim_resistor_reversed.patch`, bit 1's bias resistor drawn end for end) is caught by LVS in `signoff/vband_core.toml`. The design review and the tests or runs that cover it are in `doc/design_review.rst`.
+Four faults are planted, each a patch applied to a copy by signoff: bit 1's bias resistor drawn end for end in the bank's layout (`trim_resistor_reversed`, caught by LVS in `signoff/vband_core.toml`), stage 1's base and collector line lengths swapped in `vband_top`, which moves the model's figures with the circuit's (`stage1_lines_swapped`, caught by s11_band, -3.4 dB at tt), the detector filter resistor drawn a tenth as long (`detector_filter_short`, caught by detector_ripple, 0.61 mV at tt), and the best code taken one cycle late in the logic (`best_code_late`, caught by logic_bench). The figures are from `signoff sim` on patched copies. The design review and the tests or runs that cover it are in `doc/design_review.rst`.
 
 Where the specification names a package, the one used here is the same (numpy, scipy, scikit-rf); matplotlib draws the plots and pytest runs the model tests.

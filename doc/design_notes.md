@@ -8,7 +8,11 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Chain unstable with unloaded collectors.** With plain collector lines the model chain had K below 1 from 41 to 53 GHz and S11 above 0 dB. At a stage voltage gain near 30 the Miller capacitance through Cbc reached 300 fF on the next base. Each cell now has an rppd across its collector line (35, 63 and 62 ohm for stages 1 to 3). It carries no DC because both ends sit at vcc. The sparam bench gives k_min 7.6 at tt and 1.6 at ff.
 - **Input match out of reach with one coupler.** Stage 1's base node is about 170 ohm at resonance, which needs a series capacitance near 34 fF for the L-match to 50 ohm. One 7 um cap_rfcmim is about 80 fF, and the scan of the base line alone gave at best -6.7 dB of S11 across the band. A second 7 um cap_rfcmim in series at rf_in halves the series capacitance.
 - **Line sizing did not converge.** Each node's loading depends on the other five lines. The plain fixed-point iteration jumped between solutions and once gave a negative node capacitance on stage 2. The sizing now under-relaxes each update (factor 0.3, 60 passes), and the full-wave check of Eqs. (5) and (7) is run on the final lengths.
-- **Model and circuit disagree by several dB.** The model chain, cascaded from three-port Y-parameters of each cell, matches ngspice within 0.1 dB for one stage at 62 GHz but reads 2 dB high for two stages and 5 dB high for three. The cause is not found yet. Because of it the base stagger targets were chosen by simulating the circuit for 36 target sets, each sized by the wave analysis (58.0, 61.3 and 62.0 GHz gave 26.7 dB at 62.5 GHz and S11 of -8.6 dB). The agreement row (model_peak) stays open.
+- **Model and circuit disagree by several dB.** The first model chain, cascaded from three-port Y-parameters of each cell, read 0.2, 0.7 and 2.8 dB high at 62 GHz for one, two and three stages at tt on the extracted core, with the peak 2 to 3 GHz low (ngspice AC runs of the same netlist cut after each stage, same terminations and grid). Two causes were found by comparing stage by stage:
+  - The model grounded the cold end of every line. In the circuit the base line ends on the cell's 1.9 pF bypass with its 40 ohm damper, and the collector line on its bypass and the 0.5 ohm supply strap. With 1 nF ideal capacitors added at every cold end in the ngspice run, the two agreed within 0.13 dB for three stages. The base cold ends alone gave 1.9 dB of the 2.8 dB.
+  - The continuous line took its loss as alpha l with a real Z0. With series R alone the real part of Zc carries the other half of the loss, so that line had a Q of 30 at 60 GHz instead of 15 and read 4 dB high on three stages against the ladder.
+  - Fix: each cell is now extracted as a five-port (input, both ends of the base line, both ends of the collector line) with its shunt, supply strap and wire loads, and each line is a two-port between its ends, from Zc and gamma l of the lossy line. For one, two and three stages at tt the model now reads 0.04 dB low, 0.04 dB low and 0.02 dB high at 62.5 GHz, and the peaks agree within 0.5 GHz. The model bench (`signoff sim signoff/vband.toml model`, extracted core) gives a peak error of 0.25 GHz at tt and 0 at the other corners, with S21 at the calibrated code within 0.04 dB of the chain.
+- **Lines sized by the first model.** With the corrected model the wave sizing at tt gives 124.4, 90.5 and 95.7 um on the bases and 108.8, 132.8 and 66.4 um on the collectors against the written 129.0, 91.4, 97.1, 179.9, 117.1 and 59.9 um. The written collector lines put stage 1's collector node near 53 GHz and stages 2 and 3 near 68 and 66 GHz by Eq. (15), so the built chain is staggered on its collectors as well. The corrected model on the re-sized lines calibrates tt, ss and ss_cold to code 0 and gives S11 of -7.7 dB at ff, against -8.6 dB with the written lines, so the circuit keeps its lines. Starting the sizing from the written lengths with targets read off them led to a different solution (57 um on stage 1's collector), because the node loading makes the fixed point non-unique. The two tests of the written lines are listed misses and the row line_sizing is pending.
 - **Trim bank barely moves the band at the first line set.** With the first sizing the gain peak moved only 1.25 GHz over the 16 codes and the search picked code 0 at tt. The collector tanks were loaded to a Q near 2. With the present line set the peak moves from 64.25 to 63.0 GHz and tt calibrates to code 6. The range is still well short of the planned 8 GHz, so ss calibrates to code 0 and ff to code 15.
 
 ## Model extraction
@@ -69,6 +73,16 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Closing line not last.** `$fatal` prints after the summary. The testbench ends with `$finish_and_return`.
 - **sim_args path lowered.** ngspice lowers the case of a d_cosim sim_args path, and with capitals in it d_cosim only warned and ran with every output at 0. The image sits under build/rtl, all lower case, and the smoke deck reaches it through a lower-case link.
 - **Timestep too small on the supply.** With an ideal source on vdd and a 0.5 ps maximum step, the smoke deck stopped at a pulse-source corner after dac_bridge edges. Moving source corners off the 0.5 ps grid fixed the deck with the logic but not every variant. Feeding vdd through 1 ohm with 10 pF of decoupling fixed every variant tried. The root cause is not established, and the cal and settle decks use both workarounds.
+
+- **$isunknown on a computed bit-select.** In Icarus 13 `$isunknown` on a bit-select with a computed index always returns 1. The reset test compares each output bit against 0 and 1 instead.
+
+## Digital flow
+
+The slow corner of the stock flow is the platform's slow Liberty (1.08 V, 125 C), below and above the block's own 1.14 V and 85 C, and no platform Liberty matches the ss corner. Every figure below is from `make flow` (routed, flow's own OpenRCX parasitics, one corner loaded at a time, 5 % derate).
+
+- **Slow corner with the stock flow.** Slack was -0.279 ns at slow and +0.124 ns at fast, with no router violation. The worst path ran from cmp to best_code against its half-cycle budget (-0.279 ns), full-cycle paths through an and3 chain reached -0.221 ns, outputs -0.12 ns and the half-cycle paths into the falling-edge registers -0.110 ns. At the slow Liberty clock-to-output (0.29 to 0.34 ns) and setup (0.19 to 0.22 ns) take most of a half cycle.
+- **Synthesis at the slow Liberty, ports unbuffered.** Slow -0.217 ns. Mapping changed one cell, and the gain came from dropping the port buffers (about 0.11 ns each). An ABC delay target of 450 ps gave the same netlist. The ports stay unbuffered.
+- **Denser floorplan (50 %, density 0.75).** The half-cycle paths improved to -0.053 ns, but cmp fell to -0.242 ns and the outputs to -0.10 ns, so the 30 % floorplan was kept. The kept flow gives -0.203 ns at slow and +0.127 ns at fast. What remains needs the RTL to change (fewer gates from cmp to best_code, a shallower end-of-search compare), which would also move the cal runs, so slack_slow is listed. The reset release into the falling-edge registers has half a cycle and misses at slow. It is harmless in function, because their D inputs equal their reset values for two cycles after release, and no exception is set for it.
 
 ## Recorded runs
 
