@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from vband_model import bench, ladder, spice, top
-from vband_model.chain import Chain
+from vband_model.chain import K_BOLTZMANN, T_REF, Chain, twiss
 
 F = np.linspace(40e9, 90e9, 201)
 DESIGN = {"z0": 80.0, "eps_eff": 4.1, "q": 15.0,
@@ -79,6 +79,48 @@ def test_cold_network_moves_the_chain():
 def test_unknown_cold_ends():
     with pytest.raises(ValueError, match="cold_ends"):
         Chain(synthetic_parts(1e6), DESIGN, cold_ends="open")
+
+
+# NOISE
+
+def passive_parts(kelvin):
+    """Cells with a resistor from base to collector in place of gm, every part at kelvin."""
+    parts = synthetic_parts(1 / (1.3 * 62.5e9 / F / 1j + 0.3))
+    for y in parts["cells"]:
+        y[:, 3, 1] = 0
+        y[:, 1, 1] += 1 / 200
+        y[:, 3, 3] += 1 / 200
+        y[:, 1, 3] -= 1 / 200
+        y[:, 3, 1] -= 1 / 200
+    parts["noise"] = {
+        "cells": [twiss(y, kelvin) for y in parts["cells"]],
+        "coupler": twiss(parts["coupler"], kelvin),
+        "input_coupler": twiss(parts["input_coupler"], kelvin),
+        "trim": 4 * K_BOLTZMANN * kelvin * parts["trim"].real,
+        "detector": 4 * K_BOLTZMANN * kelvin * parts["detector"].real,
+    }
+    parts["kelvin"] = kelvin
+    return parts
+
+
+@pytest.mark.parametrize("cold_ends", ["network", "short"])
+def test_passive_chain_at_290_k_has_its_loss_as_noise_figure(cold_ends):
+    # a passive two-port at T0 fed from a matched source has F = 1 / Ga, Ga = |S21|^2 / (1 - |S22|^2)
+    chain = Chain(passive_parts(T_REF), DESIGN, cold_ends=cold_ends)
+    s = chain.network().s
+    available_gain = np.abs(s[:, 1, 0]) ** 2 / (1 - np.abs(s[:, 1, 1]) ** 2)
+    assert chain.noise_figure_db() == pytest.approx(-10 * np.log10(available_gain), abs=1e-6)
+
+
+def test_colder_parts_add_less_noise():
+    hot = Chain(passive_parts(400.0), DESIGN).noise_figure_db()
+    cold = Chain(passive_parts(250.0), DESIGN).noise_figure_db()
+    assert np.all(cold < hot)
+
+
+def test_noise_without_correlation():
+    with pytest.raises(ValueError, match="noise correlation"):
+        Chain(synthetic_parts(1e6), DESIGN).noise_figure_db()
 
 
 # MODEL BENCH FIGURES

@@ -1,8 +1,9 @@
 """Model against transistors at one corner, run by signoff as the command bench model.
 
 The model cascades the cells, couplers, trim bank and detector from their own simulations
-at the corner with the lines from their equations. The transistors' figure comes from an AC
-run of the whole chain (vband_top) at the code that its own 62.5 GHz search calibrates to.
+at the corner with the lines from their equations. The transistors' figures come from .sp runs
+of the whole chain (vband_top): S21 at every code, the peak at the code that its own 62.5 GHz
+search calibrates to, and the noise figure at that code.
 """
 
 import os
@@ -48,6 +49,30 @@ end
 """
 
 
+def noise_deck(source, code):
+    """vband_top at one code with noise, NF referred to 290 K as in the sparam bench."""
+    root = spice.ROOT
+    return f"""vband model bench, whole chain noise
+{source.header}
+{source.cells}
+.include {root}/circuits/vband_top.sp
+.param code={code}
+.include {root}/benches/held_code.inc
+xdut rf_in rf_out ibias code0 code1 code2 code3 trk_now trk_best strobe cmp vcc 0 vband_top
+vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
+vp2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
+
+.control
+set num_threads=1
+sp lin {extract.F_POINTS} {extract.F_START} {extract.F_STOP} 1
+let kelvin = $temp + 273.15
+let nf_db = 10*log10(1 + (10^(real(NF)/10) - 1)*kelvin/290)
+wrdata chain_noise nf_db
+.endc
+.end
+"""
+
+
 def peak(f, s21_db):
     inside = (f >= PEAK_WINDOW[0]) & (f <= PEAK_WINDOW[1])
     return float(f[inside][np.argmax(s21_db[inside])])
@@ -70,16 +95,27 @@ def transistors(source, folder):
     return f, code, curves[code]
 
 
+def transistors_noise(source, code, folder):
+    """Noise figure in dB at 290 K of the whole chain at a code, from its own .sp run."""
+    found, _ = spice.run(noise_deck(source, code), ["chain_noise"], workdir=folder)
+    data = np.array([line.split() for line in found["chain_noise"].splitlines() if line.strip()],
+                    dtype=float)
+    if data.ndim != 2 or data.shape[1] != 2:
+        raise RuntimeError("the chain's noise file is not frequency and nf_db")
+    return data[:, 0], data[:, 1]
+
+
 def model(source, code):
-    """The model chain's S21 in dB at a code, lines as written in vband_top."""
+    """The model chain's S21 and noise figure in dB at a code, lines as written in vband_top."""
     parts = extract.extract(source=source)
-    parts["trim"] = extract.trim_at(source, code)
+    parts["trim"], parts["noise"]["trim"] = extract.trim_at(source, code)
     lines = top.lines()
     design = dict(sizing.DESIGN,
                   base_length=[lines[f"xlb{k}"]["len"] for k in (1, 2, 3)],
                   collector_length=[lines[f"xlc{k}"]["len"] for k in (1, 2, 3)])
-    s21 = Chain(parts, design).network().s[:, 1, 0]
-    return parts["f"], 20 * np.log10(np.abs(s21))
+    chain = Chain(parts, design)
+    s21 = chain.network().s[:, 1, 0]
+    return parts["f"], 20 * np.log10(np.abs(s21)), chain.noise_figure_db()
 
 
 def compare(f_chain, chain_db, f_model, model_db):
@@ -100,13 +136,21 @@ def main():
     source = spice.from_signoff()
 
     f_chain, code, chain_db = transistors(source, folder / "chain")
-    f_model, model_db = model(source, code)
+    f_noise, chain_nf = transistors_noise(source, code, folder / "chain_noise")
+    f_model, model_db, model_nf = model(source, code)
+    if not np.allclose(f_noise, f_model, rtol=1e-9):
+        raise RuntimeError("the model and the chain's noise run are on different frequency grids")
     figures = compare(f_chain, chain_db, f_model, model_db)
     figures["peak_error_ghz"] = abs(figures["peak_model_ghz"] - figures["peak_chain_ghz"])
     figures["s21_error_db"] = figures["s21_model_db"] - figures["s21_chain_db"]
+    figures["nf_chain_db"] = at(f_noise, chain_nf, F_CENTER)
+    figures["nf_model_db"] = at(f_model, model_nf, F_CENTER)
+    figures["nf_error_db"] = figures["nf_model_db"] - figures["nf_chain_db"]
 
-    np.savetxt(folder / "model_against_chain.csv", np.column_stack([f_chain / 1e9, chain_db, model_db]),
-               delimiter=",", header="f_ghz,s21_chain_db,s21_model_db", comments="", fmt="%.6g")
+    np.savetxt(folder / "model_against_chain.csv",
+               np.column_stack([f_chain / 1e9, chain_db, model_db, chain_nf, model_nf]),
+               delimiter=",", header="f_ghz,s21_chain_db,s21_model_db,nf_chain_db,nf_model_db",
+               comments="", fmt="%.6g")
     print(f"code = {code}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")

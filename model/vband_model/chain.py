@@ -1,5 +1,6 @@
 """The three-stage chain as cascaded two-ports: cells from their simulated Y-parameters,
-lines from gamma and Zc (or the ladder), couplers, trim banks and the detector."""
+lines from gamma and Zc (or the ladder), couplers, trim banks and the detector. Its noise
+comes from the same parts, each with its noise current correlation, as one nodal network."""
 
 import numpy as np
 import skrf
@@ -7,6 +8,8 @@ import skrf
 from . import ladder
 
 Z_PORT = 50.0
+K_BOLTZMANN = 1.380649e-23
+T_REF = 290.0  # the noise figure's reference temperature
 
 
 def kron(y, keep, drop):
@@ -16,6 +19,24 @@ def kron(y, keep, drop):
     yba = y[:, drop][:, :, keep]
     ybb = y[:, drop][:, :, drop]
     return yaa - yab @ np.linalg.solve(ybb, yba)
+
+
+def kron_noise(y, c, keep, drop):
+    """Kron reduction of Y with its short-circuit noise current correlation C.
+
+    No external current flows at the dropped nodes, so the kept ports see
+    i' = i_keep - Y_kd Y_dd^-1 i_drop, and C' = M C M^H with M = [1, -Y_kd Y_dd^-1].
+    """
+    n, size = y.shape[0], y.shape[-1]
+    m = np.zeros((n, len(keep), size), dtype=complex)
+    m[:, np.arange(len(keep)), keep] = 1
+    m[:, :, drop] = -y[:, keep][:, :, drop] @ np.linalg.inv(y[:, drop][:, :, drop])
+    return kron(y, keep, drop), m @ c @ np.conj(np.swapaxes(m, 1, 2))
+
+
+def twiss(y, kelvin):
+    """Noise current correlation of a passive network at one temperature, 2kT (Y + Y^H)."""
+    return 2 * K_BOLTZMANN * kelvin * (y + np.conj(np.swapaxes(y, -1, -2)))
 
 
 def driving_point(y, port, terminations):
@@ -82,32 +103,95 @@ class Chain:
 
     def three_port(self, k, base_line=False, collector_line=False):
         """Stage k's cell as (in, base, collector), with the lines asked for."""
+        return self._three_port(k, base_line, collector_line)[0]
+
+    def _noise(self):
+        if "noise" not in self.parts or "kelvin" not in self.parts:
+            raise ValueError("the parts carry no noise correlation or temperature; "
+                             "extract them with extract.extract")
+        return self.parts["noise"]
+
+    def _three_port(self, k, base_line, collector_line, noise=False):
+        """(Y, C) of stage k's cell as (in, base, collector); C is None without noise.
+
+        The lines are passive at the corner's temperature, so each adds 2kT (Y + Y^H).
+        """
         d = self.design
         y = self.parts["cells"][k].copy()
+        c = self._noise()["cells"][k].copy() if noise else np.zeros_like(y)
+        kelvin = self.parts.get("kelvin", T_REF)
         if self.cold_ends == "short":
-            y = y[:, [IN, BASE, COLLECTOR]][:, :, [IN, BASE, COLLECTOR]]
-            if base_line:
-                y[:, 1, 1] += self.line_y(d["base_length"][k])
-            if collector_line:
-                y[:, 2, 2] += self.line_y(d["collector_length"][k])
-            return y
-        if base_line:
-            stamp(y, (BASE, BASE_COLD), self.line_two_port(d["base_length"][k]))
-        if collector_line:
-            stamp(y, (COLLECTOR, COLLECTOR_COLD), self.line_two_port(d["collector_length"][k]))
-        return kron(y, [IN, BASE, COLLECTOR], [BASE_COLD, COLLECTOR_COLD])
+            keep = [IN, BASE, COLLECTOR]
+            y = y[:, keep][:, :, keep]
+            c = c[:, keep][:, :, keep]
+            for port, length, wanted in ((1, d["base_length"][k], base_line),
+                                         (2, d["collector_length"][k], collector_line)):
+                if wanted:
+                    line = self.line_y(length)
+                    y[:, port, port] += line
+                    c[:, port, port] += 4 * K_BOLTZMANN * kelvin * line.real
+            return y, (c if noise else None)
+        for ends, length, wanted in (((BASE, BASE_COLD), d["base_length"][k], base_line),
+                                     ((COLLECTOR, COLLECTOR_COLD), d["collector_length"][k], collector_line)):
+            if wanted:
+                line = self.line_two_port(length)
+                stamp(y, ends, line)
+                stamp(c, ends, twiss(line, kelvin))
+        y, c = kron_noise(y, c, [IN, BASE, COLLECTOR], [BASE_COLD, COLLECTOR_COLD])
+        return y, (c if noise else None)
 
     def stage_y(self, k):
         """Stage k as a two-port (input coupler to collector), with its lines and trim bank."""
-        two = kron(self.three_port(k, base_line=True, collector_line=True), [0, 2], [1])
+        return self.stage(k)[0]
+
+    def stage(self, k, noise=False):
+        """(Y, C) of stage k as a two-port; C is None without noise."""
+        three, c = self._three_port(k, True, True, noise)
+        if not noise:
+            two = kron(three, [0, 2], [1])
+            two[:, 1, 1] += self.parts["trim"]
+            return two, None
+        two, c = kron_noise(three, c, [0, 2], [1])
         two[:, 1, 1] += self.parts["trim"]
-        return two
+        c[:, 1, 1] += self._noise()["trim"]
+        return two, c
 
     def output_network(self):
         """Output coupler into rf_out, with the detector on rf_out."""
         coupler = self.parts["coupler"].copy()
         coupler[:, 1, 1] += self.parts["detector"]
         return coupler
+
+    # NOISE
+
+    def noise_figure_db(self):
+        """Noise figure from a 50 ohm source, referred to 290 K.
+
+        Nodes: rf_in (0), each stage's input (1) and collector (2 to 4), rf_out (5). Every part
+        is stamped with its Y and its noise current correlation C, the 50 ohm source and load
+        are added, and with Z = Y^-1 the output noise is z C z^H, z the row of rf_out. Then
+        F = 1 + z C z^H / (|Z_out,in|^2 4 k T0 / 50): the added noise over the source's own.
+        """
+        noise = self._noise()
+        n = len(self.f)
+        y = np.zeros((n, 6, 6), dtype=complex)
+        c = np.zeros((n, 6, 6), dtype=complex)
+        stamp(y, (0, 1), self.parts["input_coupler"])
+        stamp(c, (0, 1), noise["input_coupler"])
+        for k in range(3):
+            two, two_c = self.stage(k, noise=True)
+            stamp(y, (k + 1, k + 2), two)
+            stamp(c, (k + 1, k + 2), two_c)
+        stamp(y, (4, 5), self.output_network())
+        output_c = noise["coupler"].copy()
+        output_c[:, 1, 1] += noise["detector"]
+        stamp(c, (4, 5), output_c)
+        y[:, 0, 0] += 1 / Z_PORT
+        y[:, 5, 5] += 1 / Z_PORT
+        z = np.linalg.inv(y)[:, 5, :]
+        added = np.einsum("fi,fij,fj->f", z, c, np.conj(z)).real
+        source = np.abs(z[:, 0]) ** 2 * 4 * K_BOLTZMANN * T_REF / Z_PORT
+        return 10 * np.log10(1 + added / source)
 
     def abcd(self):
         a = abcd_from_y(self.parts["input_coupler"])

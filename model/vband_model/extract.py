@@ -66,7 +66,9 @@ def deck(source, part, code_value=TRIM_CODE):
         wires = top.wire_loads()
         body = "".join(_cell(k, k == part, stages, wires) for k in range(3))
         ports = len(CELL_PORTS)
-    names = " ".join(f"s_{i}_{j}" for i in range(1, ports + 1) for j in range(1, ports + 1))
+    pairs = [(i, j) for i in range(1, ports + 1) for j in range(1, ports + 1)]
+    names = " ".join(f"s_{i}_{j}" for i, j in pairs)
+    noise = " ".join(f"cy_{i}_{j}" for i, j in pairs)
     return f"""vband model extraction
 {source.header}
 {source.cells}
@@ -83,8 +85,12 @@ set num_threads=1
 op
 let stage_ma = 1000*(-i(vcc))
 echo "supply_ma = $&stage_ma"
-sp lin {F_POINTS} {F_START} {F_STOP}
+* with noise: cy_i_j is the short-circuit noise current correlation of the ports, A^2/Hz
+sp lin {F_POINTS} {F_START} {F_STOP} 1
 wrdata sparams.txt {names}
+wrdata noise.txt {noise}
+let kelvin = $temp + 273.15
+echo "kelvin = $&kelvin"
 .endc
 .end
 """
@@ -97,23 +103,34 @@ def y_from_s(s, z0=50.0):
 
 
 def _run(source, part, ports, code_value=TRIM_CODE):
-    found, log = spice.run(deck(source, part, code_value), ["sparams.txt"])
+    """Frequencies, Y, the noise correlation Cy and the log of one extraction deck."""
+    found, log = spice.run(deck(source, part, code_value), ["sparams.txt", "noise.txt"])
     f, s = spice.read_sparams(found["sparams.txt"], ports)
-    return f, y_from_s(s), log
+    f_noise, cy = spice.read_sparams(found["noise.txt"], ports)
+    if not np.array_equal(f, f_noise):
+        raise RuntimeError("the extraction's noise and S-parameters are on different grids")
+    return f, y_from_s(s), cy, log
+
+
+def _printed(log, name):
+    found = [line for line in log.splitlines() if line.startswith(name + " =")]
+    if not found:
+        raise RuntimeError(f"the extraction printed no {name}")
+    return float(found[0].split("=")[1])
 
 
 def extract(corner_name="tt", code_value=TRIM_CODE, source=None):
     """Y-parameters of the three cells (ports as CELL_PORTS), output coupler (2), trim bank
-    at one code and detector. source defaults to the kit at corner_name and make extracted."""
+    at one code and detector, each with its noise correlation under "noise". source defaults
+    to the kit at corner_name and make extracted."""
     source = source or spice.local(corner_name)
-    cells = []
+    cells, cells_cy = [], []
     for k in range(3):
-        f, y, log = _run(source, k, len(CELL_PORTS))
+        f, y, cy, log = _run(source, k, len(CELL_PORTS))
         cells.append(y)
-    supply = [line for line in log.splitlines() if line.startswith("supply_ma")]
-    if not supply:
-        raise RuntimeError("the extraction printed no supply current")
-    f, y, _ = _run(source, "passives", 6, code_value)
+        cells_cy.append(cy)
+    supply_ma = _printed(log, "supply_ma")
+    f, y, cy, log = _run(source, "passives", 6, code_value)
     return {
         "f": f,
         "cells": cells,
@@ -121,12 +138,20 @@ def extract(corner_name="tt", code_value=TRIM_CODE, source=None):
         "trim": y[:, 2, 2],
         "detector": y[:, 3, 3],
         "input_coupler": y[:, 4:6, 4:6],
-        "supply_ma": float(supply[0].split("=")[1]),
+        "noise": {
+            "cells": cells_cy,
+            "coupler": cy[:, 0:2, 0:2],
+            "trim": cy[:, 2, 2].real,
+            "detector": cy[:, 3, 3].real,
+            "input_coupler": cy[:, 4:6, 4:6],
+        },
+        "kelvin": _printed(log, "kelvin"),
+        "supply_ma": supply_ma,
         "code": code_value,
     }
 
 
 def trim_at(source, code_value):
-    """The trim bank's admittance alone at another code."""
-    f, y, _ = _run(source, "passives", 6, code_value)
-    return y[:, 2, 2]
+    """The trim bank's admittance and noise alone at another code."""
+    f, y, cy, _ = _run(source, "passives", 6, code_value)
+    return y[:, 2, 2], cy[:, 2, 2].real

@@ -176,8 +176,10 @@ def main(argv=None):
                   f"{full:19.2f}  {first:17.2f}  {lumped:17.2f}")
     summary["lines"] = rows
     for name, design in (("wave", wave_design), ("lumped", lumped_design)):
-        network = Chain(parts, design, line_model="ladder").network()
+        chain = Chain(parts, design, line_model="ladder")
+        network = chain.network()
         s21 = network.s_db[:, 1, 0]
+        nf = chain.noise_figure_db()
         peak = f[np.argmax(np.where((f > 40e9) & (f < 90e9), s21, -1e9))]
         summary[name] = {
             "base_length_um": [x * 1e6 for x in design["base_length"]],
@@ -185,10 +187,12 @@ def main(argv=None):
             "s21_center_db": float(np.interp(62.5e9, f, s21)),
             "s21_band_min_db": float(s21[band].min()),
             "peak_ghz": float(peak / 1e9),
+            "nf_center_db": float(np.interp(62.5e9, f, nf)),
             "nodes": design["nodes"],
         }
         print(f"{name:6s} sizing: S21 {summary[name]['s21_center_db']:.1f} dB at 62.5 GHz, "
-              f"peak at {summary[name]['peak_ghz']:.1f} GHz (model, ladder lines)")
+              f"peak at {summary[name]['peak_ghz']:.1f} GHz, NF {summary[name]['nf_center_db']:.2f} dB "
+              f"at 62.5 GHz and 290 K (model, ladder lines)")
         summary[name]["s21_db"] = s21.tolist()
     summary["f_ghz"] = (f / 1e9).tolist()
     # The written lines came from the first model and a scan on the circuit; they are reported

@@ -40,6 +40,19 @@ Figures from `signoff run signoff/vband.toml` as run by `.ci/run` on a clean clo
 
 Over 8 fixed-seed mismatch samples at tt the tone gain after the search runs from 19.8 to 25.8 dB (row function_mismatch, at least 14 dB), and the search loss from 0 to 0.45 dB. The search loss is the 62.5 GHz gain of the best code less that of the code that the search left, both read from the search transient itself. At ss and ss_cold the comparator never decides, so the search takes every code and ends at 15 while the best code is 0.
 
+The model, logic and flow rows, from the same run:
+
+| row | limit | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| model peak less chain peak (GHz) | at most 2 | 0.25 | 0.00 | 0.00 | 0.00 | 0.00 |
+| logic bench failures | 0 | 0 |  |  |  |  |
+| unknown outputs after reset | 0 | 0 |  |  |  |  |
+| routed violations | 0 | 0 |  |  |  |  |
+| slack at the slow Liberty (ns) | at least 0 | -0.203 |  |  |  |  |
+| slack at the fast Liberty (ns) | at least 0 | 0.127 |  |  |  |  |
+
+The logic and flow benches run once, without corners; the flow's two Liberty corners are the platform's slow and fast files with a 5 % derate.
+
 The drawn core passes its own configuration (`signoff/vband_core.toml`): zero DRC errors, an LVS match for both cells, and its two rows met at all five corners on the extracted cells (lowest cell gain 4.81 dB at ss against 4.7 dB, smallest bank step 1.40 fF at ff_hot against 0 fF).
 
 ## Using it
@@ -103,7 +116,7 @@ The written lines come from the first model, which grounded the cold end of ever
 
 ## Model against transistors
 
-The model cascades each cell as a five-port (input and both ends of both lines, from an ngspice .sp run of the cell with its shunt and wire loads), the lines as lossy two-ports from Zc and gamma l, the couplers, the trim bank at one code and the detector. Its bench (`model` in `signoff/vband.toml`) makes those block runs at the corner on the extracted core, runs the whole chain at the 16 codes, takes the code with the highest S21 at 62.5 GHz, and compares the peak-gain frequencies of the model and the chain at that code.
+The model cascades each cell as a five-port (input and both ends of both lines, from an ngspice .sp run of the cell with its shunt and wire loads), the lines as lossy two-ports from Zc and gamma l, the couplers, the trim bank at one code and the detector. Its bench (`model` in `signoff/vband.toml`) makes those block runs at the corner on the extracted core, runs the whole chain at the 16 codes, takes the code with the highest S21 at 62.5 GHz, and compares the peak-gain frequencies of the model and the chain at that code (row model_peak), and their noise figures at 62.5 GHz (printed, no row).
 
 | corner | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -111,6 +124,10 @@ The model cascades each cell as a five-port (input and both ends of both lines, 
 | chain peak (GHz) | 64.0 | 63.5 | 64.25 | 63.75 | 64.75 |
 | model peak (GHz) | 63.75 | 63.5 | 64.25 | 63.75 | 64.75 |
 | S21 at 62.5 GHz, model less chain (dB) | 0.02 | 0.01 | 0.03 | 0.01 | 0.03 |
+| NF at 62.5 GHz and 290 K, chain (dB) | 5.62 | 7.32 | 4.44 | 5.57 | 5.90 |
+| NF, model less chain (dB) | -0.003 | -0.003 | -0.003 | -0.002 | -0.003 |
+
+The chain's noise in the model is that of the network of its parts. Each block run gives, with its Y-parameters, the short-circuit noise current correlation of its ports (ngspice's .sp noise option), and each line, passive at the corner's temperature, adds 2kT (Y + Y^H). The parts are stamped into one nodal network between the 50 ohm source and load, and the noise figure is the output noise that they add over the source's own, referred to 290 K. The transistors' figure is the NF of a .sp run of the whole chain at the calibrated code, moved to 290 K as in the sparam bench. The two agree within 0.005 dB because the lines' 2kT (Y + Y^H) is the noise of the resistors in their ladders; the noise of each cell and block is ngspice's own, so the agreement checks the cascade, not the device noise.
 
 The figures are from `signoff sim signoff/vband.toml model` at each corner (extracted core, 0.25 GHz grid). The first model, with grounded cold ends, read 2.8 dB high on three stages, and `doc/design_notes.md` records the search for the cause.
 
@@ -141,7 +158,8 @@ Magic extracts every finger of the bank's switches as a device of its own (120 a
 |---|---|
 | `circuits/` | one block a file, hand-written SPICE |
 | `layout/` | one KLayout script for each drawn cell, and the finger merge of the bank's extraction |
-| `rtl/`, `tb/` | the search logic, its d_cosim wrapper and its Icarus testbench |
+| `rtl/`, `tb/` | the search logic, its d_cosim wrapper, its self-checking testbench and reset test |
+| `flow/` | the OpenROAD flow configuration, constraints and the script that reads routing and slack |
 | `benches/` | ngspice decks of the sign-off benches, and `tables/` with its generator |
 | `model/` | the Python model: wave analysis, ladder, cell extraction, chain and sizing |
 | `signoff/` | the configuration, the locked limits and the pending list |
@@ -150,7 +168,7 @@ Magic extracts every finger of the bank's switches as a device of its own (120 a
 
 ## Status
 
-Every row of the specification judged today is met at all five corners on the extracted core, except detector settling (code_settle, up to 1.45 ns at ss_cold against 1 ns). `signoff run` ends in SIGNOFF OPEN on `signoff/vband.toml` and in SIGNOFF PASS on `signoff/vband_core.toml`, and `signoff/pending` lists every unmet row with its figure and every part not built yet. The main open items are:
+Of the rows in Results, every one is met at all five corners on the extracted core except detector settling (code_settle, up to 1.45 ns at ss_cold against 1 ns), the search loss at ss and ss_cold, and the slow-Liberty slack. Other rows of the specification are unmet too, below and in `signoff/pending`. `signoff run` ends in SIGNOFF OPEN on `signoff/vband.toml` and in SIGNOFF PASS on `signoff/vband_core.toml`, and `signoff/pending` lists every unmet row with its figure and every part not built yet. The main open items are:
 
 - The comparator, which does not resolve at ss and ss_cold and takes 480 to 680 ps elsewhere against 200 ps. Its threshold spreads by about 15 mV (3-sigma) over mismatch against 4 mV. Three mends inside the latch failed (`doc/design_notes.md`), and an isolating input stage would change the sensing path, so it waits for review. Because of it the search loses 1.0 to 1.15 dB at ss and ss_cold.
 - The detector's slope at the slow corner's level (8.7 to 13.9 mV/dB against 20) and its settling after a code step (up to 1.45 ns at ss_cold).

@@ -19,6 +19,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 - **ngspice .sp with many ports is very slow.** One deck with all 13 ports (three cells, couplers, trim bank, detector) did not finish in 10 minutes, and 9 ports at 11 points took 38 s. The extraction now runs one small deck for each cell (3 ports) and one for the passives (6 ports), 3 s in all.
 - **Base starved by the bias fixture.** A servo that held the stage current fed the base through 1 Mohm, so the device sat at 0.26 mA. The extraction now biases the cells from vband_bias itself, as on the chip.
+- **Chain noise in the model.** The model had the chain's gain and centre frequencies but not its noise. Each extraction deck now runs .sp with its noise option and writes the ports' short-circuit noise current correlation (cy_i_j) beside the S-parameters; the lines add 2kT (Y + Y^H) at the corner's temperature, and the noise figure is taken from one nodal network of all the parts between 50 ohm source and load. A passive chain at 290 K gives its own loss as noise figure in the tests. Against a .sp noise run of the whole chain at the calibrated code (`signoff sim signoff/vband.toml model`, extracted core) the model reads 0.002 to 0.003 dB low at all five corners. The extraction with noise takes about 20 s at one corner.
 
 ## Benches
 
