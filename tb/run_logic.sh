@@ -25,7 +25,7 @@ for bench in vband_cal_tb vband_cal_reset_tb; do
   # COMPILE
   # Icarus skips some constructs it does not support with only a warning or a 'sorry',
   # so any compiler message stops the run.
-  if ! iverilog -g2012 -Wall -o "$image" rtl/vband_cal.sv "tb/$bench.sv" \
+  if ! iverilog -g2012 -Wall -I tb -o "$image" rtl/vband_cal.sv "tb/$bench.sv" \
       > "$out/$bench.compile.log" 2>&1 || [ -s "$out/$bench.compile.log" ]; then
     cat "$out/$bench.compile.log" >&2
     fail "$bench does not compile cleanly"

@@ -42,19 +42,9 @@ module vband_cal_reset_tb;
   always @(posedge trk_best) taken = code;
 
   // CHECK COUNTERS
-  int passed = 0;
-  int failed = 0;
-  int reset_unknowns = 0;
+  `include "vband_cal_checks.svh"
   int samples = 0;
   int phases = 0;
-
-  task automatic check(input logic condition, input string what);
-    if (condition === 1'b1) passed++;
-    else begin
-      failed++;
-      if (failed <= 20) $display("FAIL at %0.3f ns: %s", $realtime, what);
-    end
-  endtask
 
   // UNKNOWN OUTPUTS
   // Every output bit that is X or Z counts once at every sample. Sampling starts
@@ -138,9 +128,7 @@ module vband_cal_reset_tb;
   task automatic report();
     check(phases == PHASES, $sformatf("%0d of %0d phases ran", phases, PHASES));
     check(samples >= int'(($realtime - 0.21) / 0.05) - 1, $sformatf("%0d samples", samples));
-    $display("reset_unknowns = %0d", reset_unknowns);
-    $display("%0d passed, %0d failed", passed, failed);
-    $finish_and_return(failed > 0);
+    summary();
   endtask
 
   initial begin

@@ -81,18 +81,8 @@ module vband_cal_tb;
   endfunction
 
   // CHECK COUNTERS
-  int passed = 0;
-  int failed = 0;
-  int reset_unknowns = 0;
+  `include "vband_cal_checks.svh"
   int searches = 0;
-
-  task automatic check(input logic condition, input string what);
-    if (condition === 1'b1) passed++;
-    else begin
-      failed++;
-      if (failed <= 20) $display("FAIL at %0.3f ns: %s", $realtime, what);
-    end
-  endtask
 
   function automatic logic near(input real measured, input real wanted);
     return measured - wanted < TOLERANCE && wanted - measured < TOLERANCE;
@@ -259,11 +249,7 @@ module vband_cal_tb;
     search(700.0, 11.0, -4.0, -2.0, 2.0);
 
     check(searches == SEARCHES, $sformatf("%0d of %0d searches finished", searches, SEARCHES));
-    $display("reset_unknowns = %0d", reset_unknowns);
-    $display("%0d passed, %0d failed", passed, failed);
-
-    // $fatal would print after the closing line, so the exit code is set this way.
-    $finish_and_return(failed > 0);
+    summary();
   end
 
 endmodule

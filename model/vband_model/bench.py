@@ -19,40 +19,10 @@ F_CENTER = 62.5e9
 PEAK_WINDOW = (40e9, 90e9)  # as the sparam bench
 
 
-def chain_deck(source):
-    """vband_top at every code; the S21 and S11 of each go to their own file."""
+def top_deck(source, title, code, control):
+    """vband_top between two 50 ohm ports at a held code, with its own control block."""
     root = spice.ROOT
-    return f"""vband model bench, whole chain
-{source.header}
-{source.cells}
-.include {root}/circuits/vband_top.sp
-.param code=8
-.include {root}/benches/held_code.inc
-xdut rf_in rf_out ibias code0 code1 code2 code3 trk_now trk_best strobe cmp vcc 0 vband_top
-vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
-vp2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
-
-.control
-set num_threads=1
-set n = 0
-while $n < 16
-  alterparam code = $n
-  reset
-  sp lin {extract.F_POINTS} {extract.F_START} {extract.F_STOP}
-  wrdata chain_$n s_1_1 s_1_2 s_2_1 s_2_2
-  destroy
-  let n = $n + 1
-  set n = "$&n"
-end
-.endc
-.end
-"""
-
-
-def noise_deck(source, code):
-    """vband_top at one code with noise, NF referred to 290 K as in the sparam bench."""
-    root = spice.ROOT
-    return f"""vband model bench, whole chain noise
+    return f"""vband model bench, {title}
 {source.header}
 {source.cells}
 .include {root}/circuits/vband_top.sp
@@ -64,13 +34,32 @@ vp2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
 
 .control
 set num_threads=1
-sp lin {extract.F_POINTS} {extract.F_START} {extract.F_STOP} 1
-let kelvin = $temp + 273.15
-let nf_db = 10*log10(1 + (10^(real(NF)/10) - 1)*kelvin/290)
-wrdata chain_noise nf_db
+{control}
 .endc
 .end
 """
+
+
+def chain_deck(source):
+    """vband_top at every code; the S21 and S11 of each go to their own file."""
+    return top_deck(source, "whole chain", 8, f"""set n = 0
+while $n < 16
+  alterparam code = $n
+  reset
+  sp lin {extract.F_POINTS} {extract.F_START} {extract.F_STOP}
+  wrdata chain_$n s_1_1 s_1_2 s_2_1 s_2_2
+  destroy
+  let n = $n + 1
+  set n = "$&n"
+end""")
+
+
+def noise_deck(source, code):
+    """vband_top at one code with noise, NF referred to 290 K as in the sparam bench."""
+    return top_deck(source, "whole chain noise", code, f"""sp lin {extract.F_POINTS} {extract.F_START} {extract.F_STOP} 1
+let kelvin = $temp + 273.15
+let nf_db = 10*log10(1 + (10^(real(NF)/10) - 1)*kelvin/290)
+wrdata chain_noise nf_db""")
 
 
 def peak(f, s21_db):
