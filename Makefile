@@ -40,10 +40,12 @@ model-test: $(SETUP) extracted
 	$(PYTHON) -m pytest -q tests
 
 # BENCHES AT ONE CORNER
+# Every bench runs even when an earlier one misses a row; the target fails at the end if any did.
 bench: $(SETUP) check-corner extracted
-	$(SIGNOFF) sim $(CONFIG) sparam --corner $(CORNER)
-	$(SIGNOFF) sim $(CONFIG) noise --corner $(CORNER)
-	$(SIGNOFF) sim $(CONFIG) nodes --corner $(CORNER)
+	@status=0; for name in sparam noise nodes; do \
+	  echo "$(SIGNOFF) sim $(CONFIG) $$name --corner $(CORNER)"; \
+	  $(SIGNOFF) sim $(CONFIG) $$name --corner $(CORNER) || status=1; done; \
+	  [ $$status -eq 0 ] || { echo "bench: a bench at $(CORNER) missed a row or did not finish, see above" >&2; exit 1; }
 
 cal: $(SETUP) check-corner cosim extracted
 	$(SIGNOFF) sim $(CONFIG) cal --corner $(CORNER) --samples 0

@@ -66,7 +66,7 @@ The project needs the `signoff` command (the project's sign-off tool, installed 
 | `make flow` | `rtl/vband_cal.sv` through the kit's OpenROAD flow (1 GHz, 5 % derate) into `build/flow`, then slack at the slow and fast Liberty |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last `signoff run` of `signoff/vband.toml` |
 | `make compression`, `make cal-mismatch` | records too long for CI (1 dB compression at tt, the calibration over 30 mismatch samples at tt) into `build/records/` |
-| `make bench CORNER=ss` | S-parameter, stability and noise benches at one corner |
+| `make bench CORNER=ss` | S-parameter, stability and noise benches at one corner; all three run, and the target fails at the end if any row is missed (at ss, calibrated_code_low) |
 | `make model` | extracts the cells at a corner, sizes the lines, writes `doc/lumped_vs_wave.png` and runs the model bench against the whole chain |
 | `make gds` | draws the gain cell and the trim bank into `build/gds/` |
 | `make extracted` | Magic's netlists of the drawn cells into `build/extracted/`, and the bank with its switch fingers merged |
