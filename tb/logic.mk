@@ -3,18 +3,18 @@ LOGIC_RTL := rtl/vband_cal.sv
 LOGIC_COSIM_RTL := rtl/vband_cal_cosim.sv $(LOGIC_RTL)
 LOGIC_TB := tb/vband_cal_tb.sv
 LOGIC_RESET_TB := tb/vband_cal_reset_tb.sv
-LOGIC_CHECKS := tb/vband_cal_checks.svh
+LOGIC_COMMON := tb/vband_cal_bench.svh
 LOGIC_COSIM := build/rtl/vband_cal_cosim.vvp
 LOGIC_SMOKE := build/tb/cosim_smoke
 
 .PHONY: logic-test logic-bench cosim cosim-smoke logic-synth
 
 # SELF-CHECKING TESTBENCH AND RESET TEST
-build/tb/vband_cal_tb.vvp: $(LOGIC_RTL) $(LOGIC_TB) $(LOGIC_CHECKS)
+build/tb/vband_cal_tb.vvp: $(LOGIC_RTL) $(LOGIC_TB) $(LOGIC_COMMON)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -I tb -o $@ $(filter %.sv,$^)
 
-build/tb/vband_cal_reset_tb.vvp: $(LOGIC_RTL) $(LOGIC_RESET_TB) $(LOGIC_CHECKS)
+build/tb/vband_cal_reset_tb.vvp: $(LOGIC_RTL) $(LOGIC_RESET_TB) $(LOGIC_COMMON)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -I tb -o $@ $(filter %.sv,$^)
 

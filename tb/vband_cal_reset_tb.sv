@@ -12,13 +12,7 @@ module vband_cal_reset_tb;
   logic       rst_n = 1'bx;
   logic       cal_start = 1'bx;
   logic       cmp = 1'bx;
-  logic [3:0] code;
-  logic       trk_now;
-  logic       trk_best;
-  logic       strobe;
-  logic       cal_done;
-
-  vband_cal dut (.*);
+  `include "vband_cal_bench.svh"
 
   always #0.5 if (clock_on) clk = (clk === 1'b0);
 
@@ -41,8 +35,7 @@ module vband_cal_reset_tb;
 
   always @(posedge trk_best) taken = code;
 
-  // CHECK COUNTERS
-  `include "vband_cal_checks.svh"
+  // COUNTERS OF THIS BENCH
   int samples = 0;
   int phases = 0;
 

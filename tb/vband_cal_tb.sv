@@ -14,13 +14,7 @@ module vband_cal_tb;
   logic       rst_n = 1'b1;
   logic       cal_start = 1'b0;
   logic       cmp = 1'b0;
-  logic [3:0] code;
-  logic       trk_now;
-  logic       trk_best;
-  logic       strobe;
-  logic       cal_done;
-
-  vband_cal dut (.*);
+  `include "vband_cal_bench.svh"
 
   always #0.5 clk = ~clk;
 
@@ -80,8 +74,7 @@ module vband_cal_tb;
     return best;
   endfunction
 
-  // CHECK COUNTERS
-  `include "vband_cal_checks.svh"
+  // COUNTERS OF THIS BENCH
   int searches = 0;
 
   function automatic logic near(input real measured, input real wanted);

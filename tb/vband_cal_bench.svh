@@ -1,5 +1,15 @@
-// Check counters and the closing summary shared by the calibration logic benches.
-// Included inside a bench module. tb/run_logic.sh reads the two summary lines.
+// The logic under test, the check counters and the closing summary shared by the
+// calibration logic benches. Included inside a bench module after its clk, rst_n,
+// cal_start and cmp, whose start values differ between the benches.
+// tb/run_logic.sh reads the two summary lines.
+
+logic [3:0] code;
+logic       trk_now;
+logic       trk_best;
+logic       strobe;
+logic       cal_done;
+
+vband_cal dut (.*);
 
 int passed = 0;
 int failed = 0;

@@ -158,7 +158,7 @@ Magic extracts every finger of the bank's switches as a device of its own (120 a
 |---|---|
 | `circuits/` | one block a file, hand-written SPICE |
 | `layout/` | one KLayout script for each drawn cell, and the finger merge of the bank's extraction |
-| `rtl/`, `tb/` | the search logic, its d_cosim wrapper, its self-checking testbench and reset test with their shared check counters and summary |
+| `rtl/`, `tb/` | the search logic, its d_cosim wrapper, its self-checking testbench and reset test and the instance, check counters and summary that the two share |
 | `flow/` | the OpenROAD flow configuration, constraints and the script that reads routing and slack |
 | `benches/` | ngspice decks of the sign-off benches, and `tables/` with its generator |
 | `model/` | the Python model: wave analysis, ladder, cell extraction, chain and sizing |
