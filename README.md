@@ -53,6 +53,8 @@ The model, logic and flow rows, from the same run:
 
 The logic and flow benches run once, without corners; the flow's two Liberty corners are the platform's slow and fast files with a 5 % derate.
 
+Two records are too long for CI and were run by hand on the extracted core at tt, with their results in `doc/design_notes.md` (Recorded runs). `make cal-mismatch` calibrated all 30 fixed-seed mismatch samples to a tone gain of 17.3 to 26.9 dB (mean 23.5 dB) with a search loss of 0 to 0.45 dB. The compression record (`make compression`'s `signoff sim` run) holds the AC search's code 4, 24.9 dB small-signal gain at 62.5 GHz, and finds the output 1 dB compression point at -8.1 dBm (input -32.0 dBm).
+
 The drawn core passes its own configuration (`signoff/vband_core.toml`): zero DRC errors, an LVS match for both cells, and its two rows met at all five corners on the extracted cells (lowest cell gain 4.81 dB at ss against 4.7 dB, smallest bank step 1.40 fF at ff_hot against 0 fF).
 
 ## Using it
