@@ -95,4 +95,4 @@ The slow corner of the stock flow is the platform's slow Liberty (1.08 V, 125 C)
 - **Cal runs on the extracted core.** In the clean-clone `.ci/run` of the revision that drew the core (8 cores, `make crossings` running beside it on one core), the 13 cal runs took 467 to 721 s of analysis time each: tt 571 s, ss 524 s, ff 721 s, ss_cold 531 s, ff_hot 626 s, and 467 to 565 s for the 8 mismatch samples. Each run rejects one time point except ff, which rejects 13253 of 168186. A saved run of the ff deck spreads the short steps evenly over the 74 ns, not at the logic's edges, and shows no tone other than 62.5 GHz and its harmonic on any saved node. Three 30 ns runs of the same deck rejected 6153 points (273 s), one with the detector fed from a 50 ohm dummy instead of rf_out (226 s) and one with the tone 6 dB lower (225 s). The detector's response at the ff output level (0.2 V of 62.5 GHz at rf_out) sets the time step there. The whole `.ci/run` took 23.5 minutes of wall time and 170 CPU minutes, of which the 30 comparator mismatch runs take about 32. A second clean-clone `.ci/run` of the same circuits, with nothing else running, took 28.5 minutes and 218 CPU minutes, with the cal runs at 614 to 884 s (ff the longest again), so the run is close to the 30 minutes that CI aims at on 8 cores.
 - **Crossings.** `make crossings` ran the cell, trim, bias, detector and comparator benches once, outside CI, at fast and hot at 1.14 V (ff, all passives bcs, 85 C), at slow devices with fast passives (ss and HBT wcs, res and cap bcs, 1.14 V, 85 C) and at fast devices with slow passives (ff and HBT bcs, res and cap wcs, 1.26 V, -20 C), on the extracted core. Slow and cold is the ss_cold corner. The trim bank (steps 1.32 to 1.93 fF, Q 12.2 to 14.0) and the bias (errors 0.2 to 6.7 %, own current 0.94 to 1.01 mA) meet their rows at all three. The detector misses only its slope row, as at the five corners (8.4 to 13.7 mV/dB), and meets ripple, loading and current. The gain cell gives 8.11 and 11.14 dB at the two fast crossings, but stage 1 falls to 4.34 dB with slow devices and fast passives, below the core's 4.7 dB, because the low-resistance shunt loads it further. At fast devices with slow passives stage 2 alone has K of 0.96, so the figure there is its maximum stable gain. The comparator does not decide at fast and hot at 1.14 V nor with slow devices and fast passives, and takes 470 ps at fast devices with slow passives. The cell and comparator cases are listed in `signoff/pending` (crossing_cell, crossing_comparator).
 - **Output 1 dB compression at 62.5 GHz.** The compression record (`signoff sim tests/cases/records.toml compression --corner tt --samples 0`, the command of `make compression` without its re-extraction, extracted core, run beside a `signoff run` on the other cores) held code 4 from its AC search at 62.5 GHz, where the small-signal gain is 24.92 dB. The transient staircase from -37 to -30 dBm read 24.61 dB at -37 dBm falling to 23.44 dB at -30 dBm, so the input 1 dB compression point is -31.97 dBm and the output point -8.05 dBm. The gain drifts by -0.003 dB/ns at that level, so the steps are settled. The run took 16 minutes of wall time and 14.6 CPU minutes. The specification sets no limit on compression.
-- **Calibration over 30 mismatch samples.** `make cal-mismatch RECORD_JOBS=7` (the cal bench of `tests/cases/records.toml` at tt, nominal run and 30 fixed-seed mismatch samples of every device, extracted core, seven runs at a time on an otherwise idle machine) finished every search. The tone gain after the search runs from 17.32 to 26.93 dB (mean 23.48 dB, sigma 2.10 dB; lowest at sample 19), all above 14 dB, and the search loss from 0 to 0.45 dB (mean 0.09 dB; highest at sample 1), all within 0.55 dB. Sixteen samples leave the best code itself. The comparator's threshold spread (3-sigma about 15 mV at tt) costs at most 0.45 dB here, because the detector's output changes by more than that between neighbouring codes away from the peak. The 31 runs took 539 to 797 s of analysis time each, 53 minutes of wall time and 329 CPU minutes.
+- **Calibration over 30 mismatch samples.** `make cal-mismatch RECORD_JOBS=7` (the cal bench of `tests/cases/records.toml` at tt, nominal run and 30 fixed-seed mismatch samples of every device, extracted core, seven runs at a time on an otherwise idle machine) finished every search. The tone gain after the search runs from 17.32 to 26.93 dB (mean 23.48 dB, sigma 2.10 dB; lowest at sample 19), all above 14 dB, and the search loss from 0 to 0.45 dB (mean 0.09 dB; highest at sample 1), all within 0.55 dB. Sixteen samples leave the best code itself. The comparator's threshold spread over mismatch (3-sigma about 15 mV at tt, row comparator_offset) cost no sample more than 0.45 dB; each sample's own threshold was not read out, so how close a sample came to a wrong decision is not known. The 31 runs took 539 to 797 s of analysis time each, 53 minutes of wall time and 329 CPU minutes.
