@@ -96,8 +96,7 @@ def transistors_noise(source, code, folder):
 
 def model(source, code):
     """The model chain's S21 and noise figure in dB at a code, lines as written in vband_top."""
-    parts = extract.extract(source=source)
-    parts["trim"], parts["noise"]["trim"] = extract.trim_at(source, code)
+    parts = extract.extract(source=source, code_value=code)
     lines = top.lines()
     design = dict(sizing.DESIGN,
                   base_length=[lines[f"xlb{k}"]["len"] for k in (1, 2, 3)],

@@ -150,8 +150,3 @@ def extract(corner_name="tt", code_value=TRIM_CODE, source=None):
         "code": code_value,
     }
 
-
-def trim_at(source, code_value):
-    """The trim bank's admittance and noise alone at another code."""
-    f, y, cy, _ = _run(source, "passives", 6, code_value)
-    return y[:, 2, 2], cy[:, 2, 2].real
