@@ -3,7 +3,7 @@
 * behind the gate driver lets the bias resistors load its input, and an on bit latches on.
 
 * GATE BUFFERS
-xgate0 gate0 code0 vcc gnd sg13g2_buf_1              ; one 16 um switch, drive doubles with each bit
+xgate0 gate0 code0 vcc gnd sg13g2_buf_1              ; one 24 um switch, drive doubles with each bit
 xgate1 gate1 code1 vcc gnd sg13g2_buf_2
 xgate2 gate2 code2 vcc gnd sg13g2_buf_4
 xgate3 gate3 code3 vcc gnd sg13g2_buf_8
@@ -13,7 +13,7 @@ cwgate2 gate2 gnd 8f                                 ; wire-load estimate
 cwgate3 gate3 gnd 16f                                ; wire-load estimate
 
 * BIAS INVERTERS
-xbias0 bias0 code0 vcc gnd sg13g2_inv_1              ; one 10 kohm load, drive doubles with each bit
+xbias0 bias0 code0 vcc gnd sg13g2_inv_1              ; one 6.9 kohm load, drive doubles with each bit
 xbias1 bias1 code1 vcc gnd sg13g2_inv_2
 xbias2 bias2 code2 vcc gnd sg13g2_inv_4
 xbias3 bias3 code3 vcc gnd sg13g2_inv_8

@@ -8,19 +8,22 @@ LAYERS = {
 }
 LABEL = 25
 
-UNIT = 1.8            # cap_cmim side
-FINGER_W = 2.03
+UNIT = 2.205          # cap_cmim side
+FINGER_W = 3.045
 FINGER_PITCH = 0.51   # nmos PCell contact-to-contact pitch at l = 0.13
 GROUP = 8 * FINGER_PITCH
 COLUMN_GAP = 1.5
-CAP_Y = 4.1           # unit centre above the switch's active bottom
+DRAIN_Y = FINGER_W - 0.3   # drain bus centre
+GATE_Y = FINGER_W + 0.34   # gate bar centre
+CAP_Y = 5.32          # unit centre above the switch's active bottom
+RES_W = 0.75          # bit 0, doubling with each bit
 RES_L = 20.0
-BOTTOM = -6.6
+BOTTOM = -8.6
 BITS = 4
 
 # Bias resistors lie along x under the ground bar: (left end of the body, top of the
 # body, float end). Each float end sits under its own bit's switch.
-RESISTORS = [(2.2, -2.4, "left"), (7.5, -5.3, "left"), (23.8, -2.4, "left"), (46.5, -2.4, "right")]
+RESISTORS = [(2.2, -2.4, "left"), (7.5, -6.3, "left"), (23.8, -2.4, "left"), (46.5, -2.4, "right")]
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -59,7 +62,7 @@ for bit in range(BITS):
     fingers = 8 << bit
     switches.append(layout.create_cell("nmos", "SG13_dev", {"w": fingers * FINGER_W * 1e-6, "l": 0.13e-6,
                                                             "ng": fingers}))
-    resistors.append(layout.create_cell("rppd", "SG13_dev", {"w": 0.5e-6 * (1 << bit), "l": RES_L * 1e-6,
+    resistors.append(layout.create_cell("rppd", "SG13_dev", {"w": RES_W * 1e-6 * (1 << bit), "l": RES_L * 1e-6,
                                                              "b": 0}))
 
 # drawn sizes against the schematic
@@ -68,9 +71,10 @@ for bit in range(BITS):
     active = pya.Region(switches[bit].begin_shapes_rec(layer("Activ"))).bbox().to_dtype(layout.dbu)
     assert abs(active.height() - FINGER_W) < 1e-3 and abs(active.width() - (0.3 + fingers * FINGER_PITCH)) < 1e-3
     body = pya.Region(resistors[bit].begin_shapes_rec(layout.layer(128, 0))).bbox().to_dtype(layout.dbu)
-    assert abs(body.width() - 0.5 * (1 << bit)) < 1e-3 and abs(body.height() - RES_L) < 1e-3
+    assert abs(body.width() - RES_W * (1 << bit)) < 1e-3 and abs(body.height() - RES_L) < 1e-3
 mim = pya.Region(unit_cap.begin_shapes_rec(layout.layer(36, 0))).bbox().to_dtype(layout.dbu)
 assert abs(mim.width() - UNIT) < 1e-3 and abs(mim.height() - UNIT) < 1e-3
+plate = pya.Region(unit_cap.begin_shapes_rec(layer("TopMetal1"))).bbox().to_dtype(layout.dbu).center()
 
 # BIT COLUMNS
 # Each bit's switch sits under its own units, eight fingers to a unit. The gate
@@ -86,9 +90,9 @@ for bit in range(BITS):
     # drains to the float bus
     for finger in range(1, fingers + 1, 2):
         contact = x + 0.07 + finger * FINGER_PITCH
-        box("Metal1", contact - 0.045, 1.48, contact + 0.205, 1.98)
-        via1(contact + 0.08, 1.73)
-    box("Metal2", x + 0.07, 1.48, x + width - 0.07, 1.98)
+        box("Metal1", contact - 0.045, DRAIN_Y - 0.25, contact + 0.205, DRAIN_Y + 0.25)
+        via1(contact + 0.08, DRAIN_Y)
+    box("Metal2", x + 0.07, DRAIN_Y - 0.25, x + width - 0.07, DRAIN_Y + 0.25)
 
     # sources down to the ground bar
     for finger in range(0, fingers + 1, 2):
@@ -97,21 +101,23 @@ for bit in range(BITS):
 
     # gate bar and its Metal3 lead
     first_gate, last_gate = x + 0.34, x + 0.34 + (fingers - 1) * FINGER_PITCH + 0.13
-    box("GatPoly", first_gate - 0.1, 2.13, last_gate + 0.1, 2.57)
+    box("GatPoly", first_gate - 0.1, GATE_Y - 0.24, last_gate + 0.1, GATE_Y + 0.2)
     for finger in range(fingers):
         centre = x + 0.405 + finger * FINGER_PITCH
-        box("Cont", centre - 0.08, 2.29, centre + 0.08, 2.45)
-    box("Metal1", x - 1.0, 2.24, last_gate + 0.05, 2.5)
-    place(gate_stack, x - 0.75, 2.37)
-    box("Metal3", x - 0.95, BOTTOM, x - 0.55, 2.6)
+        box("Cont", centre - 0.08, GATE_Y - 0.08, centre + 0.08, GATE_Y + 0.08)
+    box("Metal1", x - 1.0, GATE_Y - 0.13, last_gate + 0.05, GATE_Y + 0.13)
+    place(gate_stack, x - 0.75, GATE_Y)
+    box("Metal3", x - 0.95, BOTTOM, x - 0.55, GATE_Y + 0.23)
     label("Metal3", f"gate{bit}", x - 0.75, BOTTOM + 0.2)
 
     # units
+    # A 2.205 um unit cannot be centred on the 5 nm grid, so each one is placed by its top
+    # plate, which the PCell does centre. The float stack sits just below the MIM.
     for unit in range(units):
         cx = x + 0.15 + (unit + 0.5) * GROUP
-        place(unit_cap, cx - UNIT / 2, CAP_Y - UNIT / 2)
-        place(float_stack, cx, CAP_Y - 1.2)
-        box("Metal2", cx - 0.25, 1.5, cx + 0.25, CAP_Y - 0.95)
+        place(unit_cap, cx - plate.x, CAP_Y - plate.y)
+        place(float_stack, cx, CAP_Y - plate.y - 0.3)
+        box("Metal2", cx - 0.25, DRAIN_Y, cx + 0.25, CAP_Y - plate.y - 0.05)
         centres.append(cx)
 
     x += width + COLUMN_GAP
@@ -122,7 +128,7 @@ right = x - COLUMN_GAP
 # Metal2 to the bottom edge. A head in the upper row takes its via on a short
 # Metal1 stub above the implant, clear of the contacts.
 for bit, (body_left, body_top, float_end) in enumerate(RESISTORS):
-    res_w = 0.5 * (1 << bit)
+    res_w = RES_W * (1 << bit)
     top.insert(pya.DCellInstArray(resistors[bit].cell_index(),
                                   pya.DTrans(1, False, body_left + RES_L, body_top - res_w)))
     heads = {"left": body_left - 0.215, "right": body_left + RES_L + 0.215}
@@ -135,7 +141,7 @@ for bit, (body_left, body_top, float_end) in enumerate(RESISTORS):
                 via_y = body_top - res_w / 2
                 box("Metal1", head - 0.215, via_y - 0.2, head + 0.215, via_y + 0.2)
             via1(head, via_y)
-            box("Metal2", head - 0.2, via_y - 0.15, head + 0.2, 1.7)
+            box("Metal2", head - 0.2, via_y - 0.15, head + 0.2, DRAIN_Y)
         else:
             via_y = body_top - res_w / 2
             box("Metal1", head - 0.215, via_y - 0.2, head + 0.215, via_y + 0.2)

@@ -55,7 +55,7 @@ The logic and flow benches run once, without corners; the flow's two Liberty cor
 
 Two records are too long for CI and were run by hand on the extracted core at tt, with their results in `doc/design_notes.md` (Recorded runs). `make cal-mismatch` calibrated all 30 fixed-seed mismatch samples to a tone gain of 17.3 to 26.9 dB (mean 23.5 dB) with a search loss of 0 to 0.45 dB. The compression record (`make compression`'s `signoff sim` run) holds the AC search's code 4, 24.9 dB small-signal gain at 62.5 GHz, and finds the output 1 dB compression point at -8.1 dBm (input -32.0 dBm).
 
-The drawn core passes its own configuration (`signoff/vband_core.toml`): zero DRC errors, an LVS match for both cells, and its two rows met at all five corners on the extracted cells (lowest cell gain 4.81 dB at ss against 4.7 dB, smallest bank step 1.40 fF at ff_hot against 0 fF).
+The drawn core passes its own configuration (`signoff/vband_core.toml`): zero DRC errors, an LVS match for both cells, and its two rows met at all five corners on the extracted cells (lowest cell gain 4.74 dB at ss against 4.7 dB, smallest bank step 2.16 fF at ff_hot against 0 fF).
 
 ## Using it
 
@@ -144,7 +144,7 @@ The core is one gain cell, drawn once and placed for all three stages, and one t
 | cell | size (um) | ports |
 |---|---|---|
 | vband_gain_cell | 109.4 by 88.4 | out and bline on TopMetal2 at the lower edge, where the lines attach; in on TopMetal1 at the coupler; bcold and ccold on the bypass capacitors' top plates; vb on Metal2; gnd on Metal1 |
-| vband_trim_bank | 68.3 by 12.2 | node on a TopMetal2 strap over the units; gate0 to gate3 on Metal3 and bias0 to bias3 on Metal2 at the lower edge; gnd on Metal1 |
+| vband_trim_bank | 68.3 by 15.6 | node on a TopMetal2 strap over the units; gate0 to gate3 on Metal3 and bias0 to bias3 on Metal2 at the lower edge; gnd on Metal1 |
 
 In the gain cell the npn13G2 (Nx=6) sits in a Metal1 ground ring between the four bypass and damping capacitors, with the emitter strapped to ground on both sides and the coupler above the base. The bank's 15 unit capacitors lie in one row in one orientation, each bit's switch under its own units, and the four bias resistors lie flat below the ground bar.
 

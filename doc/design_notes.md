@@ -34,6 +34,8 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 - **Bit 3 stuck on.** With one inv_1 driving both the eight gates and the eight bias resistors of bit 3, code 8 read the same as code 0 (step_min_ff of -15.4 fF). The bias resistors pulled the driver toward the floating nodes, which sit at 0 V while the switches are on, and it latched. An inv_4 a bit worked with 21 kohm but latched again at ss_cold with 10 kohm, and a shared driver made the steps uneven (1.97 against 2.42 fF). Each unit was then given its own inverter pair, and the steps became uniform.
 - **Cal runs over the CI time budget.** Each cal run took 546 to 719 s of analysis time, and the whole `signoff run` needed about 160 CPU minutes, far over the 30 minutes that CI aims at. A profile of the first 4 ns of the cal deck at tt showed that the 45 bank switches, their 45 bias resistors and the 90 per-unit inverters took 46 % of the load time, because every switch and resistor carries the 62.5 GHz swing of its collector. The bank is now written as one unit for each bit with m = 2^k (the same devices, 15 units on the chip), driven by a gate buffer and a separate bias inverter per bit. Gate and bias are driven in parallel from the bit, so the resistors no longer load the gate driver and the latch above cannot form. The trim bench at tt moved from 48.20 to 48.63 fF at code 0 and from 77.75 to 77.72 fF at code 15, with steps of 1.93 to 1.95 fF. The cal runs now take 241 to 354 s each. The faster gate drive also brought the settle bench at tt from 1.01 to 0.96 ns.
+- **Bank reach too short.** With 1.8 um units the extracted bank moved each collector by only 29.1 fF over its 16 codes at tt (60.4 to 89.5 fF, trim bench), too little for every corner to calibrate inside codes 1 to 14. Every unit is now 1.5 times larger: a 2.205 um cap_cmim, eight 3.045 um switch fingers and a bias resistor 1.5 times wider (0.75 um for bit 0, 6.9 kohm at tt). The on-state Q and the RC of each floating node stay as they were (Q at code 15 from 13.5 to 13.7 at tt). The extracted bank now reads 82.4 to 126.3 fF at tt, with steps of at least 2.16 fF and Q at code 15 of at least 10.1 at every corner. Code 15 against code 0 rose from 1.48 to 1.53, because the node strap did not grow with the units.
+- **Gate drivers under 1.5 times the load.** A scratch deck (code bus buffer, drive block and the extracted bank) put each gate at 90 % of vcc up to 426 ps after the code bus edge at ss, against 351 ps with the old bank, and an off bit's floating node at 90 % of vcc after 870 ps, against 805 ps. Drivers one size larger brought the floating nodes in only 35 ps earlier at ss_cold, because their bias resistors set that time, so the drivers were kept. The lines are still sized for the old bank, and the cell bench on the extracted core lost 0.04 to 0.07 dB (4.74 dB at ss against 4.81 dB).
 
 ## Detector, holds and comparator
 
@@ -62,6 +64,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Bank capacitance after extraction.** The extracted bank reads 63.7 fF at code 0 and 89.3 fF at code 15 at tt, against 44.5 and 75.8 fF on the schematic (trim bench). About 8 fF is edge capacitance of the TopMetal1 and TopMetal2 node strap and about 2.7 fF a unit is drain to source coupling in the switch's own Metal1. A shorter TopMetal2 strap gave back only 2 fF. Every collector tank moved down, so with the lines of the schematic every corner calibrated to code 0 and S11 rose to -5.6 dB at ff (sparam bench). `make model` now simulates the extracted cells, and the lines were sized again (stage 1's collector from 261.7 to 179.9 um).
 - **S11 at ff after extraction.** With the lines sized for the extracted core, S11 was -5.7 dB at ff against -7 dB, worst at the band edge. A scan of stage 1's base line (125 to 146 um) and the input coupler (6 to 9 um) on the sparam bench put the best at 129 um and 9 um (-8.5 dB at ff, -9.2 to -13.6 dB at the other corners). The stage 1 base target moved from 58.0 to 59.8 GHz, which the wave sizing turns into 129 um, and the input coupler is now 9 um by 9 um. The sparam bench gives -8.2 dB at ff.
 - **Cal run time with the extracted bank.** Magic extracts each finger of the bank's switches as a device of its own, 120 in a bank and 360 in the chain. The first ff cal run on that netlist was stopped after 32 CPU minutes, and the tt run after 30, both unfinished, against about 5.5 minutes on the schematic. `layout/merge_fingers.py` merges the parallel fingers of each switch back into one device with the summed width, junction areas and perimeters, keeps every wiring capacitor, and the configurations take that netlist (signoff matches it against the schematic). The ff cal run then took 611 s of analysis time, with 155059 accepted and 12874 rejected time points. The merged bank reads 60.4 fF at code 0 against 63.6 fF for Magic's per-finger devices at tt (trim bench), because the two netlists do not give the PSP model the same finger layout. The merged netlist follows the kit's multi-finger device, as the schematic does.
+- **Trim bank at 1.5 times the unit.** A 2.205 um unit cannot be centred on the 5 nm grid, so each one is placed by its top plate, which the PCell centres, and its MIM lies 2.5 nm off the column centre. The 3.045 um fingers moved the drain bus and gate bar up by 1.015 um, and the units with them. Bit 2's resistor, now 3 um wide, reached into bit 1's row, which moved down by 1 um to keep 0.9 um between the two bodies, and bit 3's 6 um resistor sets the lower edge. The cell grew from 68.3 by 12.2 um to 68.3 by 15.6 um and was clean in DRC and LVS on its first run. The layout fault patch was regenerated on the new resistor rows and is still caught by LVS.
 
 ## Calibration search
 
