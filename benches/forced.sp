@@ -17,27 +17,7 @@ xdut rf_in rf_out ibias code0 code1 code2 code3 trk_now trk_best strobe cmp vcc 
 set num_threads=1
 
 * BEST CODE
-let center = vector(16)
-set n = 0
-while $n < 16
-  alterparam code = $n
-  reset
-  ac lin 1 62.5e9 62.5e9
-  let g = db(2*v(rf_out))
-  let const.center[$n] = g
-  destroy
-  let n = $n + 1
-  set n = "$&n"
-end
-setplot const
-let best = 0
-let j = 1
-while j < 16
-  if center[j] > center[best]
-    let best = j
-  end
-  let j = j + 1
-end
+.include $ROOT/benches/code_search.inc
 let sp_db = center[best]
 
 * TRANSIENTS AT THE SAME CODE

@@ -15,10 +15,10 @@ rrf tone rf_in 50
 rload rf_out 0 50
 
 * CODE SEQUENCE
-* init (8 in the transient, the searched code in the AC search), then 0, 15, 7, 8 and the
+* code (8 in the transient, the searched code in the AC search), then 0, 15, 7, 8 and the
 * corner's best code, each held 2 ns, with 20 ps edges through 100 ohm into the code buffers.
-.param init=8 best=8
-.param i0={init-2*floor(init/2)} i1={floor(init/2)-2*floor(init/4)} i2={floor(init/4)-2*floor(init/8)} i3={floor(init/8)}
+.param code=8 best=8
+.param i0={code-2*floor(code/2)} i1={floor(code/2)-2*floor(code/4)} i2={floor(code/4)-2*floor(code/8)} i3={floor(code/8)}
 .param b0={best-2*floor(best/2)} b1={floor(best/2)-2*floor(best/4)} b2={floor(best/4)-2*floor(best/8)} b3={floor(best/8)}
 vc0 d0 0 pwl(0 {i0*vdd} 2n {i0*vdd} 2.02n 0 4n 0 4.02n {vdd} 6n {vdd} 6.02n {vdd} 8n {vdd} 8.02n 0 10n 0 10.02n {b0*vdd})
 vc1 d1 0 pwl(0 {i1*vdd} 2n {i1*vdd} 2.02n 0 4n 0 4.02n {vdd} 6n {vdd} 6.02n {vdd} 8n {vdd} 8.02n 0 10n 0 10.02n {b1*vdd})
@@ -38,29 +38,9 @@ xdut rf_in rf_out ibias code0 code1 code2 code3 trk_now trk_best strobe cmp vcc 
 set num_threads=1
 
 * BEST CODE AT 62.5 GHZ
-let center = vector(16)
-set n = 0
-while $n < 16
-  alterparam init = $n
-  reset
-  ac lin 1 62.5e9 62.5e9
-  let g = db(2*v(rf_out))
-  let const.center[$n] = g
-  destroy
-  let n = $n + 1
-  set n = "$&n"
-end
-setplot const
-let bestcode = 0
-let j = 1
-while j < 16
-  if center[j] > center[bestcode]
-    let bestcode = j
-  end
-  let j = j + 1
-end
-alterparam init = 8
-alterparam best = $&bestcode
+.include $ROOT/benches/code_search.inc
+alterparam code = 8
+alterparam best = $&best
 reset
 
 * STEPS
@@ -97,6 +77,6 @@ let settle_ns = worst*1e9
 let ripple_mv = (vmax - vmin)*1e3
 echo "settle_ns = $&settle_ns"
 echo "ripple_mv = $&ripple_mv"
-echo "code = $&const.bestcode"
+echo "code = $&const.best"
 .endc
 .end

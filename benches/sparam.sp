@@ -6,12 +6,17 @@ vband sparam: trim search at 62.5 GHz, then S-parameters 1 to 110 GHz over every
 .include $ROOT/benches/held_code.inc
 
 * PORTS
+* Port 2 has no AC drive, so an AC run reads S21 as 2*v(rf_out). The sp analysis drives
+* each port in turn whatever its ac value.
 xdut rf_in rf_out ibias code0 code1 code2 code3 trk_now trk_best strobe cmp vcc 0 vband_top
 vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
-vp2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
+vp2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
 set num_threads=1
+.include $ROOT/benches/code_search.inc
+
+* EVERY CODE
 let codes = vector(16)
 let center = vector(16)
 let bandmin = vector(16)
@@ -51,14 +56,6 @@ setplot const
 * SEARCH RESULT
 * Band and S11 are judged at the worst code whose centre gain is within the
 * 0.55 dB search loss of the best, because the on-chip search may stop there.
-let best = 0
-let j = 1
-while j < 16
-  if center[j] > center[best]
-    let best = j
-  end
-  let j = j + 1
-end
 let loss = 0.55
 let worst_band = 1e3
 let worst_s11 = -1e3
