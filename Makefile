@@ -87,10 +87,10 @@ clean:
 	rm -rf build
 
 # CROSSINGS
-# The shortest bench of each block at the corners that the ranges allow beyond the five,
-# run by hand outside CI. Results go in doc/design_notes.md.
+# The shortest bench of each block, and the chain's own code search, at the corners that the
+# ranges allow beyond the five, run by hand outside CI. Results go in doc/design_notes.md.
 CROSSINGS := ff_hot_low ss_fast_passives ff_slow_passives
-BLOCK_BENCHES := cell trim bias detector comparator
+BLOCK_BENCHES := cell trim bias detector comparator sparam
 
 crossings: extracted
 	@mkdir -p build/crossings

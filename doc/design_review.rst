@@ -137,3 +137,68 @@ The first cut was read block by block and run once from a clean clone at every c
      - high
      - Fixed. One multi-finger switch and one resistor a bit, in the schematic and the layout. Magic still extracts each finger as a device (120 a bank), and an ff cal run on that netlist was stopped unfinished after 32 CPU minutes. The benches take Magic's netlist with each switch's fingers merged back, which signoff matches against the schematic.
      - cal runs of 467 to 884 s on the extracted core over two clean-clone ``.ci/run`` passes, which took 23.5 and 28.5 minutes on 8 cores.
+
+Review of the built specification and of the second-cut plan
+------------------------------------------------------------
+
+The whole circuit was run from a clean clone at five corners and eight mismatch samples on the extracted core, and the saved search transients were read code by code. One further review read the second-cut plan against the specification, the circuits, the logic and the kit's mismatch data. The failing cases below quote that run (the revision before the RF chain's second cut). The fixes and figures quote the RF chain's second cut where it covers the row, and the rows marked open wait for the calibration loop's second cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R23
+     - vdet falls as the output rises. At ff it sits at 14 to 16 mV at every code, at the bottom of its range, and the ff search ends at code 7 where the best slot is 14. The detector bench judges its slope only at -19 dBm, while rf_out at the cal tone runs from -20 to -4 dBm.
+     - high
+     - Open. The detector must cover the corners' level spread without clipping.
+     - detector bench (detector_slope, listed). Still to come: the slope at the corner's own level and the sensing bench.
+   * - R24
+     - With the code stepping, vdet rises through the search by 24 mV at tt and 10 mV at ff_hot. At ff_hot and in tt sample 2 the slot gains peak at code 8 while vdet rises at every code, so the reading drifts by as much as the code-to-code signal (0.5 to 3 mV).
+     - high
+     - Open. The cause (bias settling, self-heating after the tone starts or the supply) is to be found and fixed where it arises.
+     - still to come: a held-code search-length transient.
+   * - R25
+     - A square-law reading changes by 23 % per dB. With a 6 mV threshold and a 4 mV offset budget the error is 10 mV, so a decision at a 0.3 dB dead band needs 145 mV above the detector's zero at ss and 2.3 V at the top of even a 12 dB spread. A PTAT share removes only the temperature part of the 16.0 dB spread, since process alone gives about 10 dB.
+     - high
+     - Spread part fixed, error part open. SPREAD_FIX
+     - spread bench (row gain_spread). Still to come: the offset cancellation and the sensing bench at the corner's level plus and minus the dead band.
+   * - R26
+     - The now hold reads 2 to 3 mV below vdet at ss and ss_cold, every strobe kicks both holds to about 0.5 V, and a held sample drifts 18.9 mV over 70 ns at ff_hot under repeated strobes.
+     - high
+     - Open. No kickback path from the latch onto a hold, and a buffer per hold inside the cancelled loop.
+     - hold tracking and droop, listed in ``signoff/pending`` with scratch-deck figures.
+   * - R27
+     - The comment in ``vband_top`` says that the line lengths come from the wave sizing, but they came from the first model and a scan (stage 1's collector 179.9 um written against 108.8 um sized), and the two tests that compare them were listed misses.
+     - high
+     - LINES_FIX
+     - ``test_top_lines_are_the_sizing`` and ``test_written_lines_pass_full_wave_check`` (now passing), the model bench at five corners (model_peak), and calibrated_code_low and calibrated_code_high at five corners on the extracted core.
+   * - R28
+     - The strobe is high from 2.0 to 2.5 ns and the decision is registered at 3.0 ns. At the slow Liberty cmp reaches best_code at about 3.4 ns even with a 200 ps comparator, and at ss_cold the latch needs 600 to 700 ps but is reset at 2.5 ns. A fifth cycle a code would take the clean-clone run to about 33 minutes.
+     - high
+     - Open. Keep 4 cycles a code, with the now hold from 1.0 to 1.5 ns, the strobe from 1.5 to 2.5 ns, the decision at 3.0 ns and the best hold from 3.0 to 3.9 ns, or timing that closes as well.
+     - flow bench (slack_slow, listed at -0.203 ns) and the comparator bench at ss_cold (comparator_speed, listed).
+   * - R29
+     - The clean-clone run took 27.8 minutes on 8 cores (191 CPU minutes), with 13 cal runs of 490 to 720 s each, close to the 30-minute aim before any new figure.
+     - medium
+     - New figures come from short decks, and the number of cal runs does not grow. The RF chain's second cut adds only the spread bench, CI_FIX
+     - clean-clone ``.ci/run`` time recorded at every landing.
+   * - R30
+     - A search-decisions row that compares each verdict with the code that the logic holds passes at ss, because every code wins, so the best is always the previous code. Near code 0 each step is under the dead band, while the search loses 1.15 dB.
+     - high
+     - Open. After each slot, the gain of the logic's best code must be within the dead band of the best slot gain seen so far.
+     - still to come: the search_decisions row of the cal bench, and a model test of the readout with a comparator stuck on each verdict.
+   * - R31
+     - A follower per hold the size of the detector's (8 by 0.13 um) mismatches by about 16 mV (3 sigma). Bringing the pair to 1 mV needs about 87 um2 a PMOS, 100 to 200 fF on the hold after bootstrapping, which a 20 uA pull-down cannot slew in a 0.5 ns window.
+     - high
+     - Open. The buffers sit inside the start-up offset cancellation.
+     - comparator_offset (listed). Still to come: the 30-sample threshold run with the buffers and the trim.
+   * - R32
+     - A sensing case that judges a best sample taken 6.5 ns earlier sees about 1 mV of droop, while a real search holds it for up to 60 ns under 14 strobes (about 16 mV at ff_hot, 0.8 dB at 20 mV/dB).
+     - medium
+     - Open. A droop deck of holds and comparator without the tone, and a sensing case with a 60 ns old best sample.
+     - hold_droop (listed, scratch deck). Still to come: its bench and the sensing bench.

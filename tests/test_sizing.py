@@ -23,17 +23,10 @@ def written(design):
                 collector_length=[lines[f"xlc{k}"]["len"] for k in (1, 2, 3)])
 
 
-SCANNED = ("the written lines were sized by the first model, whose base cold ends were ideal shorts "
-           "and whose lines had half their loss; the corrected model sizes other lengths and puts the "
-           "re-sized chain at code 0 at tt, so the circuit keeps its scanned lines (listed)")
-
-
-@pytest.mark.xfail(strict=True, reason=SCANNED)
 def test_top_lines_are_the_sizing(design):
     assert sizing.compare_with_top(design) == []
 
 
-@pytest.mark.xfail(strict=True, reason=SCANNED)
 def test_written_lines_pass_full_wave_check(parts, design):
     sizing.verify(parts, written(design))
 
@@ -49,6 +42,11 @@ def test_swapped_line_pair_fails(parts, design, stage):
     base[stage], collector[stage] = collector[stage], base[stage]
     with pytest.raises(ValueError, match="off target"):
         sizing.verify(parts, dict(swapped, base_length=base, collector_length=collector))
+
+
+def test_unsettled_sizing_fails(parts):
+    with pytest.raises(ValueError, match="did not settle"):
+        sizing.size(parts, iterations=3)
 
 
 def test_missing_line_fails(parts, design):

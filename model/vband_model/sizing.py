@@ -10,8 +10,8 @@ DESIGN = {
     "z0": 80.0,  # ohm, line characteristic impedance
     "eps_eff": 4.1,  # effective permittivity
     "q": 15.0,  # line Q at 60 GHz
-    "f_collector": (62.5e9, 62.5e9, 62.5e9),  # every collector at code 8
-    "f_base": (59.8e9, 61.3e9, 62.0e9),  # stagger on the bases, stage 1 set for the input match
+    "f_collector": (72.5e9, 63.5e9, 66.2e9),  # at code 8
+    "f_base": (55.6e9, 61.0e9, 58.1e9),
 }
 
 
@@ -52,11 +52,14 @@ def full_wave(node, z0, q, base_length, collector_length, eps):
     return f01 / 1e9, f02 / 1e9
 
 
-def size(parts, design=None, iterations=60, method="wave", relax=0.3, start=None):
+def size(parts, design=None, iterations=60, method="wave", relax=0.3, start=None, settled=0.01e-6):
     """Return the design with base and collector lengths and the node figures.
 
-    start gives the lengths to begin from (base, collector). The loading of each node moves
-    with its neighbours' lines, so more than one set of lengths can meet the targets.
+    start gives the lengths to begin from (base, collector), by default 80 pH on every base
+    and 100 pH on every collector. The loading of each node moves with its neighbours' lines,
+    so more than one set of lengths can meet the targets, and the solution kept is the one
+    that the under-relaxed iteration reaches from start. It must have settled to within
+    settled (metres) on the last pass.
     """
     design = dict(DESIGN, **(design or {}))
     for key in ("z0", "eps_eff", "q", "f_collector", "f_base"):
@@ -84,9 +87,13 @@ def size(parts, design=None, iterations=60, method="wave", relax=0.3, start=None
             base_l.append(wave.line_length(l_g, z0, eps))
             collector_l.append(wave.line_length(l_d, z0, eps))
         # under-relaxed, because each node's loading moves with its neighbours' lines
+        moved = max(abs(new - old) for old, new in zip(design["base_length"] + design["collector_length"],
+                                                         base_l + collector_l))
         design["base_length"] = [old + relax * (new - old) for old, new in zip(design["base_length"], base_l)]
         design["collector_length"] = [old + relax * (new - old)
                                       for old, new in zip(design["collector_length"], collector_l)]
+    if relax * moved > settled:
+        raise ValueError(f"line sizing did not settle: {relax * moved * 1e6:.3f} um on the last pass")
     for k, node in enumerate(nodes):
         node["f01_full_ghz"], node["f02_full_ghz"] = full_wave(
             node, z0, design["q"], design["base_length"][k], design["collector_length"][k], eps)
@@ -195,8 +202,6 @@ def main(argv=None):
               f"at 62.5 GHz and 290 K (model, ladder lines)")
         summary[name]["s21_db"] = s21.tolist()
     summary["f_ghz"] = (f / 1e9).tolist()
-    # The written lines came from the first model and a scan on the circuit; they are reported
-    # against this sizing and kept (line_sizing in signoff/pending).
     differ = compare_with_top(wave_design)
     for name, have, want in differ:
         print(f"vband_top {name}: {have * 1e6:.1f} um written, {want * 1e6:.1f} um sized")

@@ -41,8 +41,9 @@ def kit_models():
     return path
 
 
-def header(name):
-    """Model libraries, temperature and vdd of a corner."""
+def header(name, stdcells=True):
+    """Model libraries, temperature and vdd of a corner, and the standard cells unless the
+    netlist that goes with it has them already."""
     entry = corner(name)
     models = kit_models() / "models"
     mos = PROCESS_LIB[entry["process"]]
@@ -56,8 +57,9 @@ def header(name):
         f".lib {models}/cornerHBT.lib {hbt}",
         f".temp {entry['temp']}",
         f".param vdd={entry['vdd']}",
-        f".include {os.environ['PDK_ROOT']}/{KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
     ]
+    if stdcells:
+        lines.append(f".include {os.environ['PDK_ROOT']}/{KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     return "\n".join(lines) + "\n"
 
 
