@@ -37,18 +37,23 @@ let i1_ma = i1 * 1e3
 let i2_ma = i2 * 1e3
 let i3_ma = i3 * 1e3
 let own_ma = own * 1e3
-let deviation = abs(i1_ma - 6)
-if abs(i2_ma - 6) > deviation
-  let deviation = abs(i2_ma - 6)
+
+* The design's current law at the corner's own temperature: 6 mA * T / 300.15 K.
+let kelvin = $temp + 273.15
+let law_ma = 6 * kelvin / 300.15
+let deviation = abs(i1_ma - law_ma)
+if abs(i2_ma - law_ma) > deviation
+  let deviation = abs(i2_ma - law_ma)
 end
-if abs(i3_ma - 6) > deviation
-  let deviation = abs(i3_ma - 6)
+if abs(i3_ma - law_ma) > deviation
+  let deviation = abs(i3_ma - law_ma)
 end
-let err_max_pct = deviation / 6 * 100
+let err_max_pct = deviation / law_ma * 100
 
 echo "i1_ma = $&i1_ma"
 echo "i2_ma = $&i2_ma"
 echo "i3_ma = $&i3_ma"
+echo "law_ma = $&law_ma"
 echo "err_max_pct = $&err_max_pct"
 echo "own_ma = $&own_ma"
 .endc

@@ -29,6 +29,13 @@ Each entry is a failure met while building the first cut, with its cause and the
 ## Bias
 
 - **Stage current drift at ss and ff.** The first bias cut (50:5 PMOS mirror of 0.5 um length, textbook ballast) gave -12.4 % at ss, -12.9 % at ss_cold and +10.9 % at ff. Three errors added: the PMOS ratio fell to 8.4 to 9.7 because the diode and the output saw unequal Vsd, the base current was under-compensated as beta ran from 220 to 1760, and the Nx=6 device self-heats more than the Nx=1 reference at equal Vbe (10 % more current per Nx). The fix is a longer and wider PMOS pair with a 2.6 kohm level shift, a 15.5 kohm reference-side ballast and a 41:5 ratio. The bias bench now gives 0.5 % at tt and 7.7 % at ss_cold.
+- **Stage current held flat while the gain falls when hot.** Against the intended law, 6 mA * T / 300.15 K (5.06 mA at -20 C, 7.16 mA at 85 C), the mirror above gave -20.0 % at ss and +22.4 % at ff, because it held every stage near 6 mA at every temperature. The bias bench now judges the error against the law at the corner's own temperature and prints law_ma.
+- **PTAT cell behind the 1 um mirrors as they were.** The first open-loop cell was a Widlar pair (xqa Nx=1, xqb Nx=6, 490 ohm rppd emitter resistor) fed 300 uA from the pre-mirror, with a 4.9 kohm rppd from its input node to ground that takes Vbe/R and so steepens the cell's slope. Its output reached the reference through a 41:5 copy of the old PMOS pair with its 2.6 kohm shift. The bias bench gave +7.8 % at tt, -4.4 % at ss, +15.9 % at ff, +0.5 % at ss_cold and +18.9 % at ff_hot. Two errors added. The output mirror's ratio ran from 7.81 at ss_cold to 8.64 at ff_hot, because xmout's Vsd (vcc less vref) runs from 0.2 to 0.44 V while the shifted diode's falls as it gets hot. The cell's current over T ran from 106.9 uA at ss to 120.4 uA at ff. Single-corner runs at tt moved it by -2.1 and +1.1 % for the rppd corners, -1.0 and +1.4 % for the MOS corners (through the pre-mirror) and -1.2 and +1.0 % for the supply.
+- **Longer PMOS mirrors too slow for the bench.** At l = 2 um with 40 um fingers a mirror deck held the ratio within 1.8 % over a Vsd of 0.2 to 0.45 V, but the 1 ns supply ramp drags the gates to vcc through their gate capacitance, and only the 100 to 130 uA diode currents pull them back. With 24 um fingers the stage current was still 0.4 mA at 60 ns at tt. The mirrors stay at l = 1 um, and the Vsd is matched by a cascode instead (next entries).
+- **Wide single-finger cascode.** A PMOS with its gate at ground, 37 um in one finger, gave 0.91 V of Vsg at 150 uA against 0.67 V for 100 um in five fingers of 20 um, and the PTAT mirror's ratio at ss was 6.21 against 5.80 with three 8 um fingers. Every PMOS in the block keeps fingers of 8 um as before.
+- **Cascode gate on a tap of the Vbe resistor.** With the cascode's gate at a third or half of the cell's Vbe, to make dp fall faster with temperature, dp rose to 1.1 V, the diode left saturation and the mirror ratio reached 6 to 19 against 5.8. Those runs still used single fingers of 60 and 100 um (entry above). The gate is at ground.
+- **HBT and supply spread with the 15.5 kohm ballast.** With both cascodes (xmcin holds the pre-mirror diode's drain at 0.85 to 0.91 V, xmcp holds dp within 0.12 V of vref) and xqa at Nx=4, scans of the cell's two resistors gave at best 2.5 % at the five corners with -6.5 % and +9.1 % at the passives crossings, or 5.9 % and 6.8 % when the crossings were weighed alike. At tt the slow HBT lowered the current by 2.2 % and 1.14 V by 2.5 %. A 25.2 kohm ballast (was 15.5 kohm) over-compensates the base current, so the stages gain about 2.5 % where beta is low: 270 at ss against 640 at ss_cold and 2000 at ff. The bias bench now gives +1.3 % at tt, +1.1 % at ss, -2.1 % at ff, +0.6 % at ss_cold and +2.3 % at ff_hot, with 1.18 to 1.51 mA of its own. At the crossings it gives -2.2 % at ff_hot_low, -0.7 % at ss_fast_passives and +2.1 % at ff_slow_passives. The balance relies in part on how the corners pair process, supply and temperature: at tt the current moves by -2.6 and +2.2 % between 1.14 and 1.26 V, and ff at 1.14 V and -20 C, which is not a corner, gives -9.2 % in a scratch run. The current at 50 to 60 ns is within 0.4 % of its value at 200 ns at ff and ss_cold.
+- **ff calibrates to code 15.** With 4.95 mA a stage at ff (was 6.19 mA) the sparam bench's search picks code 15, 0.016 dB above code 14 (28.858 against 28.842 dB), so calibrated_code_high is missed at ff. Before, code 14 won by 0.010 dB over code 15. The top four codes lie within 0.1 dB at ff in both cases, so the row turns on the bank's reach, not on the bias. It is on the pending list. S21 at 62.5 GHz now runs from 18.4 dB at ss to 28.9 dB at ff (10.5 dB, was 16.0 dB).
 
 ## Trim bank
 
