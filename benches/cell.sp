@@ -3,9 +3,9 @@ vband cell: each stage's gain cell with its lines, shunt and trim bank at code 8
 * of vband_top, and the lowest of the three gains is the figure.
 
 .param stage=1
-.param rsl={stage == 1 ? 0.72u : (stage == 2 ? 1.85u : 1.73u)}
-.param lbase={stage == 1 ? 128.8u : (stage == 2 ? 80.7u : 124.2u)}
-.param lcoll={stage == 1 ? 53.0u : (stage == 2 ? 74.6u : 53.6u)}
+.param rsl={stage == 1 ? 0.94u : (stage == 2 ? 1.24u : 1.44u)}
+.param lbase={stage == 1 ? 130.0u : (stage == 2 ? 84.0u : 117.2u)}
+.param lcoll={stage == 1 ? 57.2u : (stage == 2 ? 76.7u : 53.4u)}
 
 * BLOCKS OUTSIDE THE DRAWN CORE
 .include $ROOT/circuits/vband_bias.sp

@@ -15,9 +15,9 @@ rcv3 vcc cc3 0.5                                                   ; wire-load e
 * COLLECTOR SHUNTS
 * Each loads its collector so the Miller feedback through Cbc leaves K well above 1. It sits
 * across the line, hot end to cold end, so it carries no DC.
-xrsh1 c1 cc1 gnd rppd w=8u l=0.72u b=0                             ; 32 ohm, least Miller on the input match
-xrsh2 c2 cc2 gnd rppd w=8u l=1.85u b=0                             ; 69 ohm
-xrsh3 c3 cc3 gnd rppd w=8u l=1.73u b=0                             ; 65 ohm
+xrsh1 c1 cc1 gnd rppd w=8u l=0.94u b=0                             ; 39 ohm, least Miller on the input match
+xrsh2 c2 cc2 gnd rppd w=8u l=1.24u b=0                             ; 49 ohm
+xrsh3 c3 cc3 gnd rppd w=8u l=1.44u b=0                             ; 55 ohm
 
 * CORE TO LINE TAPS
 cwb1 b1 gnd 1f                                                     ; wire-load estimate
@@ -28,12 +28,12 @@ cwb3 b3 gnd 1f                                                     ; wire-load e
 cwc3 c3 gnd 2f                                                     ; wire-load estimate, line and shunt
 
 * LINES
-xlb1 b1 bc1 vband_line z0=80 len=128.8u eps=4.1 q=15
-xlc1 c1 cc1 vband_line z0=80 len=53.0u eps=4.1 q=15
-xlb2 b2 bc2 vband_line z0=80 len=80.7u eps=4.1 q=15
-xlc2 c2 cc2 vband_line z0=80 len=74.6u eps=4.1 q=15
-xlb3 b3 bc3 vband_line z0=80 len=124.2u eps=4.1 q=15
-xlc3 c3 cc3 vband_line z0=80 len=53.6u eps=4.1 q=15
+xlb1 b1 bc1 vband_line z0=80 len=130.0u eps=4.1 q=15
+xlc1 c1 cc1 vband_line z0=80 len=57.2u eps=4.1 q=15
+xlb2 b2 bc2 vband_line z0=80 len=84.0u eps=4.1 q=15
+xlc2 c2 cc2 vband_line z0=80 len=76.7u eps=4.1 q=15
+xlb3 b3 bc3 vband_line z0=80 len=117.2u eps=4.1 q=15
+xlc3 c3 cc3 vband_line z0=80 len=53.4u eps=4.1 q=15
 
 * TRIM BANKS
 xtrim1 c1 g10 g11 g12 g13 s10 s11 s12 s13 gnd vband_trim_bank
