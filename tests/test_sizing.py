@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from vband_model import extract, sizing, spice, top
+from vband_model import extract, sizing, spice, top, wave
 
 
 @pytest.fixture(scope="module")
@@ -29,6 +29,14 @@ def test_top_lines_are_the_sizing(design):
 
 def test_written_lines_pass_full_wave_check(parts, design):
     sizing.verify(parts, written(design))
+
+
+@pytest.mark.parametrize("start_ph", [(40, 60), (150, 200)])
+def test_sizing_keeps_its_solution_from_other_starts(parts, design, start_ph):
+    start = tuple([wave.line_length(value * 1e-12, 80.0, 4.1)] * 3 for value in start_ph)
+    other = sizing.size(parts, start=start, iterations=200)
+    for key in ("base_length", "collector_length"):
+        assert np.allclose(other[key], design[key], atol=0.05e-6)
 
 
 def test_sized_lines_pass_full_wave_check(parts, design):
