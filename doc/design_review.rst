@@ -105,8 +105,8 @@ The first cut was read block by block and run once from a clean clone at every c
    * - R16
      - The bank moves the gain peak 1.3 GHz over 16 codes, ss already calibrates to code 0, and the drawn bank adds capacitance.
      - medium
-     - Judged on the extracted core. The bank adds about 19 fF at code 0, and the lines were sized again for it with the extracted cells in the model. ss still calibrates to code 0, where the centre and band rows are met (16.6 and 14.4 dB), so the reach is not widened.
-     - sparam and cal benches on the extracted core (calibrated_code_low, listed at ss).
+     - Judged on the extracted core. The bank adds about 19 fF at code 0, and the lines were sized again for it with the extracted cells in the model. ss still calibrated to code 0, where the centre and band rows were met (16.6 and 14.4 dB). Fixed in the RF chain's second cut: the bank's units are 1.5 times larger and the line targets were chosen on the model, so the five corners calibrate to codes 2 to 12 (R27).
+     - sparam and cal benches on the extracted core (calibrated_code_low and calibrated_code_high, met at five corners).
    * - R17
      - S11 was -7.7 dB at ff on the schematic against -7 dB, and the drawn input adds capacitance.
      - medium
@@ -116,17 +116,17 @@ The first cut was read block by block and run once from a clean clone at every c
      - A netlist change that printed the same figures took the ff cal run from 5.5 to over 19 minutes.
      - medium
      - Cause found for the rejected time points, the jump itself not reproduced. The cal bench now prints its time points and rejected points. On the extracted core only the ff run rejects time points (13253, 721 s), every other corner and sample rejects one (467 to 625 s), and the rejections are spread evenly over the run, about 15 a nanosecond. In 30 ns scratch runs of the ff cal deck, 6153 points were rejected (273 s), one with the detector fed from a 50 ohm dummy instead of rf_out (226 s), and one with the tone 6 dB lower (225 s). The time step is therefore cut by the detector at the ff output level (0.2 V of 62.5 GHz at rf_out), where its response is steepest.
-     - every cal run's analysis time, in ``doc/design_notes.md`` (listed as cal_run_time).
+     - every cal run's analysis time, in ``doc/design_notes.md`` (listed as cal_run_time). Since the RF chain's second cut, with rf_out at ff about 4 dB lower, every cal run rejects one time point (590 to 805 s).
    * - R19
      - The search ends at codes 15, 15, 0, 0 and 11 at ss, ss_cold, tt, ff_hot and ff where the best codes differ, and the 16 codes move the 62.5 GHz gain only 0.3 to 1.0 dB, about the dead band.
      - high
      - Partly fixed. The cal bench takes each code's gain from the search transient (d_cosim cannot run a second analysis) and prints the loss of the code left against the best. The search lands within 0.19 dB at tt, ff and ff_hot and within 0.45 dB over 8 mismatch samples. At ss and ss_cold it takes every code and loses 1.15 and 1.01 dB, because the comparator never decides (R14).
-     - cal bench, rows search_loss (listed at ss and ss_cold) and search_loss_mismatch (met).
+     - cal bench, rows search_loss (listed at ss) and search_loss_mismatch (listed since the RF chain's second cut, 0.63 dB at sample 1, when the larger bank made the 16 codes move the gain by 0.4 to 1.3 dB).
    * - R20
      - One vband_gain_cell with per-stage parameters cannot take one layout key.
      - high
      - Fixed. The cell has no parameters, since the couplers and devices were the same in all stages, and each stage's collector shunt sits in ``vband_top``. The cell bench runs each stage's cell, shunt and lines and reports the lowest.
-     - ``signoff extract`` and LVS of the drawn cell; core_cell_gain met at every corner (lowest 4.81 dB at ss). The per-stage budget rows are now missed by stage 1 (listed).
+     - ``signoff extract`` and LVS of the drawn cell; core_cell_gain met at every corner (lowest 4.81 dB at ss). The per-stage budget rows, missed by stage 1 until the RF chain's second cut, are now met (8.20 dB at tt and 5.99 dB at ss with a 39 ohm shunt).
    * - R21
      - The planted fault patched the trim bank's schematic, which the benches no longer simulate once the bank is drawn.
      - high
@@ -165,7 +165,7 @@ The whole circuit was run from a clean clone at five corners and eight mismatch 
    * - R25
      - A square-law reading changes by 23 % per dB. With a 6 mV threshold and a 4 mV offset budget the error is 10 mV, so a decision at a 0.3 dB dead band needs 145 mV above the detector's zero at ss and 2.3 V at the top of even a 12 dB spread. A PTAT share removes only the temperature part of the 16.0 dB spread, since process alone gives about 10 dB.
      - high
-     - Spread part fixed, error part open. SPREAD_FIX
+     - Spread part fixed, error part open. The stage currents follow 6 mA * T / 300.15 K, and stages 2 and 3 have lower collector shunts (49 and 55 ohm), so S21 at 62.5 GHz at the calibrated code spans 11.7 dB over the five corners on the extracted core (16.7 dB at ss to 28.4 dB at ff), against 16.0 dB before.
      - spread bench (row gain_spread). Still to come: the offset cancellation and the sensing bench at the corner's level plus and minus the dead band.
    * - R26
      - The now hold reads 2 to 3 mV below vdet at ss and ss_cold, every strobe kicks both holds to about 0.5 V, and a held sample drifts 18.9 mV over 70 ns at ff_hot under repeated strobes.
@@ -175,7 +175,7 @@ The whole circuit was run from a clean clone at five corners and eight mismatch 
    * - R27
      - The comment in ``vband_top`` says that the line lengths come from the wave sizing, but they came from the first model and a scan (stage 1's collector 179.9 um written against 108.8 um sized), and the two tests that compare them were listed misses.
      - high
-     - LINES_FIX
+     - Fixed. The sizing's targets (each node's centre at code 8) and the three collector shunts were chosen on the model, so that every corner calibrates inside codes 2 to 13 and the chain peaks within 0.5 GHz of 62.5 GHz at code 8 at tt. The bank's units grew 1.5 times, because with the first bank no set of targets kept ss and ff inside its codes. The lengths in ``vband_top`` are the sizing's to 0.1 um.
      - ``test_top_lines_are_the_sizing`` and ``test_written_lines_pass_full_wave_check`` (now passing), the model bench at five corners (model_peak), and calibrated_code_low and calibrated_code_high at five corners on the extracted core.
    * - R28
      - The strobe is high from 2.0 to 2.5 ns and the decision is registered at 3.0 ns. At the slow Liberty cmp reaches best_code at about 3.4 ns even with a 200 ps comparator, and at ss_cold the latch needs 600 to 700 ps but is reset at 2.5 ns. A fifth cycle a code would take the clean-clone run to about 33 minutes.
@@ -185,7 +185,7 @@ The whole circuit was run from a clean clone at five corners and eight mismatch 
    * - R29
      - The clean-clone run took 27.8 minutes on 8 cores (191 CPU minutes), with 13 cal runs of 490 to 720 s each, close to the 30-minute aim before any new figure.
      - medium
-     - New figures come from short decks, and the number of cal runs does not grow. The RF chain's second cut adds only the spread bench, CI_FIX
+     - New figures come from short decks, and the number of cal runs does not grow. The RF chain's second cut adds only the spread bench, 72 s on one core. Its clean-clone ``.ci/run`` took 30.9 minutes on 8 cores with a one-core crossings run beside it, with cal runs of 590 to 805 s each.
      - clean-clone ``.ci/run`` time recorded at every landing.
    * - R30
      - A search-decisions row that compares each verdict with the code that the logic holds passes at ss, because every code wins, so the best is always the previous code. Near code 0 each step is under the dead band, while the search loses 1.15 dB.

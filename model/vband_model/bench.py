@@ -20,7 +20,10 @@ PEAK_WINDOW = (40e9, 90e9)  # as the sparam bench
 
 
 def top_deck(source, title, code, control):
-    """vband_top between two 50 ohm ports at a held code, with its own control block."""
+    """vband_top between two 50 ohm ports at a held code, with its own control block.
+
+    Only port 1 drives an AC run, so that 2 v(rf_out) is S21 there too; a .sp run
+    drives each port in turn whatever its ac value."""
     root = spice.ROOT
     return f"""vband model bench, {title}
 {source.header}
@@ -30,7 +33,7 @@ def top_deck(source, title, code, control):
 .include {root}/benches/held_code.inc
 xdut rf_in rf_out ibias code0 code1 code2 code3 trk_now trk_best strobe cmp vcc 0 vband_top
 vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
-vp2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
+vp2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
 set num_threads=1

@@ -12,30 +12,15 @@ import re
 import sys
 from pathlib import Path
 
-from . import spice
+from . import bench, spice
 
 
-def deck(header, cells):
-    root = spice.ROOT
-    return f"""vband spread, calibrated S21 at 62.5 GHz
-{header}
-{cells}
-.include {root}/circuits/vband_top.sp
-.param code=8
-.include {root}/benches/held_code.inc
-xdut rf_in rf_out ibias code0 code1 code2 code3 trk_now trk_best strobe cmp vcc 0 vband_top
-vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
-vp2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
-
-.control
-set num_threads=1
-.include {root}/benches/code_search.inc
+def deck(source):
+    return bench.top_deck(source, "spread, calibrated S21 at 62.5 GHz", 8, f""".include {spice.ROOT}/benches/code_search.inc
 let gain = center[best]
 echo "code = $&best"
 echo "gain_db = $&gain"
-.endc
-.end
-"""
+""")
 
 
 def printed(log, name):
@@ -68,7 +53,8 @@ def main():
     corners = list(spice.corners())
     gains = {}
     for name in corners:
-        _, log = spice.run(deck(spice.header(name, stdcells=False), cells), [], workdir=folder / name)
+        source = spice.Source(spice.header(name, stdcells=False), cells, name)
+        _, log = spice.run(deck(source), [], workdir=folder / name)
         gains[name] = printed(log, "gain_db")
         print(f"code_{name} = {printed(log, 'code'):.0f}")
         print(f"s21_{name}_db = {gains[name]:.4f}")

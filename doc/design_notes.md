@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while building the first cut, with its cause and the fix. Figures name the run that gave them and are schematic simulations unless stated.
+Each entry is a failure met while building the circuit, with its cause and the fix. Figures name the run that gave them and are schematic simulations unless stated.
 
 ## Gain chain
 
@@ -12,8 +12,14 @@ Each entry is a failure met while building the first cut, with its cause and the
   - The model grounded the cold end of every line. In the circuit the base line ends on the cell's 1.9 pF bypass with its 40 ohm damper, and the collector line on its bypass and the 0.5 ohm supply strap. With 1 nF ideal capacitors added at every cold end in the ngspice run, the two agreed within 0.13 dB for three stages. The base cold ends alone gave 1.9 dB of the 2.8 dB.
   - The continuous line took its loss as alpha l with a real Z0. With series R alone the real part of Zc carries the other half of the loss, so that line had a Q of 30 at 60 GHz instead of 15 and read 4 dB high on three stages against the ladder.
   - Fix: each cell is now extracted as a five-port (input, both ends of the base line, both ends of the collector line) with its shunt, supply strap and wire loads, and each line is a two-port between its ends, from Zc and gamma l of the lossy line. For one, two and three stages at tt the model now reads 0.04 dB low, 0.04 dB low and 0.02 dB high at 62.5 GHz, and the peaks agree within 0.5 GHz. The model bench (`signoff sim signoff/vband.toml model`, extracted core) gives a peak error of 0.25 GHz at tt and 0 at the other corners, with S21 at the calibrated code within 0.04 dB of the chain.
-- **Lines sized by the first model.** With the corrected model the wave sizing at tt gives 124.4, 90.5 and 95.7 um on the bases and 108.8, 132.8 and 66.4 um on the collectors against the written 129.0, 91.4, 97.1, 179.9, 117.1 and 59.9 um. The written collector lines put stage 1's collector node near 53 GHz and stages 2 and 3 near 68 and 66 GHz by Eq. (15), so the built chain is staggered on its collectors as well. The corrected model on the re-sized lines calibrates tt, ss and ss_cold to code 0 and gives S11 of -7.7 dB at ff, against -8.6 dB with the written lines, so the circuit keeps its lines. Starting the sizing from the written lengths with targets read off them led to a different solution (57 um on stage 1's collector), because the node loading makes the fixed point non-unique. The two tests of the written lines are listed misses and the row line_sizing is pending.
+- **Lines sized by the first model.** With the corrected model the wave sizing at tt gives 124.4, 90.5 and 95.7 um on the bases and 108.8, 132.8 and 66.4 um on the collectors against the written 129.0, 91.4, 97.1, 179.9, 117.1 and 59.9 um. The written collector lines put stage 1's collector node near 53 GHz and stages 2 and 3 near 68 and 66 GHz by Eq. (15), so the built chain is staggered on its collectors as well. The corrected model on the re-sized lines calibrates tt, ss and ss_cold to code 0 and gives S11 of -7.7 dB at ff, against -8.6 dB with the written lines, so the circuit keeps its lines. Starting the sizing from the written lengths with targets read off them led to a different solution (57 um on stage 1's collector), because the node loading makes the fixed point non-unique. The two tests of the written lines were listed misses and the row line_sizing pending until the lines were sized again at chosen targets (next entries).
 - **Trim bank barely moves the band at the first line set.** With the first sizing the gain peak moved only 1.25 GHz over the 16 codes and the search picked code 0 at tt. The collector tanks were loaded to a Q near 2. With the present line set the peak moves from 64.25 to 63.0 GHz and tt calibrates to code 6. The range is still well short of the planned 8 GHz, so ss calibrates to code 0 and ff to code 15.
+- **Sized lines put the chain at the ends of the bank.** With every collector sized for 62.5 GHz at code 8 (the first plan), the model on the extracted core calibrated tt, ss and ss_cold to code 0 and gave S11 of -7.7 dB at ff. The collector nodes are loaded to a Q below 1: at 62.5 GHz each collector node, without its line, has 46 to 108 mS of conductance from its shunt and the next stage's input against about 30 mS of bank susceptance. The 62.5 GHz gain then moves by only 0.2 to 1.5 dB over the 16 codes, so the best code is set by the bank's loss as much as by the tuning. Three attempts on the model at the five corners (extracted cells, trim bank at all 16 codes, the bias scaled as the PTAT law would scale it), each recorded from `/tmp` scripts that call `vband_model.sizing` and `Chain`:
+  - Targets scanned with the first bank (120 random sets of the six targets, collectors 58 to 70 GHz, bases 56 to 65 GHz). No set put all five corners inside codes 1 to 14. The best placed tt at 8, ss at 4 and ss_cold and ff_hot at 8, but ff at 15, because ss and ff lie 11 to 15 codes apart.
+  - The same scan with a bank 1.5 times larger (units and switches alike, so its Q and its Con/Coff are kept) placed tt at 6 to 8, ss at 2, ff at 12 to 13 and ss_cold and ff_hot at 5 to 8. A bank twice as large placed them at 8, 4, 12, 8 and 8, but lost about 1.2 dB of S21 at ss to its own loss (14.8 dB). The bank was redrawn 1.5 times larger.
+  - With the larger bank and the PTAT bias, the targets and the three collector shunts were chosen by the same search, for codes inside 2 to 13, the peak at code 8 at tt within 0.5 GHz of 62.5 GHz, 8 dB and 5.5 dB of cell gain at tt and ss, a gain spread under 12 dB and S11 at ff. The kept set (collectors 71.2, 63.8 and 67.0 GHz, bases 54.7, 61.7 and 56.2 GHz, shunts 39, 49 and 55 ohm) calibrates the extracted chain to codes 6, 2, 12, 6 and 8 at tt, ss, ff, ss_cold and ff_hot (spread bench). The sizing's lengths are written in `vband_top`, and the two tests of the written lines pass.
+- **Gain spread over the corners.** S21 at 62.5 GHz at the calibrated code ran from 16.6 dB (ss) to 32.6 dB (ff) with the stage current held near 6 mA. In the model, scaling the whole mirror by T / 300.15 K took that to about 13.5 dB on the sized lines, and by (T / 300.15 K)^1.5 to 11.7 to 12.0 dB. The floor is process, because ss and ff_hot, both at 85 C, still lay about 11.9 dB apart. The bias built for the T / 300.15 K law (bias section) runs a little more current where beta is low, and lower shunts on stages 2 and 3 (49 and 55 ohm, were 63 and 62 ohm) take more gain at ff than at ss. The spread bench gives 11.70 dB on the extracted core (16.73 dB at ss to 28.43 dB at ff) against the 12 dB of the row gain_spread.
+- **Stage 1 cell gain.** Stage 1's 25 ohm shunt kept its cell at 7.56 dB at tt and 4.81 dB at ss against the 8 and 5.5 dB of the gain budget. Three attempts on the cell bench and the model: the sized lines with a 32 ohm shunt gave 7.60 dB at tt and about 5.2 dB at ss, and 40 to 43 ohm gave 8.1 to 8.3 dB and 5.8 to 5.9 dB (model), which needed a retune of the targets. The kept 39 ohm gives 8.20 dB at tt and 5.99 dB at ss on the cell bench, and both rows are met. The price is S11 at ff, -8.7 dB at the worst code within 0.55 dB of the best, so the -10 dB stretch is missed there (sparam bench).
 
 ## Model extraction
 
@@ -35,7 +41,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Wide single-finger cascode.** A PMOS with its gate at ground, 37 um in one finger, gave 0.91 V of Vsg at 150 uA against 0.67 V for 100 um in five fingers of 20 um, and the PTAT mirror's ratio at ss was 6.21 against 5.80 with three 8 um fingers. Every PMOS in the block keeps fingers of 8 um as before.
 - **Cascode gate on a tap of the Vbe resistor.** With the cascode's gate at a third or half of the cell's Vbe, to make dp fall faster with temperature, dp rose to 1.1 V, the diode left saturation and the mirror ratio reached 6 to 19 against 5.8. Those runs still used single fingers of 60 and 100 um (entry above). The gate is at ground.
 - **HBT and supply spread with the 15.5 kohm ballast.** With both cascodes (xmcin holds the pre-mirror diode's drain at 0.85 to 0.91 V, xmcp holds dp within 0.12 V of vref) and xqa at Nx=4, scans of the cell's two resistors gave at best 2.5 % at the five corners with -6.5 % and +9.1 % at the passives crossings, or 5.9 % and 6.8 % when the crossings were weighed alike. At tt the slow HBT lowered the current by 2.2 % and 1.14 V by 2.5 %. A 25.2 kohm ballast (was 15.5 kohm) over-compensates the base current, so the stages gain about 2.5 % where beta is low: 270 at ss against 640 at ss_cold and 2000 at ff. The bias bench now gives +1.3 % at tt, +1.1 % at ss, -2.1 % at ff, +0.6 % at ss_cold and +2.3 % at ff_hot, with 1.18 to 1.51 mA of its own. At the crossings it gives -2.2 % at ff_hot_low, -0.7 % at ss_fast_passives and +2.1 % at ff_slow_passives. The balance relies in part on how the corners pair process, supply and temperature: at tt the current moves by -2.6 and +2.2 % between 1.14 and 1.26 V, and ff at 1.14 V and -20 C, which is not a corner, gives -9.2 % in a scratch run. The current at 50 to 60 ns is within 0.4 % of its value at 200 ns at ff and ss_cold.
-- **ff calibrates to code 15.** With 4.95 mA a stage at ff (was 6.19 mA) the sparam bench's search picks code 15, 0.016 dB above code 14 (28.858 against 28.842 dB), so calibrated_code_high is missed at ff. Before, code 14 won by 0.010 dB over code 15. The top four codes lie within 0.1 dB at ff in both cases, so the row turns on the bank's reach, not on the bias. It is on the pending list. S21 at 62.5 GHz now runs from 18.4 dB at ss to 28.9 dB at ff (10.5 dB, was 16.0 dB).
+- **ff calibrates to code 15.** With 4.95 mA a stage at ff (was 6.19 mA) the sparam bench's search picks code 15, 0.016 dB above code 14 (28.858 against 28.842 dB), so calibrated_code_high is missed at ff. Before, code 14 won by 0.010 dB over code 15. The top four codes lie within 0.1 dB at ff in both cases, so the row turns on the bank's reach, not on the bias. S21 at 62.5 GHz ran from 18.4 dB at ss to 28.9 dB at ff (10.5 dB, was 16.0 dB). With the bank 1.5 times larger and the lines sized again (gain chain section), ff calibrates to code 12.
 
 ## Trim bank
 
@@ -106,3 +112,5 @@ The slow corner of the stock flow is the platform's slow Liberty (1.08 V, 125 C)
 - **Crossings.** `make crossings` ran the cell, trim, bias, detector and comparator benches once, outside CI, at fast and hot at 1.14 V (ff, all passives bcs, 85 C), at slow devices with fast passives (ss and HBT wcs, res and cap bcs, 1.14 V, 85 C) and at fast devices with slow passives (ff and HBT bcs, res and cap wcs, 1.26 V, -20 C), on the extracted core. Slow and cold is the ss_cold corner. The trim bank (steps 1.32 to 1.93 fF, Q 12.2 to 14.0) and the bias (errors 0.2 to 6.7 %, own current 0.94 to 1.01 mA) meet their rows at all three. The detector misses only its slope row, as at the five corners (8.4 to 13.7 mV/dB), and meets ripple, loading and current. The gain cell gives 8.11 and 11.14 dB at the two fast crossings, but stage 1 falls to 4.34 dB with slow devices and fast passives, below the core's 4.7 dB, because the low-resistance shunt loads it further. At fast devices with slow passives stage 2 alone has K of 0.96, so the figure there is its maximum stable gain. The comparator does not decide at fast and hot at 1.14 V nor with slow devices and fast passives, and takes 470 ps at fast devices with slow passives. The cell and comparator cases are listed in `signoff/pending` (crossing_cell, crossing_comparator).
 - **Output 1 dB compression at 62.5 GHz.** The compression record (`signoff sim tests/cases/records.toml compression --corner tt --samples 0`, the command of `make compression` without its re-extraction, extracted core, run beside a `signoff run` on the other cores) held code 4 from its AC search at 62.5 GHz, where the small-signal gain is 24.92 dB. The transient staircase from -37 to -30 dBm read 24.61 dB at -37 dBm falling to 23.44 dB at -30 dBm, so the input 1 dB compression point is -31.97 dBm and the output point -8.05 dBm. The gain drifts by -0.003 dB/ns at that level, so the steps are settled. The run took 16 minutes of wall time and 14.6 CPU minutes. The specification sets no limit on compression.
 - **Calibration over 30 mismatch samples.** `make cal-mismatch RECORD_JOBS=7` (the cal bench of `tests/cases/records.toml` at tt, nominal run and 30 fixed-seed mismatch samples of every device, extracted core, seven runs at a time on an otherwise idle machine) finished every search. The tone gain after the search runs from 17.32 to 26.93 dB (mean 23.48 dB, sigma 2.10 dB; lowest at sample 19), all above 14 dB, and the search loss from 0 to 0.45 dB (mean 0.09 dB; highest at sample 1), all within 0.55 dB. Sixteen samples leave the best code itself. The comparator's threshold spread over mismatch (3-sigma about 15 mV at tt, row comparator_offset) cost no sample more than 0.45 dB; each sample's own threshold was not read out, so how close a sample came to a wrong decision is not known. The 31 runs took 539 to 797 s of analysis time each, 53 minutes of wall time and 329 CPU minutes.
+- **Crossings after the RF chain's second cut.** `make crossings`, now with the sparam bench, ran once outside CI on the extracted core (lines, shunts, bank and bias of this revision). The calibrated code is 6 at fast and hot at 1.14 V (S21 at 62.5 GHz 26.2 dB, S11 -8.97 dB), 0 with slow devices and fast passives (15.34 dB, S11 -10.84 dB) and 9 with fast devices and slow passives (30.35 dB). At that last crossing S11 reaches -4.78 dB at the worst code within 0.55 dB of the best, against -7 dB. The revision before the second cut, run the same way, gave code 0 and 14.01 dB with slow devices and fast passives and -5.86 dB of S11 with fast devices and slow passives, so both misses were there before. Stage 1 of the cell now gives 5.62 dB with slow devices and fast passives (was 4.34 dB). The trim bank (steps 2.04 to 2.99 fF, Q 12.3 to 14.2) and the bias (errors 0.7 to 2.2 %) meet their rows at all three, and the detector and comparator miss the same rows as before. The chain's misses are listed as crossing_chain.
+- **Clean-clone run of the RF chain's second cut.** `.ci/run` on a clean clone (shared/ beside it, empty HOME, 8 cores, with `make crossings` on one more core beside it) took 1852 s. The 13 cal runs took 590 to 805 s of analysis time each: tt 613 s, ss 609 s, ff 728 s, ss_cold 614 s, ff_hot 805 s, and 590 to 656 s for the 8 mismatch samples. Each rejected one time point. The spread bench takes 72 s on one core.
