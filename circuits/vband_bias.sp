@@ -1,7 +1,4 @@
 .subckt vband_bias ibias vb1 vb2 vb3 vcc gnd
-* The stage current follows 6 mA * T / 300.15 K. A Widlar cell fed from the ibias reference
-* makes a current that rises with temperature, and a PMOS mirror carries it into the reference
-* diode, which sets the three stages. Nothing feeds back, so the block needs no start-up.
 
 * PRE-MIRROR
 * A cascode with its gate at ground sits in the diode's drain. It holds din one PMOS Vsg above

@@ -15,9 +15,9 @@ rcv3 vcc cc3 0.5                                                   ; wire-load e
 * COLLECTOR SHUNTS
 * Each loads its collector so the Miller feedback through Cbc leaves K well above 1. It sits
 * across the line, hot end to cold end, so it carries no DC.
-xrsh1 c1 cc1 gnd rppd w=8u l=0.94u b=0                             ; 39 ohm, least Miller on the input match
-xrsh2 c2 cc2 gnd rppd w=8u l=1.24u b=0                             ; 49 ohm
-xrsh3 c3 cc3 gnd rppd w=8u l=1.44u b=0                             ; 55 ohm
+xrsh1 c1 cc1 gnd rppd w=8u l=0.94u b=0                             ; 39 ohm, least Miller on the input match with 8 dB of cell gain at tt
+xrsh2 c2 cc2 gnd rppd w=8u l=1.24u b=0                             ; 49 ohm, takes more gain at ff than at ss
+xrsh3 c3 cc3 gnd rppd w=8u l=1.44u b=0                             ; 55 ohm, likewise
 
 * CORE TO LINE TAPS
 cwb1 b1 gnd 1f                                                     ; wire-load estimate

@@ -116,7 +116,7 @@ The first cut was read block by block and run once from a clean clone at every c
      - A netlist change that printed the same figures took the ff cal run from 5.5 to over 19 minutes.
      - medium
      - Cause found for the rejected time points, the jump itself not reproduced. The cal bench now prints its time points and rejected points. On the extracted core only the ff run rejects time points (13253, 721 s), every other corner and sample rejects one (467 to 625 s), and the rejections are spread evenly over the run, about 15 a nanosecond. In 30 ns scratch runs of the ff cal deck, 6153 points were rejected (273 s), one with the detector fed from a 50 ohm dummy instead of rf_out (226 s), and one with the tone 6 dB lower (225 s). The time step is therefore cut by the detector at the ff output level (0.2 V of 62.5 GHz at rf_out), where its response is steepest.
-     - every cal run's analysis time, in ``doc/design_notes.md`` (listed as cal_run_time). Since the RF chain's second cut, with rf_out at ff about 4 dB lower, every cal run rejects one time point (590 to 805 s).
+     - every cal run's analysis time, in ``doc/design_notes.md`` (listed as cal_run_time). Since the RF chain's second cut, with rf_out at ff about 4 dB lower, every cal run rejects one time point (533 to 805 s over two clean-clone runs).
    * - R19
      - The search ends at codes 15, 15, 0, 0 and 11 at ss, ss_cold, tt, ff_hot and ff where the best codes differ, and the 16 codes move the 62.5 GHz gain only 0.3 to 1.0 dB, about the dead band.
      - high
@@ -185,7 +185,7 @@ The whole circuit was run from a clean clone at five corners and eight mismatch 
    * - R29
      - The clean-clone run took 27.8 minutes on 8 cores (191 CPU minutes), with 13 cal runs of 490 to 720 s each, close to the 30-minute aim before any new figure.
      - medium
-     - New figures come from short decks, and the number of cal runs does not grow. The RF chain's second cut adds only the spread bench, 72 s on one core. Its clean-clone ``.ci/run`` took 30.9 minutes on 8 cores with a one-core crossings run beside it, with cal runs of 590 to 805 s each.
+     - New figures come from short decks, and the number of cal runs does not grow. The RF chain's second cut adds only the spread bench, 72 s on one core. Its clean-clone ``.ci/run`` took 30.4 minutes on 8 cores with cal runs of 533 to 740 s each, and 30.9 minutes with a one-core crossings run beside it.
      - clean-clone ``.ci/run`` time recorded at every landing.
    * - R30
      - A search-decisions row that compares each verdict with the code that the logic holds passes at ss, because every code wins, so the best is always the previous code. Near code 0 each step is under the dead band, while the search loses 1.15 dB.

@@ -10,8 +10,8 @@ DESIGN = {
     "z0": 80.0,  # ohm, line characteristic impedance
     "eps_eff": 4.1,  # effective permittivity
     "q": 15.0,  # line Q at 60 GHz
-    "f_collector": (71.2e9, 63.8e9, 67.0e9),  # at code 8
-    "f_base": (54.7e9, 61.7e9, 56.2e9),
+    "f_collector": (71.2e9, 63.8e9, 67.0e9),  # at code 8, placed for the bank's reach at every corner
+    "f_base": (54.7e9, 61.7e9, 56.2e9),  # stagger, stage 1 placed for the input match
 }
 
 

@@ -118,7 +118,7 @@ The targets are each node's centre frequency at code 8:
 | base (GHz) | 54.7 | 61.7 | 56.2 |
 | collector (GHz) | 71.2 | 63.8 | 67.0 |
 
-The collectors are not all at 62.5 GHz. The shunt across each collector line and the next stage's input load every collector node to a Q below 1, so the 62.5 GHz gain changes by only 0.4 to 1.3 dB over the 16 codes, and the code with the most gain at 62.5 GHz is not the code that centres the peak there (code 6 against code 10 at tt, in the model), because the bank's loss grows with the code. The targets were therefore chosen on the model, with the extracted cells, bank and bias at each corner, for these aims in this order: every corner calibrates inside codes 2 to 13, the chain peaks within 0.5 GHz of 62.5 GHz at code 8 at tt, each cell keeps 8 dB of available gain at tt and 5.5 dB at ss, the gain spread over the corners stays under 12 dB, and S11 stays low at ff. The same search set the three collector shunts (39, 49 and 55 ohm). At code 8 at tt the chain peaks at 62.9 GHz in the model (63.0 GHz on the benches' 0.25 GHz grid), and it calibrates to code 6.
+The collectors are not all at 62.5 GHz. The shunt across each collector line and the next stage's input load every collector node to a Q of only 0.9 to 1.6 at its target (`make model` at tt), so the 62.5 GHz gain changes by only 0.4 to 1.3 dB over the 16 codes, and the code with the most gain at 62.5 GHz is not the code that centres the peak there (code 6 against code 10 at tt, in the model), because the bank's loss grows with the code. The targets were therefore chosen on the model, with the extracted cells, bank and bias at each corner, for these aims in this order: every corner calibrates inside codes 2 to 13, the chain peaks within 0.5 GHz of 62.5 GHz at code 8 at tt, each cell keeps 8 dB of available gain at tt and 5.5 dB at ss, the gain spread over the corners stays under 12 dB, and S11 stays low at ff. The same search set the three collector shunts (39, 49 and 55 ohm). At code 8 at tt the chain peaks at 62.9 GHz in the model (63.0 GHz on the benches' 0.25 GHz grid), and it calibrates to code 6.
 
 Each node's loading depends on its neighbours' lines, so the sizing is a fixed-point iteration, under-relaxed by 0.3 for 60 passes, and it must settle to 0.01 um or it fails. It starts from 80 pH on every base and 100 pH on every collector and keeps the solution that it reaches. With these targets the same lengths are reached from 40 and 60 pH and from 150 and 200 pH (a model test), but other targets have more than one solution, so the stated start is part of the sizing.
 
