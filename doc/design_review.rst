@@ -185,7 +185,7 @@ The whole circuit was run from a clean clone at five corners and eight mismatch 
    * - R29
      - The clean-clone run took 27.8 minutes on 8 cores (191 CPU minutes), with 13 cal runs of 490 to 720 s each, close to the 30-minute aim before any new figure.
      - medium
-     - New figures come from short decks, and the number of cal runs does not grow. The RF chain's second cut adds only the spread bench, 72 s on one core. Its clean-clone ``.ci/run`` took 30.4 minutes on 8 cores with cal runs of 533 to 740 s each, and 30.9 minutes with a one-core crossings run beside it.
+     - New figures come from short decks, and the number of cal runs does not grow. The RF chain's second cut adds only the spread bench, 72 s on one core. Its clean-clone ``.ci/run`` took 30.4 and 34.7 minutes on 8 cores in two runs of the same circuits, with cal runs of 533 to 897 s each, and 30.9 minutes with a one-core crossings run beside it, so the 30-minute aim is missed.
      - clean-clone ``.ci/run`` time recorded at every landing.
    * - R30
      - A search-decisions row that compares each verdict with the code that the logic holds passes at ss, because every code wins, so the best is always the previous code. Near code 0 each step is under the dead band, while the search loses 1.15 dB.

@@ -197,7 +197,7 @@ Of the rows in Results, every one is met at all five corners on the extracted co
 - The comparator, which does not resolve at ss and ss_cold and takes 480 to 680 ps elsewhere against 200 ps. Its threshold spreads by about 15 mV (3-sigma) over mismatch against 4 mV. Three mends inside the latch failed (`doc/design_notes.md`), and an isolating input stage would change the sensing path, so it waits for review.
 - The detector's slope at the slow corner's level (8.7 to 13.9 mV/dB against 20) and its settling after a code step (up to 1.36 ns at ss_cold). The 1.5 times larger bank's gates settle about 20 % later, and tt now misses by 0.15 ns.
 - At the crossings (`make crossings`), the chain calibrates to code 0 with slow devices and fast passives, S11 reaches -4.8 dB with fast devices and slow passives, and the comparator does not decide at fast and hot at 1.14 V.
-- S11 at ff is -8.7 dB at the worst code within 0.55 dB of the best, against the -10 dB stretch. The stage 1 shunt that brings the cell to 8 dB at tt costs it.
+- S11 at ff is -8.7 dB at the worst code within 0.55 dB of the best, against the -10 dB stretch. The stage 1 shunt that brings the cell to 8 dB at tt costs it: at the calibrated code the model gives -10.1 dB at ff with a 32 ohm shunt and -9.5 dB with 43 ohm.
 - The flow's slack at the platform's slow Liberty (1.08 V, 125 C): -0.203 ns from cmp to best_code, with full-cycle paths at -0.20 ns (`make flow`). Three flow attempts are recorded, and the rest needs the RTL to change. Fast-corner slack is 0.127 ns and the router leaves no violation.
 
 Four faults are planted, each a patch applied to a copy by signoff: bit 1's bias resistor drawn end for end in the bank's layout (`trim_resistor_reversed`, caught by LVS in `signoff/vband_core.toml`), stage 1's base and collector line lengths swapped in `vband_top`, which moves the model's figures with the circuit's (`stage1_lines_swapped`, caught by s11_band, -0.59 dB at ff), the detector filter resistor drawn a tenth as long (`detector_filter_short`, caught by detector_ripple, 1.65 mV at ff), and the best code taken one cycle late in the logic (`best_code_late`, caught by logic_bench). The figures are from the faults check of the clean-clone run. The design review and the tests or runs that cover it are in `doc/design_review.rst`.

@@ -149,6 +149,6 @@ The rows and parts below are listed in `signoff/pending` with the reason given t
 | `vband:spec:slack_slow` | unmet | -0.203 ns at the slow Liberty (1.08 V, 125 C, 5% derate) on the routed vband_cal, from cmp to best_code against its half-cycle budget; full-cycle paths reach -0.20 ns, outputs -0.13 ns and the half-cycle paths to the falling-edge registers -0.11 ns; three flow attempts did not close it |
 | `crossing_comparator` | unmet | no decision at fast and hot at 1.14 V and at slow devices with fast passives (make crossings), as at ss and ss_cold |
 | `crossing_chain` | unmet | at slow devices with fast passives the chain calibrates to code 0 (S21 at 62.5 GHz 15.34 dB, sparam bench), and at fast devices with slow passives S11 reaches -4.78 dB at the worst code within 0.55 dB of the best (-5.86 dB with the lines and bank before the second cut); fast and hot at 1.14 V calibrates to code 6 with S11 at -8.97 dB (make crossings, extracted core) |
-| `cal_run_time` | open | every cal run now rejects one time point (533 to 805 s of analysis time over two clean-clone runs, ff_hot the longest), since rf_out at ff sits about 4 dB lower than before; the 19-minute jump of the first cut is not reproduced |
+| `cal_run_time` | open | every cal run now rejects one time point (533 to 897 s of analysis time over three clean-clone runs, ff_hot the longest; the final run took 34.7 minutes on 8 cores against the 30-minute aim), since rf_out at ff sits about 4 dB lower than before; the 19-minute jump of the first cut is not reproduced |
 | `hold_tracking` | unmet | a 0.34 V step tracks in 0.5 ns to 3.4 mV falling and 1.5 mV rising at tt, 44.5 and 10.0 mV at ss_cold, 1.6 and 1.2 mV at ff_hot (0.27 V step), against 1 mV; scratch deck, no bench yet |
 | `hold_droop` | unmet | at ff_hot with a strobe every 4 ns the held value drifts 18.9 mV over 70 ns (kickback that does not fully return); 0.83 mV without strobes; scratch deck, no bench yet |
