@@ -20,8 +20,8 @@ rload rf_out 0 50
 * CLOCK, RESET AND START
 * Source corners sit off the 0.5 ps grid, where the same stop was seen.
 vclk clk_src 0 pulse(0 {vdd} 0.4903n 20p 20p 0.4803n 1n)
-vrst rst_src 0 pulse(0 {vdd} 2.0003n 20p 20p 200n 400n)
-vstart start_src 0 pulse(0 {vdd} 4.3003n 20p 20p 3.0003n 400n)
+vrst rst_src 0 pulse(0 {vdd} 1.0003n 20p 20p 200n 400n)
+vstart start_src 0 pulse(0 {vdd} 3.3003n 20p 20p 3.0003n 400n)
 rclk clk_src clk_in 50
 rrst rst_src rst_in 50
 rstart start_src start_in 50
@@ -33,18 +33,24 @@ xbcmp cmp_l cmp vcc 0 sg13g2_buf_1
 * LOGIC
 ain [clk rst start cmp_l] [clk_d rst_d start_d cmp_d] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-alogic [clk_d rst_d start_d cmp_d] [code3_d code2_d code1_d code0_d trk_now_d trk_best_d strobe_d done_d] cal_logic
+alogic [clk_d rst_d start_d cmp_d] [code3_d code2_d code1_d code0_d trk_now_d trk_best_d strobe_d done_d
++ trim4_d trim3_d trim2_d trim1_d trim0_d] cal_logic
 .model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/vband_cal_cosim.vvp"] delay=2p
-aout [code3_d code2_d code1_d code0_d trk_now_d trk_best_d strobe_d done_d]
-+ [code3 code2 code1 code0 trk_now trk_best strobe done] from_logic
+aout [code3_d code2_d code1_d code0_d trk_now_d trk_best_d strobe_d done_d trim4_d trim3_d trim2_d trim1_d trim0_d]
++ [code3 code2 code1 code0 trk_now trk_best strobe done trim4 trim3 trim2 trim1 trim0] from_logic
 .model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p
 cdone done 0 5f
 
 * DEVICE
-xdut rf_in rf_out ibias code0 code1 code2 code3 trk_now trk_best strobe cmp vcc 0 vband_top
-.save v(xdut.vdet) v(xdut.vnow) v(xdut.vbest) v(cmp)
+xdut rf_in rf_out ibias code0 code1 code2 code3 trk_now trk_best strobe trim0 trim1 trim2 trim3 trim4 cmp vcc 0 vband_top
+.save v(xdut.vdet) v(xdut.vnow) v(xdut.vbest) v(cmp) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 
 * SEARCH AND READOUT
+.control
+save v(rf_out) v(code0) v(code1) v(code2) v(code3) v(done) v(vcc)
+tran 0.25p 83.4n 5n 0.5p
+rusage time traniter tranpoints accept rejected
+.endc
 .include $ROOT/benches/cal_readout.inc
 
 * TRACE FOR THE DATASHEET
@@ -58,7 +64,8 @@ let vdet_t = v(xdut.vdet)
 let vnow_t = v(xdut.vnow)
 let vbest_t = v(xdut.vbest)
 let cmp_t = v(cmp)
-let trace_time = 5n + 25p*vector(2777)
+let trim_t = (v(trim4) gt v(vcc)/2)*16 + (v(trim3) gt v(vcc)/2)*8 + (v(trim2) gt v(vcc)/2)*4 + (v(trim1) gt v(vcc)/2)*2 + (v(trim0) gt v(vcc)/2)
+let trace_time = 5n + 25p*vector(3137)
 setplot new
 let time = tran1.trace_time
 setscale time
@@ -67,9 +74,10 @@ let vdet = interpolate(tran1.vdet_t)
 let vnow = interpolate(tran1.vnow_t)
 let vbest = interpolate(tran1.vbest_t)
 let cmp = interpolate(tran1.cmp_t)
+let trim = interpolate(tran1.trim_t)
 set wr_singlescale
 set wr_vecnames
 set numdgt = 6
-wrdata cal_trace.txt code vdet vnow vbest cmp
+wrdata cal_trace.txt code vdet vnow vbest cmp trim
 .endc
 .end

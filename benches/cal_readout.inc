@@ -1,17 +1,24 @@
 .control
 set num_threads=1
-save v(rf_out) v(code0) v(code1) v(code2) v(code3) v(done) v(vcc)
-tran 0.25p 74.4n 5n 0.5p
-rusage time traniter tranpoints accept rejected
+* SEARCH START
+* The first slot starts where code 8 steps to 0. The code left by the search is read 1 ns
+* after the last slot, and its tone gain over the 2.4 ns after that.
+meas tran vcc_start find v(vcc) at=5.5n
+let half_start = vcc_start/2
+meas tran t_start when v(code3)=$&half_start fall=1
+let t_end = t_start + 65n
+let t_gain = t_end + 2.4n
+let run_end = time[length(time) - 1]
+let inside = t_gain le run_end
 
 * RESULT AT THE END OF THE SEARCH
-meas tran vcc_end find v(vcc) at=72.01n
+meas tran vcc_end find v(vcc) at=$&t_end
 let half = vcc_end/2
-meas tran done_v find v(done) at=72.01n
-meas tran b0 find v(code0) at=72.01n
-meas tran b1 find v(code1) at=72.01n
-meas tran b2 find v(code2) at=72.01n
-meas tran b3 find v(code3) at=72.01n
+meas tran done_v find v(done) at=$&t_end
+meas tran b0 find v(code0) at=$&t_end
+meas tran b1 find v(code1) at=$&t_end
+meas tran b2 find v(code2) at=$&t_end
+meas tran b3 find v(code3) at=$&t_end
 let code = (b3 gt half)*8 + (b2 gt half)*4 + (b1 gt half)*2 + (b0 gt half)
 let done = done_v gt half
 echo "done = $&done"
@@ -20,14 +27,14 @@ echo "code = $&code"
 * 62.5 GHZ GAIN OF EVERY CODE IN THE SEARCH
 * d_cosim cannot run a second analysis (the image is restarted and ngspice warns), so the
 * gains come from the search itself: 2 ns (125 tone periods) from 1.5 ns into each code's slot.
-* A slot that does not hold its code, or ends past the saved search, counts as wrong.
+* A slot that does not hold its code counts as wrong, and so does a search that ends too
+* late for the gain window.
 let w = 2*pi*62.5e9
 let rf_cos = v(rf_out)*cos(w*time)
 let rf_sin = v(rf_out)*sin(w*time)
 let applied = (v(code3) gt half)*8 + (v(code2) gt half)*4 + (v(code1) gt half)*2 + (v(code0) gt half)
-meas tran t_start when v(code3)=$&half fall=1
 let slot_gain = vector(16)
-let slot_wrong = 0
+let slot_wrong = 1 - inside
 let k = 0
 while k < 16
   let from = t_start + k*4n + 1.5n
@@ -36,7 +43,7 @@ while k < 16
   meas tran re_k integ rf_cos from=$&from to=$&to
   meas tran im_k integ rf_sin from=$&from to=$&to
   meas tran code_k find applied at=$&middle
-  if code_k ne k | to > 72n
+  if code_k ne k
     let slot_wrong = slot_wrong + 1
   end
 * the output amplitude is 2 sqrt(re^2 + im^2)/T, against half the open-circuit tone
@@ -56,8 +63,8 @@ echo "best_code = $&best_slot"
 echo "slot_wrong = $&slot_wrong"
 
 * 62.5 GHZ COMPONENT OF THE OUTPUT AFTER THE SEARCH, 150 TONE PERIODS
-meas tran re_end integ rf_cos from=72n to=74.4n
-meas tran im_end integ rf_sin from=72n to=74.4n
+meas tran re_end integ rf_cos from=$&t_end to=$&t_gain
+meas tran im_end integ rf_sin from=$&t_end to=$&t_gain
 let gain_db = 20*log10(4*sqrt(re_end^2 + im_end^2)/2.4n/11.25e-3)
 
 * no gain is reported unless the search finished with every code in its slot, so a stuck

@@ -20,7 +20,7 @@ btone tone_large 0 v = (small*vopen(-45) + (1 - small)*v(envelope))*sin(2*pi*62.
 vac tone_large tone dc 0 ac 1
 rrf tone rf_in 50
 rload rf_out 0 50
-xdut rf_in rf_out ibias code0 code1 code2 code3 trk_now trk_best strobe cmp vcc 0 vband_top
+xdut rf_in rf_out ibias code0 code1 code2 code3 trk_now trk_best strobe trim0 trim1 trim2 trim3 trim4 cmp vcc 0 vband_top
 
 .control
 set num_threads=1

@@ -11,7 +11,7 @@ vband forced: 62.5 GHz gain from a trapezoidal transient against the small-signa
 vrf tone 0 sin(0 {vtone} 62.5e9) ac 1
 rrf tone rf_in 50
 rload rf_out 0 50
-xdut rf_in rf_out ibias code0 code1 code2 code3 trk_now trk_best strobe cmp vcc 0 vband_top
+xdut rf_in rf_out ibias code0 code1 code2 code3 trk_now trk_best strobe trim0 trim1 trim2 trim3 trim4 cmp vcc 0 vband_top
 
 .control
 set num_threads=1

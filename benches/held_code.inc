@@ -16,4 +16,10 @@ rc3 d3 code3 100
 rtn trk_now 0 100
 rtb trk_best 0 100
 rst strobe 0 100
+rtr0 trim0 0 100
+rtr1 trim1 0 100
+rtr2 trim2 0 100
+rtr3 trim3 0 100
+vtr4 d4 0 {vdd}
+rtr4 d4 trim4 100
 ccmp cmp 0 2f

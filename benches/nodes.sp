@@ -10,7 +10,7 @@ vband nodes: net admittance at every base and collector, all 16 codes, 1 to 110 
 * real termination in place.
 rsrc rf_in 0 50
 rload rf_out 0 50
-xdut rf_in rf_out ibias code0 code1 code2 code3 trk_now trk_best strobe cmp vcc 0 vband_top
+xdut rf_in rf_out ibias code0 code1 code2 code3 trk_now trk_best strobe trim0 trim1 trim2 trim3 trim4 cmp vcc 0 vband_top
 ip1 0 xdut.b1 dc 0 ac {probe==1}
 ip2 0 xdut.c1 dc 0 ac {probe==2}
 ip3 0 xdut.b2 dc 0 ac {probe==3}

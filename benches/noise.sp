@@ -11,7 +11,7 @@ vband noise: trim search at 62.5 GHz, then .noise at the best code, NF referred 
 vin src 0 dc 0 ac 1
 rsrc src rf_in 50 noisy=0
 rload rf_out 0 50 noisy=0
-xdut rf_in rf_out ibias code0 code1 code2 code3 trk_now trk_best strobe cmp vcc 0 vband_top
+xdut rf_in rf_out ibias code0 code1 code2 code3 trk_now trk_best strobe trim0 trim1 trim2 trim3 trim4 cmp vcc 0 vband_top
 
 .control
 set num_threads=1

@@ -8,7 +8,7 @@ vband sparam: trim search at 62.5 GHz, then S-parameters 1 to 110 GHz over every
 * PORTS
 * Port 2 has no AC drive, so an AC run reads S21 as 2*v(rf_out). The sp analysis drives
 * each port in turn whatever its ac value.
-xdut rf_in rf_out ibias code0 code1 code2 code3 trk_now trk_best strobe cmp vcc 0 vband_top
+xdut rf_in rf_out ibias code0 code1 code2 code3 trk_now trk_best strobe trim0 trim1 trim2 trim3 trim4 cmp vcc 0 vband_top
 vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 

@@ -1,4 +1,4 @@
-.subckt vband_top rf_in rf_out ibias code0 code1 code2 code3 trk_now trk_best strobe cmp vcc gnd
+.subckt vband_top rf_in rf_out ibias code0 code1 code2 code3 trk_now trk_best strobe trim0 trim1 trim2 trim3 trim4 cmp vcc gnd
 * Line lengths come from the wave-analysis sizing (make model), which reads the stage settings below.
 
 * INPUT MATCH
@@ -49,9 +49,11 @@ xbias ibias vb1 vb2 vb3 vcc gnd vband_bias
 
 * PEAK DETECTION
 xdet rf_out vdet vcc gnd vband_detector
-xnow vdet vnow tnow tnowb vcc gnd vband_hold
-xbest vdet vbest tbest tbestb vcc gnd vband_hold
-xcmp vnow vbest strb cmpr vcc gnd vband_comparator
+xnow vdet vnow bnow tnow tnowb vcc gnd vband_hold
+xbest vdet vbest bbest tbest tbestb vcc gnd vband_hold
+* vdet falls as the output rises, so the best reading drives the comparator's positive input
+* and cmp is high when the present code reads lower, that is better.
+xcmp bbest bnow strb r0 r1 r2 r3 r4 cmpr vcc gnd vband_comparator
 
 * LOGIC BUFFERS
 * Every logic output reaches an analog input through a kit cell. buf_4 on the code bits,
@@ -65,6 +67,11 @@ xitn tnowb tnow vcc gnd sg13g2_inv_1
 xbtb tbest trk_best vcc gnd sg13g2_buf_1
 xitb tbestb tbest vcc gnd sg13g2_inv_1
 xbst strb strobe vcc gnd sg13g2_buf_1
+xbr0 r0 trim0 vcc gnd sg13g2_buf_1
+xbr1 r1 trim1 vcc gnd sg13g2_buf_1
+xbr2 r2 trim2 vcc gnd sg13g2_buf_1
+xbr3 r3 trim3 vcc gnd sg13g2_buf_1
+xbr4 r4 trim4 vcc gnd sg13g2_buf_1
 xbcm cmp cmpr vcc gnd sg13g2_buf_1
 ct0 t0 gnd 5f                                                      ; wire-load estimate, code bus
 ct1 t1 gnd 5f                                                      ; wire-load estimate, code bus

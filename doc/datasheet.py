@@ -301,9 +301,11 @@ def plot_trace(data, source):
     time = trace["time"] * 1e9
     figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(9, 6.4), sharex=True,
                                                  gridspec_kw={"height_ratios": [1, 2, 1]})
-    top.step(time, trace["code"], where="post", color="black")
-    top.set_ylabel("code")
-    top.set_yticks([0, 4, 8, 12, 15])
+    top.step(time, trace["code"], where="post", color="black", label="code")
+    top.step(time, trace["trim"], where="post", color="tab:green", label="offset trim")
+    top.set_ylabel("code, trim")
+    top.set_yticks([0, 8, 16, 24, 31])
+    top.legend(fontsize=8, loc="upper right")
     middle.plot(time, trace["vdet"], color="0.6", linewidth=0.8, label="vdet")
     middle.plot(time, trace["vnow"], color="tab:blue", linewidth=0.9, label="vnow")
     middle.plot(time, trace["vbest"], color="tab:red", linewidth=0.9, label="vbest")
@@ -421,10 +423,13 @@ def write_sheet(data, source, plots):
     out.append("## Calibration")
     out.append("")
     out.append(
-        "The trace is the search at tt with the logic acting on the circuit (cal bench, -35 dBm tone), sampled "
-        "every 25 ps. Each code is held for 4 ns. The now hold tracks vdet from 1.5 to 2.0 ns into the slot, "
-        "the comparator is strobed from 2.0 to 2.5 ns, and the best hold tracks from 3.0 to 3.5 ns when the code "
-        "is better. After code 15 the best code is applied."
+        "The trace is the calibration at tt with the logic acting on the circuit (cal bench, -35 dBm tone), "
+        "sampled every 25 ps. It starts with the offset phase at code 8, in which both holds read the same "
+        "level and a binary search sets the comparator's 5-bit offset trim, ending one step on the side where "
+        "a tie loses. Each code of the search is then held for 4 ns. The now hold tracks vdet from 0.5 to "
+        "1.5 ns into the slot, the comparator is strobed from 1.5 to 2.5 ns, its decision is registered at "
+        "3.0 ns, and the best hold tracks from 3.0 to 4.0 ns when the code is better. After code 15 the best "
+        "code is applied."
     )
     out.append("")
     out.append(f"![Code, detector and holds during the search at tt ({source}, {NETLIST})]({plots['cal']})")

@@ -34,5 +34,9 @@ vcode0 code0 0 pwl(0 0 10.6n 0 10.62n {vdd} 14.6n {vdd} 14.62n 0 18.6n 0 18.62n 
 + 58.6n 0 58.62n {vdd} 62.6n {vdd} 62.62n 0 66.6n 0 66.62n {vdd} 70.6n {vdd} 70.62n {vdd})
 rload rf_out 0 50
 
+.control
+save v(rf_out) v(code0) v(code1) v(code2) v(code3) v(done) v(vcc)
+tran 0.25p 74.4n 5n 0.5p
+.endc
 .include $ROOT/benches/cal_readout.inc
 .end
