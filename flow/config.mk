@@ -5,6 +5,11 @@ export PLATFORM = ihp-sg13g2
 export VERILOG_FILES = $(abspath $(FLOW_DIR)/../rtl/vband_cal.sv)
 export SDC_FILE = $(FLOW_DIR)/vband_cal.sdc
 
+# FLOP MAPPING
+# The stock mapping built a flop that resets to 1 from a reset flop with an inverter on each
+# side, which put an inverter between code[3] and trim[4] and their ports.
+export DFF_MAP_FILE = $(FLOW_DIR)/cells_dff.v
+
 # CORNERS
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.05

@@ -49,12 +49,18 @@ for corner in slow fast; do
     echo "timing at $corner did not finish; see $work/slack_$corner.log" >&2
     exit 1
   fi
-  read -r setup hold half_setup half_hold < "slack_$corner.txt"
+  read -r setup hold half_setup half_hold unconstrained < "slack_$corner.txt"
   for value in "$setup" "$hold" "$half_setup" "$half_hold"; do
     [[ $value =~ ^-?[0-9.]+(e-?[0-9]+)?$ ]] || { echo "no slack read at $corner ($value)" >&2; exit 1; }
   done
+  # A slack says nothing about a path that is not timed.
+  [[ $unconstrained =~ ^[0-9]+$ ]] || { echo "no count of untimed endpoints at $corner" >&2; exit 1; }
+  if [[ $unconstrained != 0 ]]; then
+    echo "$unconstrained endpoints are not timed at $corner; see $work/slack_$corner.log" >&2
+    exit 1
+  fi
   slack[$corner]=$(python3 -c "print(f'{min($setup, $hold):.4f}')")
-  echo "$corner: setup $setup ns, hold $hold ns, half-cycle setup $half_setup ns and hold $half_hold ns"
+  echo "$corner: setup $setup ns, hold $hold ns, half-cycle setup $half_setup ns and hold $half_hold ns into the window latches"
 done
 
 # FIGURES

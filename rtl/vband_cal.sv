@@ -1,4 +1,4 @@
-// Start-up peak search over the 16 trim codes of the gain block.
+// Comparator offset cancellation and start-up peak search over the 16 trim codes.
 `timescale 1ns / 1ps
 
 module vband_cal (
@@ -10,11 +10,12 @@ module vband_cal (
     output logic       trk_now,
     output logic       trk_best,
     output logic       strobe,
-    output logic       cal_done
+    output logic       cal_done,
+    output logic [4:0] trim
 );
 
   localparam logic [3:0] RESET_CODE = 4'd8;
-  localparam logic [3:0] LAST_CODE = 4'd15;
+  localparam logic [4:0] RESET_TRIM = 5'd16;
 
   // RESET RELEASE
   // Assertion is asynchronous; release is taken on a rising edge to keep recovery timed.
@@ -28,88 +29,209 @@ module vband_cal (
   assign reset_n = reset_sync[1];
 
   // START SYNCHRONISER
+  // start is registered because it restarts most of the flops below.
   logic [1:0] start_sync;
   logic       start_seen;
+  logic       start_next;
   logic       start;
+
+  assign start_next = start_sync[1] && !start_seen;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       start_sync <= '0;
       start_seen <= 1'b0;
+      start      <= 1'b0;
     end else begin
       start_sync <= {start_sync[0], cal_start};
       start_seen <= start_sync[1];
+      start      <= start_next;
     end
 
-  assign start = start_sync[1] && !start_seen;
-
-  // SEARCH STATE
-  logic       busy;
-  logic [3:0] slot;        // one-hot cycle within the 4 ns code slot
-  logic [3:0] best_code;
-  logic       best_valid;  // low: the next code is taken without a comparison
-  logic       take;        // high for the cycle after a code is taken
+  // OFFSET PHASE SEQUENCE
+  // One-hot over the cycles from the start: step[0] holds code 8 for the detector to settle,
+  // step[1] to step[10] are the offset phase and step[11] is the first cycle of the search.
+  logic [11:0] step;
+  logic        offsetting;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      busy       <= 1'b0;
-      slot       <= '0;
-      code       <= RESET_CODE;
-      best_code  <= '0;
-      best_valid <= 1'b0;
-      take       <= 1'b0;
-      cal_done   <= 1'b0;
-    end else if (start) begin
-      busy       <= 1'b1;
-      slot       <= 4'b0001;
-      code       <= '0;
-      best_code  <= '0;
-      best_valid <= 1'b0;
-      take       <= 1'b0;
-      cal_done   <= 1'b0;
-    end else if (busy) begin
-      slot <= {slot[2:0], slot[3]};
-      take <= slot[2] && (cmp || !best_valid);
+      step       <= '0;
+      offsetting <= 1'b0;
+    end else begin
+      step       <= start ? 12'd1 : {step[10:0], 1'b0};
+      offsetting <= !start && (step[0] || (offsetting && !step[10]));
+    end
 
-      if (slot[2] && (cmp || !best_valid)) begin
-        best_code  <= code;
-        best_valid <= 1'b1;
-      end
+  // SLOT RING
+  // One-hot over the cycles of a step: two cycles a trim bit, four a code. Both start and
+  // start_next clear the flops that step the code, so a restart never steps it.
+  logic [3:0] index;         // code of the slot, for everything but the code port
+  logic [2:0] slot;
+  logic       first;         // the next code is taken without a comparison
+  logic       last;          // code 15 is applied
+  logic       judging_last;  // cycle that ends with the decision on code 15
+  logic       advance;       // last cycle of a slot before code 15
+  logic       finish;        // last cycle of code 15
+  logic       stepping;      // advance or finish
+  logic       stopping;
 
-      if (slot[3]) begin
-        if (code == LAST_CODE) begin
-          busy     <= 1'b0;
-          slot     <= '0;
-          code     <= best_code;
-          cal_done <= 1'b1;
-        end else begin
-          code <= code + 4'd1;
-        end
-      end
+  assign stopping = start_next || start;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      slot         <= '0;
+      first        <= 1'b0;
+      last         <= 1'b0;
+      judging_last <= 1'b0;
+      advance      <= 1'b0;
+      finish       <= 1'b0;
+      stepping     <= 1'b0;
+    end else begin
+      slot         <= start ? 3'd0
+                            : {slot[1] && !offsetting, slot[0],
+                               step[0] || (slot[1] && offsetting) || advance};
+      first        <= start || (first && !slot[2]);
+      last         <= index == 4'd15;
+      judging_last <= !stopping && slot[1] && last;
+      advance      <= !stopping && slot[2] && !last;
+      finish       <= !stopping && slot[2] && last;
+      stepping     <= !stopping && slot[2];
+    end
+
+  // TRIM CONTROL
+  // The binary search works down from 31. Each step clears its own bit, which is set again if
+  // cmp is high at the end of the next step's first cycle (a tie still lets now win). The
+  // search ends at the lowest trim at which a tie loses, the result plus one of a search that
+  // sets bits from 0, without an adder after the last decision.
+  logic [4:0] trim_deciding;
+  logic [4:0] trim_keep;   // the edge ending this cycle leaves the bit alone
+  logic [4:0] trim_force;
+
+  assign trim_deciding = {step[3], step[5], step[7], step[9], step[11]};
+  assign trim_force    = {1'b0, {4{step[0]}}};
+
+  // Bit 4 is cleared at the start of the phase through its keep term, the others are forced
+  // to 1 there, so start (a net of high fanout) stays out of these flops.
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) trim_keep <= '1;
+    else          trim_keep <= ~({step[2], step[4], step[6], step[8], step[10]}
+                                 | {1'b0, step[1], step[3], step[5], step[7]});
+
+  // DECISION REGISTERS
+  // trk_best is high for the first cycle of the offset phase and for the last cycle of a slot
+  // whose code is taken, taken is the same without the offset phase, and last_taken is high
+  // at the end of code 15 if it is taken.
+  logic       taken;
+  logic       last_taken;
+  logic [4:0] trim_next;
+  logic       best_next;
+  logic       taken_next;
+  logic       last_taken_next;
+
+  logic [7:0] deciding;
+  logic [7:0] held;
+  logic [7:0] keep;
+  logic [7:0] force_on;
+  logic [7:0] decision_n;  // low where cmp is high and the flop decides
+
+  assign deciding = {trim_deciding, slot[2], slot[2], judging_last};
+  assign held     = {trim, slot[2], slot[2], 1'b0};
+  assign keep     = {trim_keep[4] && !step[0], trim_keep[3:0], first, first, 1'b0};
+  assign force_on = {trim_force, step[0], 1'b0, 1'b0};
+
+  vband_cal_decide decide (
+      .cmp       (cmp),
+      .deciding  (deciding),
+      .decision_n(decision_n)
+  );
+
+  assign {trim_next, best_next, taken_next, last_taken_next} =
+      ~(decision_n & ~((held & keep) | force_on));
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      trim       <= RESET_TRIM;
+      trk_best   <= 1'b0;
+      taken      <= 1'b0;
+      last_taken <= 1'b0;
+    end else begin
+      trim       <= trim_next;
+      trk_best   <= best_next;
+      taken      <= taken_next;
+      last_taken <= last_taken_next;
+    end
+
+  // CODE
+  // next_code is what the end of a slot applies, the next code or, during code 15, the best
+  // code, which last_taken overrides when code 15 is taken. hold_code is high in cycles whose
+  // ending edge leaves the code alone. The hold term reads code_inverse, the code's complement,
+  // so that the code flops drive only their ports. Synthesis would merge a plain copy with them.
+  logic [3:0] code_inverse;
+  logic [3:0] code_up;
+  logic [3:0] next_code;
+  logic [3:0] best_code;
+  logic       hold_code;
+  logic [3:0] code_step;
+
+  assign code_step = ({4{stepping}} & next_code) | {4{last_taken}} | {start, 3'b000};
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      code         <= RESET_CODE;
+      code_inverse <= ~RESET_CODE;
+      index        <= '0;
+      code_up      <= '0;
+      next_code    <= '0;
+      best_code    <= '0;
+      hold_code    <= 1'b1;
+      cal_done     <= 1'b0;
+    end else begin
+      code_up   <= index + 4'd1;
+      next_code <= last ? best_code : code_up;
+      hold_code <= !start_next && (start || !(step[9] || slot[2]));
+
+      if (start)        index <= '0;
+      else if (advance) index <= code_up;
+
+      if (step[0])    best_code <= '0;
+      else if (taken) best_code <= index;
+
+      code         <= code_step | ({4{hold_code}} & ~code_inverse);
+      code_inverse <= ~(code_step | ({4{hold_code}} & ~code_inverse));
+
+      cal_done <= !start && (cal_done || finish);
     end
 
   // HALF-CYCLE WINDOWS
-  // Falling-edge copies of the second and third cycles of a slot. Each
-  // output below is the AND of a rising-edge and a falling-edge flop whose
-  // windows overlap, so only one gate input moves at any edge.
-  logic now_half;
-  logic best_half;
+  // Latches open while clk is low copy the first two cycles of a step half a cycle late. Their
+  // inputs come straight from flops and settle in the high phase, so the windows cannot glitch.
+  logic now_cycle;
+  logic strobe_cycle;
 
-  always_ff @(negedge clk or negedge reset_n)
+  assign now_cycle = slot[0];
+  assign strobe_cycle = slot[1];
+
+  always_latch
     if (!reset_n) begin
-      now_half  <= 1'b0;
-      best_half <= 1'b0;
-    end else begin
-      now_half  <= slot[1];
-      best_half <= slot[2];
+      trk_now = 1'b0;
+      strobe  = 1'b0;
+    end else if (!clk) begin
+      trk_now = now_cycle;
+      strobe  = strobe_cycle;
     end
 
-  // HOLD AND STROBE ENABLES
-  assign trk_now = slot[1] && now_half;
-  assign strobe  = slot[2] && now_half;
+endmodule
 
-  // The best hold should track until just before the next code, but the
-  // falling edge at 3.5 ns is the last edge before 4 ns, so it opens there.
-  assign trk_best = take && best_half;
+// cmp has half a cycle to reach its flops, so its first gate is kept apart, where synthesis
+// cannot move it behind the logic that the other inputs pass through. One more gate follows.
+(* keep_hierarchy *)
+module vband_cal_decide (
+    input  logic       cmp,
+    input  logic [7:0] deciding,
+    output logic [7:0] decision_n
+);
+
+  assign decision_n = ~({8{cmp}} & deciding);
 
 endmodule

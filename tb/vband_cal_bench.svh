@@ -8,6 +8,7 @@ logic       trk_now;
 logic       trk_best;
 logic       strobe;
 logic       cal_done;
+logic [4:0] trim;
 
 vband_cal dut (.*);
 

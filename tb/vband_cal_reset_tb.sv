@@ -3,7 +3,8 @@
 module vband_cal_reset_tb;
 
   localparam real DECIDE = 0.45;       // ns, strobe to a valid decision
-  localparam int PHASES = 12;
+  localparam int PHASES = 14;
+  localparam int STEPS = 5;             // strobes of the offset phase
   localparam real WATCHDOG = 3000.0;   // ns
 
   // At power-up the clock, rst_n and the pins are unknown until rst_n is asserted.
@@ -43,20 +44,21 @@ module vband_cal_reset_tb;
   // Every output bit that is X or Z counts once at every sample. Sampling starts
   // when rst_n is first asserted and runs on a 50 ps grid, off the clock edges.
   logic  armed = 1'b0;
-  string names[8] = '{"code[3]", "code[2]", "code[1]", "code[0]", "trk_now", "trk_best",
-                      "strobe", "cal_done"};
+  string names[13] = '{"code[3]", "code[2]", "code[1]", "code[0]", "trk_now", "trk_best",
+                       "strobe", "cal_done", "trim[4]", "trim[3]", "trim[2]", "trim[1]",
+                       "trim[0]"};
 
   task automatic count_unknowns(input string moment);
-    logic [7:0] outputs;
-    outputs = {code, trk_now, trk_best, strobe, cal_done};
+    logic [12:0] outputs;
+    outputs = {code, trk_now, trk_best, strobe, cal_done, trim};
     // Icarus 13 gives $isunknown of a bit-select with a computed index as 1 whatever
     // the bit, so the bit is compared against 0 and 1 instead.
-    for (int index = 0; index < 8; index++)
-      if (outputs[7 - index] !== 1'b0 && outputs[7 - index] !== 1'b1) begin
+    for (int index = 0; index < 13; index++)
+      if (outputs[12 - index] !== 1'b0 && outputs[12 - index] !== 1'b1) begin
         reset_unknowns++;
         if (reset_unknowns <= 20)
           $display("UNKNOWN at %0.3f ns: %s is %b (%s)", $realtime, names[index],
-                   outputs[7 - index], moment);
+                   outputs[12 - index], moment);
       end
   endtask
 
@@ -74,8 +76,8 @@ module vband_cal_reset_tb;
   // RESET CHECKS
   task automatic expect_idle(input string moment);
     count_unknowns(moment);
-    check(code === 4'd8 && trk_now === 1'b0 && trk_best === 1'b0 && strobe === 1'b0
-          && cal_done === 1'b0, moment);
+    check(code === 4'd8 && trim === 5'd16 && trk_now === 1'b0 && trk_best === 1'b0
+          && strobe === 1'b0 && cal_done === 1'b0, moment);
   endtask
 
   always @(clk)
@@ -109,10 +111,10 @@ module vband_cal_reset_tb;
   endtask
 
   task automatic finish(input string where);
-    for (int cycle = 0; cycle < 80 && !(strobes == 16 && cal_done === 1'b1); cycle++)
+    for (int cycle = 0; cycle < 100 && !(strobes == STEPS + 16 && cal_done === 1'b1); cycle++)
       @(posedge clk);
     check(cal_done === 1'b1, {where, ", search finishes"});
-    check(strobes == 16, {where, ", 16 codes searched"});
+    check(strobes == STEPS + 16, {where, ", offset phase and 16 codes searched"});
     #0.01 check(code === taken, {where, ", last code taken is applied"});
     count_unknowns({where, ", cal_done"});
   endtask
@@ -165,38 +167,51 @@ module vband_cal_reset_tb;
     finish("first search");
     phases++;
 
-    // Resets in mid-search, each followed by an idle check
+    // Resets in the offset phase and in mid-search, each followed by an idle check
+    launch();
+    @(posedge trk_best) #0.3;
+    pulse_reset(0.9, "best hold of the offset phase");
+    phases++;
+
     launch();
     wait (strobes == 3);
+    repeat (2) @(posedge clk);
+    #0.01;
+    pulse_reset(1.1, "trim decision of the offset phase");
+    phases++;
+
+    launch();
+    wait (strobes == STEPS + 3);
     @(posedge trk_now) #0.2;
     pulse_reset(1.7, "now hold of code 3");
     phases++;
 
     launch();
-    wait (strobes == 6);
+    wait (strobes == STEPS + 6);
     @(posedge strobe) #0.1;
     pulse_reset(0.3, "strobe of code 6, reset shorter than a clock cycle");
     phases++;
 
     launch();
+    wait (strobes == STEPS + 1);
     @(posedge trk_best) #0.2;
     pulse_reset(5.0, "best hold of code 0");
     phases++;
 
     launch();
-    wait (strobes == 9);
+    wait (strobes == STEPS + 9);
     @(posedge clk);
     pulse_reset(2.0, "rising clock edge in code 9, released on a rising edge");
     phases++;
 
     launch();
-    wait (strobes == 12);
+    wait (strobes == STEPS + 12);
     @(negedge clk);
     pulse_reset(2.5, "falling clock edge in code 12, released on a rising edge");
     phases++;
 
     launch();
-    wait (strobes == 15);
+    wait (strobes == STEPS + 15);
     @(posedge strobe) #0.2;
     pulse_reset(1.0, "strobe of code 15");
     phases++;

@@ -3,12 +3,16 @@
 module vband_cal_tb;
 
   // MODEL CONSTANTS
-  localparam real THRESHOLD = 6.0;     // mV, designed comparator threshold
-  localparam real CURVATURE = 1.7;     // mV per code squared; 1.7 keeps decisions off exact ties
+  localparam real CURVATURE = 1.7;     // mV per code squared
+  localparam real TRIM_STEP = 1.0;     // mV of threshold per trim step
+  localparam int  TRIM_MID = 16;
   localparam real SETTLE = 0.8;        // ns, detector settling after a code step
-  localparam real DECIDE = 0.45;       // ns, strobe to a valid decision
   localparam real STALE = 2000.0;      // mV, best hold at power-up
   localparam real TOLERANCE = 0.001;   // ns, edge timing
+
+  // The decision is valid 1.2 ns after the strobe rises, far later than the comparator's
+  // 200 ps, so a sample taken before the 1.5 ns that the logic is allowed reads x.
+  localparam real DECIDE = 1.2;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
@@ -48,34 +52,44 @@ module vband_cal_tb;
     if (trk_best === 1'b1) vbest = vdet + pedestal_best;
 
   // COMPARATOR
-  // cmp is unknown until the decision is valid, so an early sample shows up.
-  real offset = 0.0;
+  // The trim raises the threshold by TRIM_STEP a step from the latch's own offset at mid-range.
+  // cmp is unknown from each strobe until the decision is valid, and holds it until the next.
+  real  offset = 0.0;
   logic decision;
 
-  function automatic logic better(input real now_mv, input real best_mv);
-    return now_mv - best_mv > THRESHOLD + offset;
+  function automatic real threshold(input int setting);
+    return offset + TRIM_STEP * (setting - TRIM_MID);
+  endfunction
+
+  function automatic logic better(input real now_mv, input real best_mv, input int setting);
+    return now_mv - best_mv > threshold(setting);
   endfunction
 
   always @(posedge strobe) begin
-    decision = better(vnow, vbest);
+    decision = (^trim === 1'bx) ? 1'bx : better(vnow, vbest, trim);
     cmp = 1'bx;
     #(DECIDE) cmp = decision;
   end
 
-  // REFERENCE SEARCH
-  function automatic int expected_code();
+  // REFERENCE MODEL
+  // The trim that the offset phase must leave: the lowest at which a tie loses, or 31.
+  function automatic int lowest_losing_trim();
+    real tie = detector(8);
+    for (int setting = 0; setting < 32; setting++)
+      if (!better(tie + pedestal_now, tie + pedestal_best, setting)) return setting;
+    return 31;
+  endfunction
+
+  function automatic int expected_code(input int setting);
     int  best = 0;
     real held = detector(0) + pedestal_best;
     for (int k = 1; k < 16; k++)
-      if (better(detector(k) + pedestal_now, held)) begin
+      if (better(detector(k) + pedestal_now, held, setting)) begin
         best = k;
         held = detector(k) + pedestal_best;
       end
     return best;
   endfunction
-
-  // COUNTERS OF THIS BENCH
-  int searches = 0;
 
   function automatic logic near(input real measured, input real wanted);
     return measured - wanted < TOLERANCE && wanted - measured < TOLERANCE;
@@ -86,160 +100,314 @@ module vband_cal_tb;
 
   always @(negedge rst_n) begin
     #0.01;
-    check(code === 4'd8 && trk_now === 1'b0 && trk_best === 1'b0 && strobe === 1'b0
-          && cal_done === 1'b0, "outputs during reset");
+    check(code === 4'd8 && trim === 5'd16 && trk_now === 1'b0 && trk_best === 1'b0
+          && strobe === 1'b0 && cal_done === 1'b0, "outputs during reset");
     reset_seen = 1'b1;
   end
 
   always @(clk)
-    if (reset_seen && (^{code, trk_now, trk_best, strobe, cal_done}) === 1'bx) begin
+    if (reset_seen && (^{code, trim, trk_now, trk_best, strobe, cal_done}) === 1'bx) begin
       reset_unknowns++;
       check(1'b0, "unknown output after reset");
     end
 
-  // SLOT MONITOR
-  logic searching = 1'b0;
-  logic done_seen = 1'b0;
-  int   strobes;
-  int   takes_expected;
-  int   takes_seen;
-  logic [3:0] recorded;
-  real  start_time;
-  real  strobe_time;
-  real  now_rise;
-  real  best_rise;
+  // EVENT LOG
+  // Every output change from the launch of a search to the end of its idle check, and the
+  // changes that the bench expects. The two are compared signal by signal, so a glitch or a
+  // late window shows up as an extra or a misplaced event.
+  localparam int NOW = 0, STROBE = 1, BEST = 2, CODE = 3, TRIM = 4, DONE = 5;
+  localparam int LOG_SIZE = 512;
+  string signal_names[6] = '{"trk_now", "strobe", "trk_best", "code", "trim", "cal_done"};
 
-  always @(posedge rst_n or negedge rst_n) searching = 1'b0;
+  logic logging = 1'b0;
+  real  seen_time[LOG_SIZE];
+  int   seen_signal[LOG_SIZE];
+  int   seen_value[LOG_SIZE];
+  int   seen_count;
+  real  want_time[LOG_SIZE];
+  int   want_signal[LOG_SIZE];
+  int   want_value[LOG_SIZE];
+  int   want_count;
 
-  always @(posedge trk_now) now_rise = $realtime;
+  function automatic int value_of(input logic [4:0] bits);
+    return (^bits === 1'bx) ? -1 : int'(bits);
+  endfunction
 
-  always @(posedge strobe)
-    if (searching) begin
-      check(strobes > 0 ? near($realtime - strobe_time, 4.0)
-                        : $realtime - start_time < 5.0 + TOLERANCE, "strobe spacing");
-      check(code === strobes[3:0], "codes in order");
-      check(near($realtime - now_rise, 0.5), "now hold tracks from 1.5 ns");
-      check(cal_done === 1'b0, "cal_done low in the search");
-      strobe_time = $realtime;
-      recorded = code;
-      if (strobes == 0 || better(vnow, vbest)) takes_expected++;
-      strobes++;
+  function automatic void note(input int signal, input logic [4:0] bits);
+    if (logging && seen_count < LOG_SIZE) begin
+      seen_time[seen_count] = $realtime;
+      seen_signal[seen_count] = signal;
+      seen_value[seen_count] = value_of(bits);
+      seen_count++;
+    end
+  endfunction
+
+  function automatic void expect_event(input real moment, input int signal, input int value);
+    if (want_count < LOG_SIZE) begin
+      want_time[want_count] = moment;
+      want_signal[want_count] = signal;
+      want_value[want_count] = value;
+      want_count++;
+    end
+  endfunction
+
+  always @(trk_now) note(NOW, trk_now);
+  always @(strobe) note(STROBE, strobe);
+  always @(trk_best) note(BEST, trk_best);
+  always @(code) note(CODE, code);
+  always @(trim) note(TRIM, trim);
+  always @(cal_done) note(DONE, cal_done);
+
+  // Times are printed from p, the first rising edge of the offset phase.
+  // Changes before the time given are left out of both lists.
+  task automatic compare_log(input real p, input real from, input string what);
+    for (int signal = 0; signal < 6; signal++) begin
+      int seen = 0;
+      int want = 0;
+      int seen_index = 0;
+      int want_index = 0;
+      for (int i = 0; i < seen_count; i++) seen += seen_signal[i] == signal && seen_time[i] >= from;
+      for (int i = 0; i < want_count; i++) want += want_signal[i] == signal && want_time[i] >= from;
+      check(seen == want, $sformatf("%s: %0d changes of %s, %0d expected", what, seen,
+                                    signal_names[signal], want));
+      while (seen_index < seen_count && want_index < want_count) begin
+        if (seen_signal[seen_index] != signal || seen_time[seen_index] < from) seen_index++;
+        else if (want_signal[want_index] != signal || want_time[want_index] < from) want_index++;
+        else begin
+          check(near(seen_time[seen_index], want_time[want_index])
+                && seen_value[seen_index] == want_value[want_index],
+                $sformatf("%s: %s is %0d at p%+0.3f ns, expected %0d at p%+0.3f ns", what,
+                          signal_names[signal], seen_value[seen_index], seen_time[seen_index] - p,
+                          want_value[want_index], want_time[want_index] - p));
+          seen_index++;
+          want_index++;
+        end
+      end
+    end
+  endtask
+
+  // EXPECTED SEQUENCE
+  // The offset phase from p: trk_best for one cycle, then five two-cycle steps. The trim starts
+  // at 15, each step clears its bit at its start, and the bit is set again 3 ns later if the
+  // step's strobe found that a tie still wins. The search follows at p + 10 ns.
+  int expected_trim;
+  int expected_final;
+
+  function automatic void expect_pulse(input int signal, input real rise);
+    expect_event(rise, signal, 1);
+    expect_event(rise + 1.0, signal, 0);
+  endfunction
+
+  function automatic void build_expected(input real p, input int code_before,
+                                         input int trim_before, input logic done_before);
+    int  setting;
+    int  previous;
+    int  tested[5];
+    int  best;
+    real held;
+    real tie;
+    real t0;
+
+    want_count = 0;
+    tie = detector(8);
+    if (code_before != 8) expect_event(p - 1.0, CODE, 8);
+    if (done_before) expect_event(p - 1.0, DONE, 0);
+    expect_pulse(BEST, p);
+
+    for (int i = 0; i < 5; i++) begin
+      expect_pulse(NOW, p + 2 * i + 0.5);
+      expect_pulse(STROBE, p + 2 * i + 1.5);
     end
 
-  always @(negedge strobe)
-    if (searching) begin
-      check(near($realtime - strobe_time, 0.5), "strobe width");
-      check(trk_now === 1'b0, "now hold open after strobe");
+    setting = trim_before;
+    for (int c = 0; c < 12; c++) begin
+      previous = setting;
+      if (c == 0) setting = 15;
+      if (c % 2 == 0 && c >= 2 && c <= 8) setting &= ~(1 << (4 - c / 2));
+      if (c % 2 == 1 && c >= 3
+          && better(tie + pedestal_now, tie + pedestal_best, tested[(c - 3) / 2]))
+        setting |= 1 << (4 - (c - 3) / 2);
+      if (setting != previous) expect_event(p + c, TRIM, setting);
+      if (c % 2 == 1 && c <= 9) tested[(c - 1) / 2] = setting;
     end
+    expected_trim = setting;
 
-  always @(posedge trk_best)
-    if (searching) begin
-      best_rise = $realtime;
-      takes_seen++;
-      check(near($realtime - strobe_time, 1.0), "best hold tracks from 3.0 ns");
+    best = 0;
+    held = 0.0;
+    for (int k = 0; k < 16; k++) begin
+      t0 = p + 10.0 + 4 * k;
+      expect_event(t0, CODE, k);
+      expect_pulse(NOW, t0 + 0.5);
+      expect_pulse(STROBE, t0 + 1.5);
+      if (k == 0 || better(detector(k) + pedestal_now, held, setting)) begin
+        best = k;
+        held = detector(k) + pedestal_best;
+        expect_pulse(BEST, t0 + 3.0);
+      end
     end
-
-  always @(negedge trk_best)
-    if (searching) check(near($realtime - best_rise, 0.5), "best hold opens at 3.5 ns");
-
-  always @(code)
-    if (searching && strobes > 0)
-      check(near($realtime - strobe_time, 2.0), "code held for the whole slot");
-
-  always @(code, trk_best) begin
-    #0.001;
-    if (trk_best === 1'b1) check(code === recorded, "best hold tracks the recorded code");
-  end
-
-  always @(posedge cal_done)
-    if (searching) begin
-      done_seen = 1'b1;
-      searching = 1'b0;
-      check(strobes == 16, "16 codes searched");
-      check(takes_seen == takes_expected, "best hold pulses as decided");
-      check(near($realtime - strobe_time, 2.0), "cal_done rises at the end of the last slot");
-    end
+    expected_final = best;
+    if (best != 15) expect_event(p + 74.0, CODE, best);
+    expect_event(p + 74.0, DONE, 1);
+  endfunction
 
   // SEARCH TASKS
+  int searches = 0;
+
   task automatic launch(input real delay);
     #(delay);
-    searching = 1'b1;
-    done_seen = 1'b0;
-    strobes = 0;
-    takes_expected = 0;
-    takes_seen = 0;
-    start_time = $realtime;
+    seen_count = 0;
+    logging = 1'b1;
     cal_start = 1'b1;
     #2.2 cal_start = 1'b0;
   endtask
 
   task automatic search(input real new_level, input real new_peak, input real new_offset,
-                        input real new_pedestal_now, input real new_pedestal_best);
-    int  wanted;
-    real loss;
-    real allowed;
+                        input real new_pedestal_now, input real new_pedestal_best,
+                        input logic in_range, input real cut_short);
+    int   code_before;
+    int   trim_before;
+    logic done_before;
+    real  started;
+    real  p;
+    real  from;
+    real  residual;
+    int   best_integer;
+    string what;
 
     level = new_level;
     peak = new_peak;
     offset = new_offset;
     pedestal_now = new_pedestal_now;
     pedestal_best = new_pedestal_best;
+    what = $sformatf("search %0d (peak %0.1f, offset %0.2f mV, pedestals %0.0f/%0.0f mV)",
+                     searches, peak, offset, pedestal_now, pedestal_best);
 
+    started = $realtime + 3.37;
     launch(3.37);
-    #1.0 check(cal_done === 1'b0, "cal_done cleared by cal_start");
-    for (int cycle = 0; cycle < 80 && !done_seen; cycle++) @(posedge clk);
-    check(done_seen, "search finishes within 70 ns");
-    if (done_seen) searches++;
 
-    // The final code must match the reference search, and its detector
-    // output must be within threshold plus error of the peak.
-    wanted = expected_code();
-    loss = detector(peak) - detector(code);
-    allowed = THRESHOLD + (offset < 0 ? -offset : offset)
-              + (pedestal_now > pedestal_best ? pedestal_now - pedestal_best
-                                              : pedestal_best - pedestal_now);
-    check(code === wanted[3:0], $sformatf("final code %0d, reference %0d (peak %0.0f, offset %0.0f, pedestals %0.0f/%0.0f)",
-                                          code, wanted, peak, offset, pedestal_now, pedestal_best));
-    check(loss <= allowed, $sformatf("loss %0.1f mV over %0.1f mV", loss, allowed));
+    // A second cal_start in the offset phase: the log starts again, and is compared from just
+    // before the new phase, because the phase that was cut short may move the trim as it stops.
+    if (cut_short > 0.0) begin
+      #(cut_short);
+      started = $realtime;
+      launch(0.0);
+    end
+    code_before = value_of(code);
+    trim_before = value_of(trim);
+    done_before = cal_done;
+
+    // p is the first rise of trk_best after cal_start.
+    p = -1.0;
+    for (int i = 0; i < seen_count && p < 0.0; i++)
+      if (seen_signal[i] == BEST && seen_value[i] == 1) p = seen_time[i];
+    if (p < 0.0) begin
+      @(posedge trk_best);
+      p = $realtime;
+    end
+    check(p - started > 4.0 && p - started < 5.0 + TOLERANCE,
+          $sformatf("%s: offset phase starts %0.3f ns after cal_start", what, p - started));
+    check(code === 4'd8, {what, ": code 8 at the start of the offset phase"});
+    from = cut_short > 0.0 ? p - 0.25 : 0.0;
+    for (int i = 0; i < seen_count; i++)
+      if (seen_time[i] < from)
+        case (seen_signal[i])
+          CODE: code_before = seen_value[i];
+          TRIM: trim_before = seen_value[i];
+          DONE: done_before = seen_value[i];
+          default: ;
+        endcase
+
+    for (int cycle = 0; cycle < 90 && cal_done !== 1'b1; cycle++) @(posedge clk);
+    check(cal_done === 1'b1, {what, ": search finishes"});
+    if (cal_done === 1'b1) searches++;
+
+    build_expected(p, code_before, trim_before, done_before);
 
     // Idle after the search
     repeat (8) begin
       @(negedge clk);
       check(cal_done === 1'b1 && trk_now === 1'b0 && trk_best === 1'b0 && strobe === 1'b0
-            && code === wanted[3:0], "idle after the search");
+            && code === expected_final[3:0] && trim === expected_trim[4:0],
+            {what, ": idle after the search"});
     end
+    logging = 1'b0;
+    compare_log(p, from, what);
+
+    // The bench's own reading of the offset phase against the direct one, then the tie.
+    check(expected_trim == lowest_losing_trim(),
+          $sformatf("%s: binary search gives trim %0d, the lowest at which a tie loses is %0d",
+                    what, expected_trim, lowest_losing_trim()));
+    check(trim === expected_trim[4:0],
+          $sformatf("%s: trim %0d, expected %0d", what, trim, expected_trim));
+    residual = threshold(trim) - (pedestal_now - pedestal_best);
+    if (in_range)
+      check(residual >= 0.0 && residual < TRIM_STEP,
+            $sformatf("%s: a tie loses by %0.2f mV at trim %0d", what, residual, trim));
+
+    // The search must leave the reference code, within the residual of the best code.
+    check(code === expected_code(trim),
+          $sformatf("%s: final code %0d, reference %0d", what, code, expected_code(trim)));
+    best_integer = 0;
+    for (int k = 1; k < 16; k++)
+      if (detector(k) > detector(best_integer)) best_integer = k;
+    if (in_range)
+      check(detector(best_integer) - detector(code) <= residual,
+            $sformatf("%s: loss %0.2f mV against code %0d, residual %0.2f mV", what,
+                      detector(best_integer) - detector(code), best_integer, residual));
   endtask
 
   // CASES
-  localparam int SEARCHES = 47;
-  real peaks[3] = '{0.0, 8.0, 15.0};
-  real offsets[3] = '{0.0, 4.0, -4.0};
+  // Offsets are drawn from a fixed seed so that the latch and the pedestal mismatch together
+  // stay inside the trim's range. The fixed ones are the two ends of the range, an exact tie at
+  // a trim step, and one beyond each end, where the trim stops at 0 or 31.
+  localparam int SEARCHES = 99;
+  real peaks[4] = '{0.0, 8.0, 15.0, 5.7};
   real pedestals[5][2] = '{'{0.0, 0.0}, '{2.0, 2.0}, '{-2.0, -2.0}, '{2.0, -2.0}, '{-2.0, 2.0}};
+  real edge_offsets[6] = '{-15.0, 15.0, 4.0, -7.0, -20.0, 20.0};
+  int  seed = 20260;
+
+  function automatic real drawn_offset(input real mismatch);
+    return mismatch + $dist_uniform(seed, -14500, 14500) / 1000.0;
+  endfunction
 
   initial begin
     #1.23 rst_n = 1'b0;
     #2.1 rst_n = 1'b1;
     repeat (3) @(posedge clk);
-    check(code === 4'd8 && cal_done === 1'b0 && trk_best === 1'b0, "idle at code 8 before cal_start");
+    check(code === 4'd8 && trim === 5'd16 && cal_done === 1'b0 && trk_best === 1'b0,
+          "idle at code 8 and trim 16 before cal_start");
 
     // Every later search starts after a finished one, against a stale best hold.
-    for (int p = 0; p < 3; p++)
-      for (int o = 0; o < 3; o++)
-        for (int d = 0; d < 5; d++)
-          search(((p + o + d) % 2) ? 450.0 : 700.0, peaks[p], offsets[o],
-                 pedestals[d][0], pedestals[d][1]);
+    for (int p = 0; p < 4; p++)
+      for (int d = 0; d < 5; d++)
+        for (int o = 0; o < 4; o++)
+          search(((p + o + d) % 2) ? 450.0 : 700.0, peaks[p],
+                 drawn_offset(pedestals[d][0] - pedestals[d][1]),
+                 pedestals[d][0], pedestals[d][1], 1'b1, 0.0);
 
-    // Reset in mid-search, then a new search
-    launch(1.61);
-    #31.43 rst_n = 1'b0;
-    #0.02;
-    check(code === 4'd8 && cal_done === 1'b0, "reset in mid-search restores code 8");
-    #1.7 rst_n = 1'b1;
-    repeat (4) @(posedge clk);
-    check(code === 4'd8 && trk_now === 1'b0 && trk_best === 1'b0 && strobe === 1'b0,
-          "idle after a reset in mid-search");
-    search(450.0, 5.0, 4.0, 2.0, -2.0);
-    search(700.0, 11.0, -4.0, -2.0, 2.0);
+    for (int e = 0; e < 6; e++)
+      for (int p = 0; p < 2; p++)
+        search(p ? 450.0 : 700.0, peaks[p + 2], edge_offsets[e], 0.0, 0.0, e < 4, 0.0);
+
+    // Resets in the offset phase and in the search, each followed by a search.
+    for (int r = 0; r < 2; r++) begin
+      launch(1.61);
+      #(r ? 31.43 : 9.17) rst_n = 1'b0;
+      logging = 1'b0;
+      #0.02;
+      check(code === 4'd8 && trim === 5'd16 && cal_done === 1'b0,
+            "reset in a calibration restores code 8 and trim 16");
+      #1.7 rst_n = 1'b1;
+      repeat (4) @(posedge clk);
+      check(code === 4'd8 && trim === 5'd16 && trk_now === 1'b0 && trk_best === 1'b0
+            && strobe === 1'b0, "idle after a reset in a calibration");
+      search(450.0, 5.0, drawn_offset(4.0), 2.0, -2.0, 1'b1, 0.0);
+    end
+
+    // cal_start again in the offset phase, and then at each cycle of a code slot, restarts.
+    search(700.0, 11.0, drawn_offset(-4.0), -2.0, 2.0, 1'b1, 6.0);
+    for (int cycle = 0; cycle < 4; cycle++)
+      search(450.0, 3.0, drawn_offset(0.0), 0.0, 0.0, 1'b1, 30.0 + cycle);
 
     check(searches == SEARCHES, $sformatf("%0d of %0d searches finished", searches, SEARCHES));
     summary();

@@ -156,7 +156,9 @@ The figures are from the model bench of the clean-clone `.ci/run` of this revisi
 
 ## Calibration
 
-Each code is held for 4 cycles of the 1 GHz clock. The now hold tracks vdet from 1.5 to 2.0 ns, the comparator is strobed from 2.0 to 2.5 ns, and its decision is registered at 3.0 ns. If the code is better, or is the first of the search, the best hold tracks from 3.0 to 3.5 ns with the code still applied, and the code becomes the best. After code 15 the best code is applied and cal_done rises. rst_n and cal_start clear the best code, so nothing left on a hold from power-up or an earlier search can decide.
+A search starts with the comparator's offset cancelled at code 8, with the tone on. The code goes to 8 one cycle before the phase, the best hold then tracks once for 1 ns, and five steps of 2 ns follow. In each step the now hold tracks the same reading from 0.5 to 1.5 ns and the comparator is strobed from 1.5 to 2.5 ns. A 5-bit trim raises the comparator's threshold by about 1 mV a step. The binary search runs down from 31. Each step clears one bit, MSB first, and sets it again at 3.0 ns if now still won the tie. The phase ends at the lowest trim at which a tie loses, which is held through the search.
+
+Each code is then held for 4 cycles of the 1 GHz clock. The now hold tracks vdet from 0.5 to 1.5 ns, the comparator is strobed from 1.5 to 2.5 ns, and its decision is registered at 3.0 ns. If the code is better, or is the first of the search, the best hold tracks from 3.0 to 4.0 ns with the code still applied, and the code becomes the best. After code 15 the best code is applied and cal_done rises, 74 ns after the offset phase starts. rst_n and cal_start clear the best code, so nothing left on a hold from power-up or an earlier search can decide. rst_n also returns the trim to 16.
 
 ## Layout
 

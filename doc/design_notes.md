@@ -93,6 +93,10 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 - **$isunknown on a computed bit-select.** In Icarus 13 `$isunknown` on a bit-select with a computed index always returns 1. The reset test compares each output bit against 0 and 1 instead.
 
+- **Constant bit-selects in always blocks.** In the offset-phase RTL Icarus 13 answered each bit-select inside `always_comb` and `always_latch` with "sorry: constant selects in always_* processes are not fully supported", and the logic bench stops on any compiler message. The trim's per-bit logic is now made of continuous assignments, and the window latches read named wires.
+- **Stale index in the offset phase.** The first version of the search counter was cleared at the start of the search, so it still held 15 from the last search through the offset phase. The decision flop for code 15 then fired on the offset phase's strobes and the code jumped to 15 four cycles into the phase (2405 failed checks). The counter is now cleared by cal_start.
+- **Restart in a search not tested.** The first offset-phase testbench restarted the logic only inside the offset phase, and a design whose code step ignored the restart still passed. Four restarts, one in each cycle of a code slot, now catch it (1 to 20 failed checks on that design).
+
 ## Digital flow
 
 The slow corner of the stock flow is the platform's slow Liberty (1.08 V, 125 C), below and above the block's own 1.14 V and 85 C, and no platform Liberty matches the ss corner. Every figure below is from `make flow` (routed, flow's own OpenRCX parasitics, one corner loaded at a time, 5 % derate).
@@ -100,6 +104,30 @@ The slow corner of the stock flow is the platform's slow Liberty (1.08 V, 125 C)
 - **Slow corner with the stock flow.** Slack was -0.279 ns at slow and +0.124 ns at fast, with no router violation. The worst path ran from cmp to best_code against its half-cycle budget (-0.279 ns), full-cycle paths through an and3 chain reached -0.221 ns, outputs -0.12 ns and the half-cycle paths into the falling-edge registers -0.110 ns. At the slow Liberty clock-to-output (0.29 to 0.34 ns) and setup (0.19 to 0.22 ns) take most of a half cycle.
 - **Synthesis at the slow Liberty, ports unbuffered.** Slow -0.217 ns. Mapping changed one cell, and the gain came from dropping the port buffers (about 0.11 ns each). An ABC delay target of 450 ps gave the same netlist. The ports stay unbuffered.
 - **Denser floorplan (50 %, density 0.75).** The half-cycle paths improved to -0.053 ns, but cmp fell to -0.242 ns and the outputs to -0.10 ns, so the 30 % floorplan was kept. The kept flow gives -0.203 ns at slow and +0.127 ns at fast. What remains needs the RTL to change (fewer gates from cmp to best_code, a shallower end-of-search compare), which would also move the cal runs, so slack_slow is listed. The reset release into the falling-edge registers has half a cycle and misses at slow. It is harmless in function, because their D inputs equal their reset values for two cycles after release, and no exception is set for it.
+
+The second cut of the logic (offset phase, one-cycle windows, trim port) was taken through the same flow with `SIGNOFF_DIR=$PWD/build/flow bash flow/run.sh` at each step below, and its final figures come from `signoff sim signoff/vband.toml flow`, which gave the same numbers.
+
+- **Adder after the last trim decision.** A binary search that sets bits from 0 and adds one after the last decision needs cmp to choose between the sum and the plain result. The full-cycle paths into the trim flops reached -0.278 ns at slow (mux, or3, the cmp mux and an inverter). The search now runs down from 31. Each step clears its bit and a high cmp sets it again, which ends on the same trim (the lowest at which a tie loses) without the adder.
+- **cmp moved deep by ABC.** With the whole decision in one module ABC placed cmp behind three or four gates (-0.40 ns before placement), kept wires or not. cmp now enters a NAND2 for each decision flop inside `vband_cal_decide`, a module kept as a hierarchy, and one gate follows in the parent. Until that split cmp passed an a22oi and a nand2b and missed by 0.028 ns.
+- **Ports behind an inverter.** The stock mapping builds a flop that resets to 1 (code[3], trim[4]) from a reset flop with an inverter at D and at Q, so those ports were driven by an inverter. `flow/cells_dff.v` (DFF_MAP_FILE) maps it to sg13g2_dfrbp_1 holding the complement, with the port on Q_N.
+- **Port flops buffered in placement.** Where a port flop also fed internal logic, timing-driven placement put a buffer between the flop and its port (code -0.022 ns, code[3] -0.008 ns). The search is counted by an index of its own, and the code's hold term reads a complemented copy of the code, so every port flop drives only its port. A plain copy is merged with the port flops by yosys.
+- **Code step through four terms.** The code's next value (step, end of search, hold, restart) mapped to an o21ai and an and4 (-0.048 ns). The next code is now precomputed (the next slot's, or the best code during code 15), and a decision flop of its own marks code 15 as taken.
+- **start into the trim's keep flops.** start fans out to about 30 flops, and its buffer tree left 0.002 ns into the trim's keep flops. Only bit 4 needs clearing at the start of the phase, and it now gets it through its keep term, so start stays out of those flops.
+- **Half-cycle figure lost with the latches.** `flow/slack.tcl` asked for rise-to-fall paths, which the latch checks are not, so it returned INF and `flow/run.sh` stopped. It now times the paths into the level-sensitive registers (setup against the opening edge, before any borrowing) and counts data pins and outputs with no timed path. The flow bench fails if there are any. The first stage of the reset synchroniser is tied high and is reported as tied.
+
+Final figures (`signoff sim signoff/vband.toml flow`, routed, OpenRCX parasitics, 5 % derate):
+
+| figure | slow | fast |
+|---|---|---|
+| worst slack (ns) | 0.027 (reset recovery at trim[4]) | 0.088 (hold) |
+| setup and recovery (ns) | 0.027 | 0.313 |
+| hold (ns) | 0.207 | 0.088 |
+| half-cycle setup into the window latches (ns) | 0.056 | 0.313 |
+| half-cycle hold into the window latches (ns) | 0.393 | 0.162 |
+| cmp to its flops (ns) | 0.045 | |
+| routed violations | 0 | |
+
+The block has 249 cells and 5307 um2 of cell area (core 14747 um2, 36 % used): 67 flops, the 2 window latches, 21 clock buffers and 36 buffers from timing repair. No path is untimed at either corner.
 
 ## Recorded runs
 
