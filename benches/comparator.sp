@@ -1,60 +1,71 @@
-* vband comparator bench: detector, now and best holds, comparator
+* vband comparator bench: detector, now and best holds, buffers and comparator after offset cancellation
 
 .include $ROOT/benches/comparator_threshold.inc
 
 .control
 let decide_max = 0
-* A search that never saw both outcomes has no threshold inside +-1 dB, so it counts as a wrong decision.
 let wrong = 0
+let target = 0
+let expect = 0
+let got = 0
+let pbest = 0
+let pnow = 0
+let tdecide = 0
+* A search that never saw both outcomes has no threshold inside +-0.5 dB, so it counts as a wrong decision.
 if seen_hi + seen_lo < 2
   let wrong = 1
-  echo "no threshold inside +-1 dB"
+  echo "no threshold inside +-0.5 dB"
 end
 
 * DECISIONS
-* Held difference of the threshold plus and minus 3 mV with now higher, then the same with best higher.
+* Held difference of the threshold plus and minus 3 mV, first with the now level moved and
+* then with the best level moved. The SR latch starts in the state opposite to the expected
+* verdict, so every right decision is a transition whose delay is timed.
 let case = 0
 while case < 4
   let target = threshold/1000 + 0.003
   if case = 1
     let target = threshold/1000 - 0.003
   end
-  if case = 2
-    let target = -threshold/1000 - 0.003
-  end
   if case = 3
-    let target = -threshold/1000 + 0.003
+    let target = threshold/1000 - 0.003
   end
-  let plevel = pn + dstar
-  let plevel = plevel + (target - threshold/1000)/slope
-  alterparam pa = $&pn
-  alterparam pb = $&plevel
-  alterparam pw = $&pworse
-  reset
-  tran 1p 11.0n 0 1p
-  meas tran vb find v(vbest) at=10.95n
-  meas tran vn find v(vnow) at=10.95n
-  let held = vb - vn
-  meas tran vout find v(cmp) at=10.98n
-  meas tran tfall trig v(strobe) val=$&vmid td=5.5n rise=1 targ v(cmp) val=$&vmid td=5.5n fall=1
+  let shift = dstar + (target - threshold/1000)/slope
+  let pbest = pn
+  let pnow = pn + shift
+  if case > 1
+    let pbest = pn - shift
+    let pnow = pn
+  end
   let expect = 0
-  if case = 0
+  if target > threshold/1000
     let expect = 1
   end
+  let start = 1 - expect
+  alterparam pa = $&pbest
+  alterparam pb = $&pnow
+  alterparam cinit = $&start
+  reset
+  tran 2p 5.7n 0 2p
+  meas tran vb find v(vbest_held) at=5.45n
+  meas tran vn find v(vnow_held) at=5.45n
+  let held = vn - vb
+  meas tran vout find v(cmp) at=5.68n
   let got = 0
   if vout > vmid
     let got = 1
   end
   if got <> expect
     let wrong = wrong + 1
-  end
-  if tfall > decide_max
-    let decide_max = tfall
-  end
-  if got = 1
-    meas tran trise trig v(strobe) val=$&vmid td=9.5n rise=1 targ v(cmp) val=$&vmid td=9.5n rise=1
-    if trise > decide_max
-      let decide_max = trise
+  else
+    if expect = 1
+      meas tran tdec trig v(strobe) val=$&vmid rise=1 targ v(cmp) val=$&vmid rise=1
+    else
+      meas tran tdec trig v(strobe) val=$&vmid rise=1 targ v(cmp) val=$&vmid fall=1
+    end
+    let tdecide = tdec
+    if tdecide > decide_max
+      let decide_max = tdecide
     end
   end
   let heldmv = 1000*held

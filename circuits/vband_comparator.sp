@@ -1,42 +1,79 @@
-.subckt vband_comparator inp inn strobe cmp vcc gnd
+.subckt vband_comparator inp inn strobe trim0 trim1 trim2 trim3 trim4 cmp vcc gnd
+
+* BIAS
+xrr vcc nb gnd rhigh w=0.5u l=40u b=0
+xmnb nb nb gnd gnd sg13_lv_nmos w=2u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcnb nb gnd cap_cmim w=5u l=5u
+
+* PREAMPLIFIER
+* A static stage between the hold buffers and the latch, so the latch's turn-on charge lands on a 5 kohm node and not on the buffers.
+xmt0 pt nb gnd gnd sg13_lv_nmos w=16u l=1u ng=8 as=1.6p ad=1.6p ps=20u pd=20u
+xmp1 a1 inp pt gnd sg13_lv_nmos w=12u l=0.4u ng=4 as=1.6p ad=1.6p ps=20u pd=20u
+xmp2 a2 inn pt gnd sg13_lv_nmos w=12u l=0.4u ng=4 as=1.6p ad=1.6p ps=20u pd=20u
+xrl1 vcc a1 gnd rppd w=1u l=19u b=0                        ; 5 kohm
+xrl2 vcc a2 gnd rppd w=1u l=19u b=0
+
+* OFFSET TRIM
+* Binary current sinks on a2 raise the threshold. The fixed 28 units on a1 centre the range on the corners' systematic threshold, which the now hold's closing transient sets, and the unused copies keep the node loads equal.
+xt0 ts0 nb gnd gnd sg13_lv_nmos w=0.25u l=2.8u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xt1 ts1 nb gnd gnd sg13_lv_nmos w=0.5u l=2.8u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xt2 ts2 nb gnd gnd sg13_lv_nmos w=1u l=2.8u ng=1 as=0.2p ad=0.2p ps=1.9u pd=1.9u
+xt3 ts3 nb gnd gnd sg13_lv_nmos w=2u l=2.8u ng=1 as=0.4p ad=0.4p ps=3.1u pd=3.1u
+xt4 ts4 nb gnd gnd sg13_lv_nmos w=4u l=2.8u ng=2 as=0.4p ad=0.4p ps=5u pd=5u
+xs0 a2 trim0 ts0 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xs1 a2 trim1 ts1 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xs2 a2 trim2 ts2 gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.9u pd=1.9u
+xs3 a2 trim3 ts3 gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.4p ad=0.4p ps=3.1u pd=3.1u
+xs4 a2 trim4 ts4 gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=0.4p ad=0.4p ps=5u pd=5u
+xu0 us0 nb gnd gnd sg13_lv_nmos w=0.25u l=2.8u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xu1 us1 nb gnd gnd sg13_lv_nmos w=0.5u l=2.8u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xu2 us2 nb gnd gnd sg13_lv_nmos w=1u l=2.8u ng=1 as=0.2p ad=0.2p ps=1.9u pd=1.9u
+xu3 us3 nb gnd gnd sg13_lv_nmos w=2u l=2.8u ng=1 as=0.4p ad=0.4p ps=3.1u pd=3.1u
+xu4 us4 nb gnd gnd sg13_lv_nmos w=4u l=2.8u ng=2 as=0.4p ad=0.4p ps=5u pd=5u
+xv0 a1 gnd us0 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xv1 a1 gnd us1 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xv2 a1 vcc us2 gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.9u pd=1.9u
+xv3 a1 vcc us3 gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.4p ad=0.4p ps=3.1u pd=3.1u
+xv4 a1 vcc us4 gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=0.4p ad=0.4p ps=5u pd=5u
 
 * STROBE DELAY
-* Three inverters hold off the evaluation by some tens of ps, so the now hold, which opens on the same clock edge, is off before kickback arrives.
-xms1n s1 strobe gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms1p s1 strobe vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xms2n s2 s1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms2p s2 s1 vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmsn strobeb s2 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmsp strobeb s2 vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xms1n s1 strobe gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xms1p s1 strobe vcc vcc sg13_lv_pmos w=4u l=0.13u ng=2 as=0.8p ad=0.8p ps=9u pd=9u
+xms2n clk s1 gnd gnd sg13_lv_nmos w=3u l=0.13u ng=2 as=0.6p ad=0.6p ps=7u pd=7u
+xms2p clk s1 vcc vcc sg13_lv_pmos w=6u l=0.13u ng=2 as=1.2p ad=1.2p ps=13u pd=13u
 
 * STRONGARM LATCH
-* PMOS inputs because vdet runs from about 0 to 0.4 V. The inn device is 12 % narrower, which sets the threshold of about 6 mV at tt in the comparator testbench. A wider inn device lowered the threshold there, so check its sign before resizing.
-xmt tail strobeb vcc vcc sg13_lv_pmos w=8u l=0.13u ng=4 as=1.8p ad=1.8p ps=18u pd=18u
-xmip dp inp tail vcc sg13_lv_pmos w=12u l=0.5u ng=4 as=1.4p ad=1.4p ps=16u pd=16u          ; 6 um2 for a 3-sigma offset under 4 mV
-xmin dn inn tail vcc sg13_lv_pmos w=10.5u l=0.5u ng=4 as=1.2p ad=1.2p ps=14u pd=14u      ; threshold imbalance
-xmlp outp outn dp vcc sg13_lv_pmos w=4u l=0.13u ng=2 as=0.8p ad=0.8p ps=9u pd=9u
-xmln outn outp dn vcc sg13_lv_pmos w=4u l=0.13u ng=2 as=0.8p ad=0.8p ps=9u pd=9u
-xmnp outp outn gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmnn outn outp gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmt tail clk gnd gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=1.2p ad=1.2p ps=13u pd=13u
+xm1 x1 a2 tail gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=0.8p ad=0.8p ps=9u pd=9u
+xm2 x2 a1 tail gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=0.8p ad=0.8p ps=9u pd=9u
+xm3 outm outp x1 gnd sg13_lv_nmos w=3u l=0.13u ng=2 as=0.6p ad=0.6p ps=7u pd=7u
+xm4 outp outm x2 gnd sg13_lv_nmos w=3u l=0.13u ng=2 as=0.6p ad=0.6p ps=7u pd=7u
+xm5 outm outp vcc vcc sg13_lv_pmos w=3u l=0.13u ng=2 as=0.6p ad=0.6p ps=7u pd=7u
+xm6 outp outm vcc vcc sg13_lv_pmos w=3u l=0.13u ng=2 as=0.6p ad=0.6p ps=7u pd=7u
 
 * RESET
-xmrp outp strobeb gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmrn outn strobeb gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmrdp dp strobeb gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmrdn dn strobeb gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* The tail is discharged too, so every reset returns the input pair to one state and the kickback charge on the holds comes back.
-xmrt tail strobeb gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-cwp outp gnd 1f                                               ; wire-load estimate
-cwn outn gnd 1f                                               ; wire-load estimate
+xmr1 outm clk vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmr2 outp clk vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmr3 x1 clk vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmr4 x2 clk vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+cw1 outm gnd 1f                                               ; wire-load estimate
+cw2 outp gnd 1f                                               ; wire-load estimate
+
+* OUTPUT INVERTERS
+* Equal loads on outm and outp whatever the SR latch holds. With the latch gates on them directly, the last verdict moved the threshold by about 3 mV.
+xim1n im outm gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xim1p im outm vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xip1n ip outp gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xip1p ip outp vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * SR LATCH
-* Both latch outputs rest low during reset, which is the hold state of a NOR latch.
-xmq1p q1 outn vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmq2p cmp qb q1 vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmq1n cmp outn gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmq2n cmp qb gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmb1p b1 outp vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmb2p qb cmp b1 vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmb1n qb outp gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmb2n qb cmp gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* NOR latch, which holds while both inverter outputs rest low during reset.
+xq1n cmp ip gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xq2n cmp cmpb gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xq1p q1 ip vcc vcc sg13_lv_pmos w=4u l=0.13u ng=2 as=0.8p ad=0.8p ps=9u pd=9u
+xq2p cmp cmpb q1 vcc sg13_lv_pmos w=4u l=0.13u ng=2 as=0.8p ad=0.8p ps=9u pd=9u
+xb1n cmpb im gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xb2n cmpb cmp gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xb1p b1 im vcc vcc sg13_lv_pmos w=4u l=0.13u ng=2 as=0.8p ad=0.8p ps=9u pd=9u
+xb2p cmpb cmp b1 vcc sg13_lv_pmos w=4u l=0.13u ng=2 as=0.8p ad=0.8p ps=9u pd=9u
 .ends

@@ -69,6 +69,14 @@ Each entry is a failure met while building the circuit, with its cause and the f
   - The same with the three-inverter strobe delay restored gave +16.1 mV and 729 ps at ss_cold and -4.8 mV with two wrong decisions at tt. The residual kick depends on the corner, so the threshold moves by about 20 mV from tt to ss_cold, and an imbalance that makes it positive at tt would leave it above 20 mV at ss_cold.
   - The latch is also slow apart from the kick. At ss_cold the outputs regenerate from about 0.45 V, near the NMOS threshold, with a time constant of 80 to 100 ps, so even with the kick removed the decision takes 600 to 700 ps against 200 ps.
 
+- **Holds and comparator, second cut.** Each hold now drives its own PMOS follower (8 by 0.3 um in its own n-well, about 40 uA from a current source with its own bias branch), and the comparator has a static NMOS preamplifier (12 by 0.4 um pair, 5 kohm rppd loads) in front of an NMOS StrongARM. The offset trim is a set of binary current sinks on the inn side of the preamplifier's output, which is the latch's input, with 28 fixed units on the other side. Figures below are from scratch decks with ideal hold inputs and from `signoff sim` runs of this revision at tt unless a corner is named.
+  - The first cut put the StrongARM's inputs on the followers directly. The input pair's turn-on charge pulled each follower output down by about 0.25 V, the follower switched off, and the best hold's sample moved by 0.2 V through the follower's gate. The preamplifier takes that charge on its 5 kohm outputs, and the held values now move by under 0.2 mV over 60 ns at tt (hold_droop).
+  - A 24 by 0.5 um follower loaded the 30 fF hold so much that the sample's pedestal settled over about 0.5 ns, past the decision. The 8 by 0.3 um follower settles in about 0.2 ns. The NMOS dummy at 2 um left +15 mV of pedestal and at 1 um -19 mV; 1.5 um leaves -0.6 mV at tt, -5 mV at ss_cold and +5.7 mV at ff_hot.
+  - With the SR latch's gates on the StrongARM outputs, the last verdict moved the threshold by about 3 mV, which gave two wrong decisions at tt in the comparator bench. Equal inverters between the StrongARM and a NOR latch removed it (no wrong decision at tt and ss_cold).
+  - The systematic threshold at trim 16 (ideal inputs, old 16 fixed units) ran from -1 mV at ss to +28 mV at ff_hot, because the now hold's closing transient is still passing through the follower and preamplifier when the latch fires. The LSB is 1.1 to 1.4 mV at 2 um trim units and was cut to 2.8 um. That spread does not fit in 31 LSB, and at tt the cancellation saturates at trim 31 with -0.44 mV of threshold.
+  - Open: the decision takes 356 ps at tt and 575 ps at ss_cold against 200 ps, the best hold droops 4.9 mV over 60 ns at ff_hot through its off switch, and a 0.3 V rising step of vdet leaves 1.9 mV after 0.8 ns at tt.
+  - Bench run time: the offset bench's twelve 5.7 ns transients at a 2 ps step took 64 s of wall time at tt on one core, near the 63 s a sample of the previous bench. The 2 ps step has not yet been checked against a 1 ps run.
+
 ## Drawn core
 
 - **One drawn cell for three stages.** The first cut passed each stage's collector shunt, coupler and device size to `vband_gain_cell` as parameters, which an extracted netlist cannot take. The couplers and devices were the same in all three stages, so the cell lost its parameters and the shunts (25, 63 and 62 ohm) moved into `vband_top`, across each collector line. The cell bench now runs each stage's cell, shunt and lines in turn and reports the lowest gain. At tt that is stage 1, with 7.83 dB on the schematic against 9.78 and 9.17 dB for stages 2 and 3, so the per-stage budget row of 8 dB is now missed at tt by stage 1, which the input match loads.
