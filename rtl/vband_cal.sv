@@ -37,6 +37,14 @@ module vband_cal (
 
   assign start_next = start_sync[1] && !start_seen;
 
+  // start_n is the complement of start for the hold windows, which keeps the load off start.
+  // A plain copy would be merged with start by synthesis.
+  logic start_n;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) start_n <= 1'b1;
+    else          start_n <= !start_next;
+
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       start_sync <= '0;
@@ -111,6 +119,17 @@ module vband_cal (
   assign trim_deciding = {step[3], step[5], step[7], step[9], step[11]};
   assign trim_force    = {1'b0, {4{step[0]}}};
 
+  // The best hold takes a fresh reading in the first cycle of every step, as it does at the end
+  // of a code slot. It also tracks through the settle cycle, together with the now hold, so the
+  // charge left on both holds from before the start is gone from vdet before the first sample.
+  // best_force is registered from the terms one cycle ahead, so that the cmp path into trk_best
+  // keeps a single gate after its decision gate.
+  logic best_force;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) best_force <= 1'b0;
+    else          best_force <= start_next || !start_n || step[1] || step[3] || step[5] || step[7];
+
   // Bit 4 is cleared at the start of the phase through its keep term, the others are forced
   // to 1 there, so start (a net of high fanout) stays out of these flops.
   always_ff @(posedge clk or negedge reset_n)
@@ -119,8 +138,8 @@ module vband_cal (
                                  | {1'b0, step[1], step[3], step[5], step[7]});
 
   // DECISION REGISTERS
-  // trk_best is high for the first cycle of the offset phase and for the last cycle of a slot
-  // whose code is taken, taken is the same without the offset phase, and last_taken is high
+  // trk_best is high for the settle cycle, the first cycle of each offset step and the last
+  // cycle of a slot whose code is taken, taken is the same without the offset phase, and last_taken is high
   // at the end of code 15 if it is taken.
   logic       taken;
   logic       last_taken;
@@ -138,7 +157,7 @@ module vband_cal (
   assign deciding = {trim_deciding, slot[2], slot[2], judging_last};
   assign held     = {trim, slot[2], slot[2], 1'b0};
   assign keep     = {trim_keep[4] && !step[0], trim_keep[3:0], first, first, 1'b0};
-  assign force_on = {trim_force, step[0], 1'b0, 1'b0};
+  assign force_on = {trim_force, best_force, 1'b0, 1'b0};
 
   vband_cal_decide decide (
       .cmp       (cmp),
@@ -206,10 +225,15 @@ module vband_cal (
   // HALF-CYCLE WINDOWS
   // Latches open while clk is low copy the first two cycles of a step half a cycle late. Their
   // inputs come straight from flops and settle in the high phase, so the windows cannot glitch.
+  // now_cycle has its own flop, the first cycle of every step and the settle cycle, so the latch
+  // takes it straight from a register and the window cannot borrow time.
   logic now_cycle;
   logic strobe_cycle;
 
-  assign now_cycle = slot[0];
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) now_cycle <= 1'b0;
+    else          now_cycle <= !start_n || step[0] || (slot[1] && offsetting) || advance;
+
   assign strobe_cycle = slot[1];
 
   always_latch

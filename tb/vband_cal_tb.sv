@@ -187,7 +187,8 @@ module vband_cal_tb;
   endtask
 
   // EXPECTED SEQUENCE
-  // The offset phase from p: trk_best for one cycle, then five two-cycle steps. The trim starts
+  // The offset phase from p: both holds track through the cycle before p, then five two-cycle
+  // steps, each with a fresh best reading in its first cycle. The trim starts
   // at 15, each step clears its bit at its start, and the bit is set again 3 ns later if the
   // step's strobe found that a tie still wins. The search follows at p + 10 ns.
   int expected_trim;
@@ -212,10 +213,16 @@ module vband_cal_tb;
     tie = detector(8);
     if (code_before != 8) expect_event(p - 1.0, CODE, 8);
     if (done_before) expect_event(p - 1.0, DONE, 0);
-    expect_pulse(BEST, p);
+    expect_event(p - 1.0, BEST, 1);
+    expect_event(p + 1.0, BEST, 0);
+    expect_event(p - 0.5, NOW, 1);
+    expect_event(p + 1.5, NOW, 0);
 
     for (int i = 0; i < 5; i++) begin
-      expect_pulse(NOW, p + 2 * i + 0.5);
+      if (i > 0) begin
+        expect_pulse(BEST, p + 2 * i);
+        expect_pulse(NOW, p + 2 * i + 0.5);
+      end
       expect_pulse(STROBE, p + 2 * i + 1.5);
     end
 
@@ -296,13 +303,16 @@ module vband_cal_tb;
     trim_before = value_of(trim);
     done_before = cal_done;
 
-    // p is the first rise of trk_best after cal_start.
+    // p is 1.5 ns before the first rise of strobe that comes later than the synchronisers
+    // allow. Both holds already track from the cycle before p, and a strobe of the phase that
+    // cal_start cuts short can still rise after it.
     p = -1.0;
     for (int i = 0; i < seen_count && p < 0.0; i++)
-      if (seen_signal[i] == BEST && seen_value[i] == 1) p = seen_time[i];
-    if (p < 0.0) begin
-      @(posedge trk_best);
-      p = $realtime;
+      if (seen_signal[i] == STROBE && seen_value[i] == 1 && seen_time[i] > started + 5.0)
+        p = seen_time[i] - 1.5;
+    while (p < 0.0) begin
+      @(posedge strobe);
+      if ($realtime > started + 5.0) p = $realtime - 1.5;
     end
     check(p - started > 4.0 && p - started < 5.0 + TOLERANCE,
           $sformatf("%s: offset phase starts %0.3f ns after cal_start", what, p - started));
