@@ -49,7 +49,7 @@ while case < 4
   tran 2p 5.7n 0 2p
   meas tran vb find v(vbest_held) at=5.45n
   meas tran vn find v(vnow_held) at=5.45n
-  let held = vn - vb
+  let held = vb - vn
   meas tran vout find v(cmp) at=5.68n
   let got = 0
   if vout > vmid

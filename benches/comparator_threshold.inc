@@ -18,18 +18,20 @@ rload rf_out 0 50
 xdet rf_out vdet vcc 0 vband_detector
 xnow vdet vnow_held vnow trk_now trkb_now vcc 0 vband_hold
 xbest vdet vbest_held vbest trk_best trkb_best vcc 0 vband_hold
-xcmp vnow vbest strobe trim0 trim1 trim2 trim3 trim4 cmp vcc 0 vband_comparator
+xcmp vbest vnow strobe trim0 trim1 trim2 trim3 trim4 cmp vcc 0 vband_comparator
 xload cmpb cmp vcc 0 sg13g2_inv_1
 
 * LOGIC DRIVERS
 * Loop timing of one offset step after 2 ns of detector start-up: best hold from 2 to 3 ns,
-* now hold from 3.5 to 4.5 ns, strobe from 4.5 to 5.5 ns, cmp read after the reset. Both holds track for the first 0.1 ns,
-* which gives their floating nodes an operating point.
-vtn tn_src 0 pwl(0 {vdd} 0.1n {vdd} 0.12n 0 3.5n 0 3.52n {vdd} 4.5n {vdd} 4.52n 0)
+* now hold from 3.5 to 4.5 ns, strobe from 4.5 to 5.5 ns, cmp read after the reset.
+* Both holds track through the start-up, as they do through the repeated steps of the offset
+* phase. A hold that opened at 3.5 ns on a start-up level 0.3 V away would still carry its
+* follower's settling tail at the decision.
+vtn tn_src 0 pwl(0 {vdd} 1.9n {vdd} 1.92n 0 3.5n 0 3.52n {vdd} 4.5n {vdd} 4.52n 0)
 rtn tn_src tn_in 100
 xbtn trk_now tn_in vcc 0 sg13g2_buf_1
 xitn trkb_now trk_now vcc 0 sg13g2_inv_1
-vtb tb_src 0 pwl(0 {vdd} 0.1n {vdd} 0.12n 0 2n 0 2.02n {vdd} 3n {vdd} 3.02n 0)
+vtb tb_src 0 pwl(0 {vdd} 1.9n {vdd} 1.92n 0 2n 0 2.02n {vdd} 3n {vdd} 3.02n 0)
 rtb tb_src tb_in 100
 xbtb trk_best tb_in vcc 0 sg13g2_buf_1
 xitb trkb_best trk_best vcc 0 sg13g2_inv_1
@@ -90,7 +92,7 @@ echo "trim = $&trim"
 alterparam tcode = $&trim
 
 * THRESHOLD SEARCH
-* Bisection on the held difference vnow - vbest read at the holds. The now level starts
+* Bisection on the held difference vbest - vnow read at the holds. The now level starts
 * at -0.5 and +0.5 dB from the best level, and each further level is interpolated from the
 * bracket so that it halves the held difference's bracket.
 let dlo = -0.5
@@ -119,7 +121,7 @@ while k < 7
   tran 2p 5.7n 0 2p
   meas tran vb find v(vbest_held) at=5.45n
   meas tran vn find v(vnow_held) at=5.45n
-  let held = vn - vb
+  let held = vb - vn
   meas tran vout find v(cmp) at=5.68n
   if k = 0
     let held_first = held

@@ -25,9 +25,9 @@ rlref rf_ref 0 50
 
 * DEVICE UNDER TEST AND ITS LOAD
 xdet rf_out vdet vdd_det 0 vband_detector
-xnow vdet vnow trk_now trkb_now vcc 0 vband_hold
-xbest vdet vbest trk_best trkb_best vcc 0 vband_hold
-xcmp vnow vbest strobe cmp vcc 0 vband_comparator
+xnow vdet vnow_held vnow trk_now trkb_now vcc 0 vband_hold
+xbest vdet vbest_held vbest trk_best trkb_best vcc 0 vband_hold
+xcmp vbest vnow strobe trim0 trim1 trim2 trim3 trim4 cmp vcc 0 vband_comparator
 xload cmpb cmp vcc 0 sg13g2_inv_1
 
 * LOGIC DRIVERS
@@ -45,6 +45,12 @@ xitb trkb_best trk_best vcc 0 sg13g2_inv_1
 vst st_src 0 pulse(0 {vdd} 2n 20p 20p 0.48n 4n)
 rst st_src st_in 100
 xbst strobe st_in vcc 0 sg13g2_buf_1
+* Trim at mid-range (16).
+xbt0 trim0 0 vcc 0 sg13g2_buf_4
+xbt1 trim1 0 vcc 0 sg13g2_buf_4
+xbt2 trim2 0 vcc 0 sg13g2_buf_4
+xbt3 trim3 0 vcc 0 sg13g2_buf_4
+xbt4 trim4 vcc vcc 0 sg13g2_buf_4
 
 .options method=trap reltol=1e-4
 .save v(vdet) v(rf_out) v(rf_ref) i(vsup)

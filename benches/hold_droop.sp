@@ -12,7 +12,7 @@ vin_best in_best 0 pwl(0 0.4 1.5n 0.4 1.7n 0)
 * DEVICES UNDER TEST
 xnow in_now vnow_held vnow trk_now trkb_now vcc 0 vband_hold
 xbest in_best vbest_held vbest trk_best trkb_best vcc 0 vband_hold
-xcmp vnow vbest strobe trim0 trim1 trim2 trim3 trim4 cmp vcc 0 vband_comparator
+xcmp vbest vnow strobe trim0 trim1 trim2 trim3 trim4 cmp vcc 0 vband_comparator
 xload cmpb cmp vcc 0 sg13g2_inv_1
 
 * LOGIC DRIVERS

@@ -18,7 +18,7 @@ rload rf_out 0 50
 xdet rf_out vdet vcc 0 vband_detector
 xnow vdet vnow_held vnow trk_now trkb_now vcc 0 vband_hold
 xbest vdet vbest_held vbest trk_best trkb_best vcc 0 vband_hold
-xcmp vnow vbest strobe trim0 trim1 trim2 trim3 trim4 cmp vcc 0 vband_comparator
+xcmp vbest vnow strobe trim0 trim1 trim2 trim3 trim4 cmp vcc 0 vband_comparator
 
 * LOGIC DRIVERS
 vtn tn_src 0 pwl(0 {vdd} 0.1n {vdd} 0.12n 0 3n 0 3.02n {vdd} 4n {vdd} 4.02n 0 8n 0 8.02n {vdd} 9n {vdd} 9.02n 0)

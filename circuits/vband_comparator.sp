@@ -8,54 +8,48 @@ xcnb nb gnd cap_cmim w=5u l=5u
 * PREAMPLIFIER
 * A static stage between the hold buffers and the latch, so the latch's turn-on charge lands on a 5 kohm node and not on the buffers.
 xmt0 pt nb gnd gnd sg13_lv_nmos w=16u l=1u ng=8 as=1.6p ad=1.6p ps=20u pd=20u
-xmp1 a1 inp pt gnd sg13_lv_nmos w=12u l=0.4u ng=4 as=1.6p ad=1.6p ps=20u pd=20u
-xmp2 a2 inn pt gnd sg13_lv_nmos w=12u l=0.4u ng=4 as=1.6p ad=1.6p ps=20u pd=20u
-xrl1 vcc a1 gnd rppd w=1u l=19u b=0                        ; 5 kohm
-xrl2 vcc a2 gnd rppd w=1u l=19u b=0
+xmp1 a1 inp pt gnd sg13_lv_nmos w=16u l=0.4u ng=4 as=2p ad=2p ps=24u pd=24u
+xmp2 a2 inn pt gnd sg13_lv_nmos w=16u l=0.4u ng=4 as=2p ad=2p ps=24u pd=24u
+xrl1 vcc a1 gnd rppd w=1u l=38u b=0                        ; 10 kohm
+xrl2 vcc a2 gnd rppd w=1u l=38u b=0
 
 * OFFSET TRIM
 * Binary current sinks on a2 raise the threshold. The fixed 28 units on a1 centre the range on the corners' systematic threshold, which the now hold's closing transient sets, and the unused copies keep the node loads equal.
-xt0 ts0 nb gnd gnd sg13_lv_nmos w=0.25u l=2.8u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xt1 ts1 nb gnd gnd sg13_lv_nmos w=0.5u l=2.8u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xt2 ts2 nb gnd gnd sg13_lv_nmos w=1u l=2.8u ng=1 as=0.2p ad=0.2p ps=1.9u pd=1.9u
-xt3 ts3 nb gnd gnd sg13_lv_nmos w=2u l=2.8u ng=1 as=0.4p ad=0.4p ps=3.1u pd=3.1u
-xt4 ts4 nb gnd gnd sg13_lv_nmos w=4u l=2.8u ng=2 as=0.4p ad=0.4p ps=5u pd=5u
+xt0 ts0 nb gnd gnd sg13_lv_nmos w=0.5u l=4.6u ng=1 as=0.1p ad=0.1p ps=1.5u pd=1.5u
+xt1 ts1 nb gnd gnd sg13_lv_nmos w=1u l=4.6u ng=2 as=0.2p ad=0.2p ps=3u pd=3u
+xt2 ts2 nb gnd gnd sg13_lv_nmos w=2u l=4.6u ng=4 as=0.4p ad=0.4p ps=6u pd=6u
+xt3 ts3 nb gnd gnd sg13_lv_nmos w=4u l=4.6u ng=8 as=0.8p ad=0.8p ps=12u pd=12u
+xt4 ts4 nb gnd gnd sg13_lv_nmos w=8u l=4.6u ng=16 as=1.6p ad=1.6p ps=24u pd=24u
 xs0 a2 trim0 ts0 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
 xs1 a2 trim1 ts1 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
 xs2 a2 trim2 ts2 gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.9u pd=1.9u
 xs3 a2 trim3 ts3 gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.4p ad=0.4p ps=3.1u pd=3.1u
 xs4 a2 trim4 ts4 gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=0.4p ad=0.4p ps=5u pd=5u
-xu0 us0 nb gnd gnd sg13_lv_nmos w=0.25u l=2.8u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xu1 us1 nb gnd gnd sg13_lv_nmos w=0.5u l=2.8u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xu2 us2 nb gnd gnd sg13_lv_nmos w=1u l=2.8u ng=1 as=0.2p ad=0.2p ps=1.9u pd=1.9u
-xu3 us3 nb gnd gnd sg13_lv_nmos w=2u l=2.8u ng=1 as=0.4p ad=0.4p ps=3.1u pd=3.1u
-xu4 us4 nb gnd gnd sg13_lv_nmos w=4u l=2.8u ng=2 as=0.4p ad=0.4p ps=5u pd=5u
-xv0 a1 gnd us0 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xv1 a1 gnd us1 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xu0 us0 nb gnd gnd sg13_lv_nmos w=0.5u l=4.6u ng=1 as=0.1p ad=0.1p ps=1.5u pd=1.5u
+xu1 us1 nb gnd gnd sg13_lv_nmos w=1u l=4.6u ng=2 as=0.2p ad=0.2p ps=3u pd=3u
+xu2 us2 nb gnd gnd sg13_lv_nmos w=2u l=4.6u ng=4 as=0.4p ad=0.4p ps=6u pd=6u
+xu3 us3 nb gnd gnd sg13_lv_nmos w=4u l=4.6u ng=8 as=0.8p ad=0.8p ps=12u pd=12u
+xu4 us4 nb gnd gnd sg13_lv_nmos w=8u l=4.6u ng=16 as=1.6p ad=1.6p ps=24u pd=24u
+xv0 a1 vcc us0 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xv1 a1 vcc us1 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
 xv2 a1 vcc us2 gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.9u pd=1.9u
 xv3 a1 vcc us3 gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.4p ad=0.4p ps=3.1u pd=3.1u
-xv4 a1 vcc us4 gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=0.4p ad=0.4p ps=5u pd=5u
-
-* STROBE DELAY
-xms1n s1 strobe gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xms1p s1 strobe vcc vcc sg13_lv_pmos w=4u l=0.13u ng=2 as=0.8p ad=0.8p ps=9u pd=9u
-xms2n clk s1 gnd gnd sg13_lv_nmos w=3u l=0.13u ng=2 as=0.6p ad=0.6p ps=7u pd=7u
-xms2p clk s1 vcc vcc sg13_lv_pmos w=6u l=0.13u ng=2 as=1.2p ad=1.2p ps=13u pd=13u
+xv4 a1 gnd us4 gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=0.4p ad=0.4p ps=5u pd=5u
 
 * STRONGARM LATCH
-xmt tail clk gnd gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=1.2p ad=1.2p ps=13u pd=13u
-xm1 x1 a2 tail gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=0.8p ad=0.8p ps=9u pd=9u
-xm2 x2 a1 tail gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=0.8p ad=0.8p ps=9u pd=9u
+xmt tail strobe gnd gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=1.2p ad=1.2p ps=13u pd=13u
+xm1 x1 a2 tail gnd sg13_lv_nmos w=4u l=0.2u ng=2 as=0.8p ad=0.8p ps=9u pd=9u
+xm2 x2 a1 tail gnd sg13_lv_nmos w=4u l=0.2u ng=2 as=0.8p ad=0.8p ps=9u pd=9u
 xm3 outm outp x1 gnd sg13_lv_nmos w=3u l=0.13u ng=2 as=0.6p ad=0.6p ps=7u pd=7u
 xm4 outp outm x2 gnd sg13_lv_nmos w=3u l=0.13u ng=2 as=0.6p ad=0.6p ps=7u pd=7u
 xm5 outm outp vcc vcc sg13_lv_pmos w=3u l=0.13u ng=2 as=0.6p ad=0.6p ps=7u pd=7u
 xm6 outp outm vcc vcc sg13_lv_pmos w=3u l=0.13u ng=2 as=0.6p ad=0.6p ps=7u pd=7u
 
 * RESET
-xmr1 outm clk vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmr2 outp clk vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmr3 x1 clk vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmr4 x2 clk vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmr1 outm strobe vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmr2 outp strobe vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmr3 x1 strobe vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmr4 x2 strobe vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 cw1 outm gnd 1f                                               ; wire-load estimate
 cw2 outp gnd 1f                                               ; wire-load estimate
 
