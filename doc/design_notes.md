@@ -92,6 +92,8 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - **No second analysis with d_cosim.** The first loss figure ran a 62.5 GHz AC sweep of the 16 codes in the cal deck, forced through 1 ohm against the logic's 100 ohm, around the search transient. Every analysis after the first restarts the Icarus image, which refuses ("This VVP simulation has already run"), and the mismatched port counts that ngspice then prints void the run, before or after the transient. Ahead of the transient the logic never ran (code 0, cal_done low). The cal bench now takes each code's 62.5 GHz gain from the search itself, over 2 ns (125 tone periods) from 1.5 ns into the code's slot, and checks that every slot holds its own code. The loss is the best slot's gain less the gain of the code that the search left, at the real tone level, compression included.
 - **Gain read 6 dB low.** The first version of that Fourier step divided the output amplitude by the open-circuit tone and gave 24.9 dB at ff where the forced bench gives 31.3 dB at the same level. The amplitude is now taken against half the open-circuit tone, as the bench did before. The readout is kept in `benches/cal_readout.inc`, and a model test runs it on a synthetic search with known slot gains (the best code before and after the code left, and a slot that holds the wrong code).
 
+- **Offset phase against a stale best sample.** In the first tt cal run of the offset phase (`signoff sim signoff/vband.toml cal --corner tt`, extracted core, first cut of the buffered holds), the best hold took its one reading in the phase's first cycle while both holds still carried about 0.62 V from before the start. The now hold dumped that charge onto vdet as it opened, vdet jumped by up to 150 mV, and the best hold closed on the recovering reading, 18.3 mV below vdet, where a best sample of the search sits 15.9 mV below it and a now sample 14.1 mV below. The cancellation therefore balanced a tie 2.4 mV away from the search's, every code from 5 to 13 beat the best with a reading up to 4 mV worse, and the search ended at code 13 with the best slot at code 4 (0.46 dB lost). Both holds now track through the settle cycle before the phase, and the best hold takes a fresh reading in the first cycle of every step, as it does at the end of a taken slot. The same run then trimmed to 30, lost codes 1, 3 and 4 by less than 1.2 mV and ended at code 2 with the best slot at code 4 (0.04 dB lost). The two new hold-window terms are registered a cycle ahead, because as gates they borrowed time at the now window's latch (-0.14 ns) and took the cmp path into trk_best to three gates (-0.09 ns), and a complemented copy of start carries them, since its extra load cost the full-cycle paths from start 0.006 ns at the slow Liberty.
+
 ## Logic and co-simulation
 
 - **$isunknown on a concatenation.** Icarus 13 read `$isunknown({...})` as true inside an if, which gave 764 false unknown-output failures. The testbench tests with a reduction XOR against x instead.
