@@ -18,11 +18,10 @@ rrf tone rf_in 50
 rload rf_out 0 50
 
 * CLOCK, RESET AND START
-* Source corners sit off the 0.5 ps grid, where the same stop was seen. cal_start rises before
-* the reset synchroniser lets go, so the logic takes it on its first cycle out of reset.
+* Source corners sit off the 0.5 ps grid, where the same stop was seen.
 vclk clk_src 0 pulse(0 {vdd} 0.4903n 20p 20p 0.4803n 1n)
 vrst rst_src 0 pulse(0 {vdd} 0.2003n 20p 20p 200n 400n)
-vstart start_src 0 pulse(0 {vdd} 1.0003n 20p 20p 3.0003n 400n)
+vstart start_src 0 pulse(0 {vdd} 2.0003n 20p 20p 3.0003n 400n)
 rclk clk_src clk_in 50
 rrst rst_src rst_in 50
 rstart start_src start_in 50
@@ -49,7 +48,7 @@ xdut rf_in rf_out ibias code0 code1 code2 code3 trk_now trk_best strobe trim0 tr
 * SEARCH AND READOUT
 .control
 save v(rf_out) v(code0) v(code1) v(code2) v(code3) v(done) v(vcc)
-tran 0.25p 83n 5n 0.5p
+tran 0.25p 84n 5n 0.5p
 rusage time traniter tranpoints accept rejected
 .endc
 .include $ROOT/benches/cal_readout.inc
@@ -66,7 +65,7 @@ let vnow_t = v(xdut.vnow)
 let vbest_t = v(xdut.vbest)
 let cmp_t = v(cmp)
 let trim_t = (v(trim4) gt v(vcc)/2)*16 + (v(trim3) gt v(vcc)/2)*8 + (v(trim2) gt v(vcc)/2)*4 + (v(trim1) gt v(vcc)/2)*2 + (v(trim0) gt v(vcc)/2)
-let trace_time = 5n + 25p*vector(3121)
+let trace_time = 5n + 25p*vector(3161)
 setplot new
 let time = tran1.trace_time
 setscale time

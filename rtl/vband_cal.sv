@@ -37,8 +37,8 @@ module vband_cal (
 
   assign start_next = start_sync[1] && !start_seen;
 
-  // start_n is the complement of start for the hold windows and the step to code 8, which
-  // keeps that load off start. A plain copy would be merged with start by synthesis.
+  // start_n is the complement of start for the hold windows, which keeps the load off start.
+  // A plain copy would be merged with start by synthesis.
   logic start_n;
 
   always_ff @(posedge clk or negedge reset_n)
@@ -119,12 +119,16 @@ module vband_cal (
   assign trim_deciding = {step[3], step[5], step[7], step[9], step[11]};
   assign trim_force    = {1'b0, {4{step[0]}}};
 
-  // The best hold takes its one reading of the phase in the settle cycle and closes 1.5 ns
-  // before the first strobe, as after a taken code. The now hold opens half a cycle earlier, so
-  // the charge that either hold brings from before the start has left vdet when the best closes.
+  // The best hold takes a fresh reading in the first cycle of every step, as it does at the end
+  // of a code slot. It also tracks through the settle cycle, together with the now hold, so the
+  // charge left on both holds from before the start is gone from vdet before the first sample.
+  // best_force is registered from the terms one cycle ahead, so that the cmp path into trk_best
+  // keeps a single gate after its decision gate.
   logic best_force;
 
-  assign best_force = !start_n;
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) best_force <= 1'b0;
+    else          best_force <= start_next || !start_n || step[1] || step[3] || step[5] || step[7];
 
   // Bit 4 is cleared at the start of the phase through its keep term, the others are forced
   // to 1 there, so start (a net of high fanout) stays out of these flops.
@@ -134,7 +138,8 @@ module vband_cal (
                                  | {1'b0, step[1], step[3], step[5], step[7]});
 
   // DECISION REGISTERS
-  // trk_best is high for the settle cycle and for the last cycle of a slot whose code is taken, taken is the same without the offset phase, and last_taken is high
+  // trk_best is high for the settle cycle, the first cycle of each offset step and the last
+  // cycle of a slot whose code is taken, taken is the same without the offset phase, and last_taken is high
   // at the end of code 15 if it is taken.
   logic       taken;
   logic       last_taken;
@@ -188,7 +193,7 @@ module vband_cal (
   logic       hold_code;
   logic [3:0] code_step;
 
-  assign code_step = ({4{stepping}} & next_code) | {4{last_taken}} | {!start_n, 3'b000};
+  assign code_step = ({4{stepping}} & next_code) | {4{last_taken}} | {start, 3'b000};
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
@@ -227,7 +232,7 @@ module vband_cal (
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) now_cycle <= 1'b0;
-    else          now_cycle <= start_next || !start_n || step[0] || (slot[1] && offsetting) || advance;
+    else          now_cycle <= !start_n || step[0] || (slot[1] && offsetting) || advance;
 
   assign strobe_cycle = slot[1];
 

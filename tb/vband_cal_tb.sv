@@ -187,8 +187,8 @@ module vband_cal_tb;
   endtask
 
   // EXPECTED SEQUENCE
-  // The offset phase from p: the best hold tracks through the cycle before p and the now hold
-  // from half a cycle earlier, then five two-cycle steps. The trim starts
+  // The offset phase from p: both holds track through the cycle before p, then five two-cycle
+  // steps, each with a fresh best reading in its first cycle. The trim starts
   // at 15, each step clears its bit at its start, and the bit is set again 3 ns later if the
   // step's strobe found that a tie still wins. The search follows at p + 10 ns.
   int expected_trim;
@@ -213,12 +213,16 @@ module vband_cal_tb;
     tie = detector(8);
     if (code_before != 8) expect_event(p - 1.0, CODE, 8);
     if (done_before) expect_event(p - 1.0, DONE, 0);
-    expect_pulse(BEST, p - 1.0);
-    expect_event(p - 1.5, NOW, 1);
+    expect_event(p - 1.0, BEST, 1);
+    expect_event(p + 1.0, BEST, 0);
+    expect_event(p - 0.5, NOW, 1);
     expect_event(p + 1.5, NOW, 0);
 
     for (int i = 0; i < 5; i++) begin
-      if (i > 0) expect_pulse(NOW, p + 2 * i + 0.5);
+      if (i > 0) begin
+        expect_pulse(BEST, p + 2 * i);
+        expect_pulse(NOW, p + 2 * i + 0.5);
+      end
       expect_pulse(STROBE, p + 2 * i + 1.5);
     end
 

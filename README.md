@@ -156,9 +156,17 @@ The figures are from the model bench of the clean-clone `.ci/run` of this revisi
 
 ## Calibration
 
-A search starts with the comparator's offset cancelled at code 8, with the tone on. The code goes to 8 one cycle before the phase, the best hold then tracks once for 1 ns, and five steps of 2 ns follow. In each step the now hold tracks the same reading from 0.5 to 1.5 ns and the comparator is strobed from 1.5 to 2.5 ns. A 5-bit trim raises the comparator's threshold by about 1 mV a step. The binary search runs down from 31. Each step clears one bit, MSB first, and sets it again at 3.0 ns if now still won the tie. The phase ends at the lowest trim at which a tie loses, which is held through the search.
+A calibration starts by cancelling the comparator's offset at code 8 with the tone on, and then searches the 16 codes. The comparator compares the two held readings through a follower on each hold, a static preamplifier and a StrongARM latch. A 5-bit current trim on one side of the preamplifier raises its threshold by about 1 mV a step.
 
-Each code is then held for 4 cycles of the 1 GHz clock. The now hold tracks vdet from 0.5 to 1.5 ns, the comparator is strobed from 1.5 to 2.5 ns, and its decision is registered at 3.0 ns. If the code is better, or is the first of the search, the best hold tracks from 3.0 to 4.0 ns with the code still applied, and the code becomes the best. After code 15 the best code is applied and cal_done rises, 74 ns after the offset phase starts. rst_n and cal_start clear the best code, so nothing left on a hold from power-up or an earlier search can decide. rst_n also returns the trim to 16.
+| phase | cycles | what happens |
+|---|---|---|
+| settle | 1 | code 8; the now hold tracks from half a cycle before, the best hold for the whole cycle |
+| offset | 10 | five 2-cycle steps, MSB first: the now hold tracks from 0.5 to 1.5 ns, the strobe is high from 1.5 to 2.5 ns, and the trim bit under test is kept if now still wins the tie |
+| search | 64 | 16 codes of 4 cycles: the now hold tracks from 0.5 to 1.5 ns, the strobe is high from 1.5 to 2.5 ns, the decision is registered at 3.0 ns, and the best hold tracks from 3.0 to 4.0 ns if the code is better or is the first |
+
+The binary search runs down from 31 and ends at the lowest trim at which a tie loses, so a worse code can never win. The buffers, the holds' pedestals and the latch all sit inside the loop, and their mismatch is cancelled with the latch's own offset. After code 15 the best code is applied and cal_done rises, 74 ns after the offset phase starts. rst_n and cal_start clear the best code, so nothing left on a hold from power-up or an earlier search can decide. rst_n also returns the code to 8 and the trim to 16.
+
+Since vdet falls as the output rises, the best hold's follower drives the comparator's positive input, and cmp is high when the present code reads lower. ERROR_BUDGET_PLACEHOLDER
 
 ## Layout
 
