@@ -94,6 +94,8 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 - **Offset phase against a stale best sample.** In the first tt cal run of the offset phase (`signoff sim signoff/vband.toml cal --corner tt`, extracted core, first cut of the buffered holds), the best hold took its one reading in the phase's first cycle while both holds still carried about 0.62 V from before the start. The now hold dumped that charge onto vdet as it opened, vdet jumped by up to 150 mV, and the best hold closed on the recovering reading, 18.3 mV below vdet, where a best sample of the search sits 15.9 mV below it and a now sample 14.1 mV below. The cancellation therefore balanced a tie 2.4 mV away from the search's, every code from 5 to 13 beat the best with a reading up to 4 mV worse, and the search ended at code 13 with the best slot at code 4 (0.46 dB lost). Both holds now track through the settle cycle before the phase, and the best hold takes a fresh reading in the first cycle of every step, as it does at the end of a taken slot. The same run then trimmed to 30, lost codes 1, 3 and 4 by less than 1.2 mV and ended at code 2 with the best slot at code 4 (0.04 dB lost). The two new hold-window terms are registered a cycle ahead, because as gates they borrowed time at the now window's latch (-0.14 ns) and took the cmp path into trk_best to three gates (-0.09 ns), and a complemented copy of start carries them, since its extra load cost the full-cycle paths from start 0.006 ns at the slow Liberty.
 
+- **One best reading through the phase.** A variant in which the best hold read once, in the settle cycle, and closed 1.5 ns before the first strobe, as after a taken code, was run at tt, ss and ff_hot (`signoff sim signoff/vband.toml cal --corner tt,ss,ff_hot`, holds with resistor-loaded followers). Under the phase's five strobes the held best moved by 1 to 3 mV (kicks through the follower that did not fully return), so it sat about 3.5 mV below vdet when the search began, against 0.6 mV for a fresh best sample. Every code then won at tt and ff_hot, and both searches ended at code 15 (best slots 4 and 2). The fresh reading in every step was restored. The held values must settle within a fraction of a millivolt half a nanosecond after the best hold closes, which is the holds' and comparator's part of the budget.
+
 ## Logic and co-simulation
 
 - **$isunknown on a concatenation.** Icarus 13 read `$isunknown({...})` as true inside an if, which gave 764 false unknown-output failures. The testbench tests with a reduction XOR against x instead.
