@@ -6,7 +6,7 @@ xmnb nb nb gnd gnd sg13_lv_nmos w=2u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.6
 xcnb nb gnd cap_cmim w=5u l=5u
 
 * PREAMPLIFIER
-* A static stage between the hold buffers and the latch, so the latch's turn-on charge lands on a 5 kohm node and not on the buffers.
+* A static stage between the hold buffers and the latch, so the latch's turn-on charge lands on a 10 kohm node and not on the buffers.
 xmt0 pt nb gnd gnd sg13_lv_nmos w=16u l=1u ng=8 as=1.6p ad=1.6p ps=20u pd=20u
 xmp1 a1 inp pt gnd sg13_lv_nmos w=16u l=0.4u ng=4 as=2p ad=2p ps=24u pd=24u
 xmp2 a2 inn pt gnd sg13_lv_nmos w=16u l=0.4u ng=4 as=2p ad=2p ps=24u pd=24u
@@ -14,7 +14,9 @@ xrl1 vcc a1 gnd rppd w=1u l=38u b=0                        ; 10 kohm
 xrl2 vcc a2 gnd rppd w=1u l=38u b=0
 
 * OFFSET TRIM
-* Binary current sinks on a2 raise the threshold. The fixed 28 units on a1 centre the range on the corners' systematic threshold, which the now hold's closing transient sets, and the unused copies keep the node loads equal.
+* Binary current sinks on a2 raise the threshold. The 15 fixed units on a1 put the search's crossing
+* near mid-range, and the unused copies keep the node loads equal. Every bit is built from the same
+* 0.5 um finger so that the bit weights follow the finger count despite the narrow-width effect.
 xt0 ts0 nb gnd gnd sg13_lv_nmos w=0.5u l=4.6u ng=1 as=0.1p ad=0.1p ps=1.5u pd=1.5u
 xt1 ts1 nb gnd gnd sg13_lv_nmos w=1u l=4.6u ng=2 as=0.2p ad=0.2p ps=3u pd=3u
 xt2 ts2 nb gnd gnd sg13_lv_nmos w=2u l=4.6u ng=4 as=0.4p ad=0.4p ps=6u pd=6u
@@ -37,6 +39,8 @@ xv3 a1 vcc us3 gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.4p ad=0.4p ps=3.1u pd=3.1
 xv4 a1 gnd us4 gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=0.4p ad=0.4p ps=5u pd=5u
 
 * STRONGARM LATCH
+* The strobe drives the tail and the resets directly. The delay inverters that once let the now
+* hold's closing transient pass are not needed with the smaller hold switch.
 xmt tail strobe gnd gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=1.2p ad=1.2p ps=13u pd=13u
 xm1 x1 a2 tail gnd sg13_lv_nmos w=4u l=0.2u ng=2 as=0.8p ad=0.8p ps=9u pd=9u
 xm2 x2 a1 tail gnd sg13_lv_nmos w=4u l=0.2u ng=2 as=0.8p ad=0.8p ps=9u pd=9u
