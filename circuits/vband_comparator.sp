@@ -17,21 +17,21 @@ xrl2 vcc a2 gnd rppd w=1u l=38u b=0
 * Binary current sinks on a2 raise the threshold. The 15 fixed units on a1 put the search's crossing
 * near mid-range, and the unused copies keep the node loads equal. Every bit is built from the same
 * 0.5 um finger so that the bit weights follow the finger count despite the narrow-width effect.
-xt0 ts0 nb gnd gnd sg13_lv_nmos w=0.5u l=4.6u ng=1 as=0.1p ad=0.1p ps=1.5u pd=1.5u
-xt1 ts1 nb gnd gnd sg13_lv_nmos w=1u l=4.6u ng=2 as=0.2p ad=0.2p ps=3u pd=3u
-xt2 ts2 nb gnd gnd sg13_lv_nmos w=2u l=4.6u ng=4 as=0.4p ad=0.4p ps=6u pd=6u
-xt3 ts3 nb gnd gnd sg13_lv_nmos w=4u l=4.6u ng=8 as=0.8p ad=0.8p ps=12u pd=12u
-xt4 ts4 nb gnd gnd sg13_lv_nmos w=8u l=4.6u ng=16 as=1.6p ad=1.6p ps=24u pd=24u
+xt0 ts0 nb gnd gnd sg13_lv_nmos w=0.5u l=5.2u ng=1 as=0.1p ad=0.1p ps=1.5u pd=1.5u
+xt1 ts1 nb gnd gnd sg13_lv_nmos w=1u l=5.2u ng=2 as=0.2p ad=0.2p ps=3u pd=3u
+xt2 ts2 nb gnd gnd sg13_lv_nmos w=2u l=5.2u ng=4 as=0.4p ad=0.4p ps=6u pd=6u
+xt3 ts3 nb gnd gnd sg13_lv_nmos w=4u l=5.2u ng=8 as=0.8p ad=0.8p ps=12u pd=12u
+xt4 ts4 nb gnd gnd sg13_lv_nmos w=8u l=5.2u ng=16 as=1.6p ad=1.6p ps=24u pd=24u
 xs0 a2 trim0 ts0 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
 xs1 a2 trim1 ts1 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
 xs2 a2 trim2 ts2 gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.9u pd=1.9u
 xs3 a2 trim3 ts3 gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.4p ad=0.4p ps=3.1u pd=3.1u
 xs4 a2 trim4 ts4 gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=0.4p ad=0.4p ps=5u pd=5u
-xu0 us0 nb gnd gnd sg13_lv_nmos w=0.5u l=4.6u ng=1 as=0.1p ad=0.1p ps=1.5u pd=1.5u
-xu1 us1 nb gnd gnd sg13_lv_nmos w=1u l=4.6u ng=2 as=0.2p ad=0.2p ps=3u pd=3u
-xu2 us2 nb gnd gnd sg13_lv_nmos w=2u l=4.6u ng=4 as=0.4p ad=0.4p ps=6u pd=6u
-xu3 us3 nb gnd gnd sg13_lv_nmos w=4u l=4.6u ng=8 as=0.8p ad=0.8p ps=12u pd=12u
-xu4 us4 nb gnd gnd sg13_lv_nmos w=8u l=4.6u ng=16 as=1.6p ad=1.6p ps=24u pd=24u
+xu0 us0 nb gnd gnd sg13_lv_nmos w=0.5u l=5.2u ng=1 as=0.1p ad=0.1p ps=1.5u pd=1.5u
+xu1 us1 nb gnd gnd sg13_lv_nmos w=1u l=5.2u ng=2 as=0.2p ad=0.2p ps=3u pd=3u
+xu2 us2 nb gnd gnd sg13_lv_nmos w=2u l=5.2u ng=4 as=0.4p ad=0.4p ps=6u pd=6u
+xu3 us3 nb gnd gnd sg13_lv_nmos w=4u l=5.2u ng=8 as=0.8p ad=0.8p ps=12u pd=12u
+xu4 us4 nb gnd gnd sg13_lv_nmos w=8u l=5.2u ng=16 as=1.6p ad=1.6p ps=24u pd=24u
 xv0 a1 vcc us0 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
 xv1 a1 vcc us1 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
 xv2 a1 vcc us2 gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.9u pd=1.9u

@@ -77,6 +77,29 @@ Each entry is a failure met while building the circuit, with its cause and the f
   - Open: the decision takes 356 ps at tt and 575 ps at ss_cold against 200 ps, the best hold droops 4.9 mV over 60 ns at ff_hot through its off switch, and a 0.3 V rising step of vdet leaves 1.9 mV after 0.8 ns at tt.
   - Bench run time: the offset bench's twelve 5.7 ns transients at a 2 ps step took 64 s of wall time at tt on one core, near the 63 s a sample of the previous bench. The 2 ps step has not yet been checked against a 1 ps run.
 
+- **Holds and comparator, third cut.** The comparator now takes the best hold on inp and the now hold on inn. The detector's vdet falls as the output rises, so cmp high means that vbest - vnow exceeds the threshold, that is, the now code is better. Every comparator bench is wired that way and states the threshold as the held difference vbest - vnow at the decision. Ideal-input figures below come from a scratch deck with both holds fed from sources at 0.2 V (best hold closing 1.5 ns before the strobe, now hold closing on the strobe edge), and mismatch figures from fixed seeds of the kit's mismatch library.
+  - The corner spread of the threshold came from the now hold's switch. Its 4 um NMOS closed one inverter delay before its PMOS and dummy, so the held node dipped by about 57 mV for some 60 ps (tt) just as the latch fired, and the follower and preamplifier carried it into the decision. The PMOS never conducts below 0.45 V, so it only added charge and a late edge. A 1 um NMOS alone with a 0.5 um dummy gives the same threshold (within 0.9 mV) whether the now hold closes on the strobe edge or 0.5 ns before it, at tt, ss_cold and ff_hot.
+  - A second error had memory. The follower's mirror gate was kicked through the mirror's drain capacitance when vout stepped and recovered over about 3 ns, so a hold that opened on a level 0.3 V away still carried 18 mV of follower error 1 ns later and moved the threshold by 26 to 33 mV (ideal-input deck, tt). A 0.3 um mirror without its bypass capacitor still moved it by 23 to 33 mV. An 11 kohm rppd load cut it to 9 to 14 mV and a 6 kohm load is kept (about 75 uA a follower at tt). What remains is the follower's own settling, at most about 1.5 % of the step 1 ns after the hold opens, which in the search is a small share of the code-to-code step. The comparator benches now let both holds track through the detector's start-up, as they track the same reading through the offset phase, so the first sample no longer starts from the start-up level.
+  - The latch's own offset dominated the random part (sigma about 9 mV over nine seeds at 5 kohm loads and a 4 by 0.13 um input pair). With 10 kohm loads and a 4 by 0.2 um latch pair it fell to about 4.5 mV, and the preamplifier pair was then widened from 12 to 16 by 0.4 um.
+  - The trim bits are built from one 0.5 by 4.6 um finger (1 to 16 fingers), with 15 fixed units on a1. With narrow single devices the threshold after cancellation sat at 2.1 mV at tt, above one LSB. The systematic threshold is now within about 1 mV of zero at every corner, so the crossing sits near trim 15.5. The LSB runs from 1.1 mV at ss_cold to 1.5 mV at ff_hot, above the 1 mV aim, because the range must hold 3.5 sigma of the random part (about 15 mV) at the corner with the smallest LSB.
+  - The strobe drives the latch's tail and resets directly. The two delay inverters had let the old switch's transient pass. With them gone and the changes above, the comparator bench went from 356 to 326 ps at tt and from 575 to 520 ps at ss_cold.
+  - Speed, three attempts at ss_cold on the ideal-input deck, none adopted. Both latch outputs fall to about 0.55 V, near both thresholds at 1.14 V and -20 C, and regenerate slowly from there, so outm needs about 210 ps to cross mid-supply and the output inverter another 250 ps, and the NOR latch adds about 120 ps. A tail of 12 um, an 8 by 0.2 um input pair, 4 um cross-coupled NMOS, skewed output inverters and 6 um NOR PMOS gave 574 ps against 590 ps at 3 mV. PMOS cross-coupled devices of 8 um gave 627 ps. A 12 um tail with 6 um NMOS and 8 um PMOS cross-coupled devices gave 578 ps. Closing 200 ps at ss_cold needs a latch that regenerates at low supply (a double-tail latch) or a much larger preamplifier gain, so that the latch starts from tens of millivolts.
+  - Droop. With the 4 um switch and PMOS switch the best hold lost 4.9 mV over 60 ns at ff_hot, and with the 1 um switch 1.2 mV. The leak is the off switch's subthreshold current from the held 0.4 V to an input at 0 V. Three attempts to lower it: a 0.2 um switch length gave 3.9 mV (most likely a reverse short-channel effect, which puts the threshold voltage lower there than at 0.13 um), two 2 um switches in series gave 6.7 mV (the middle node's junction leaks to ground and takes both holds with it), and a 2 um switch gave 2.4 mV.
+  - Tracking. At tt the now hold is 1.56 mV off 0.8 ns after it opens on a rising 0.3 V step. Of that, 0.94 mV is vdet itself still recovering from the charge that the hold draws, and the rest is the follower's Cgs coupling its slow rise back into the held node through the switch. With an 11 kohm load the error was 2.8 mV, and with 8 kohm 2.1 mV. The detector's recovery alone leaves only 0.06 mV of the row for the hold at tt.
+
+| Row | tt | ss | ff | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| comparator_decisions (wrong) | 0 | 0 | 0 | 0 | 0 | 0 |
+| comparator_speed (ps) | 326 | 490 | 227 | 520 | 255 | 200 |
+| trim after cancellation | 16 | 16 | 16 | 16 | 16 | 0 to 31 |
+| threshold after cancellation (mV) | 0.95 | 0.90 | 1.69 | 0.40 | 1.86 | |
+| hold_tracking (mV) | 1.56 | 1.43 | 1.56 | 2.08 | 1.52 | 1 |
+| hold_droop (mV) | 0.03 | 0.03 | 0.09 | 0.01 | 1.21 | 1 |
+
+The table is from `signoff sim signoff/vband.toml comparator hold_tracking hold_droop --corner tt,ss,ff,ss_cold,ff_hot --samples 0 -j 3` of this revision (schematic).
+
+- **Comparator mismatch run, third cut.** `signoff sim signoff/vband.toml comparator_offset --corner tt --samples 30 -j 3` gave a 3-sigma spread of 3.50 mV against 4 mV, and every sample at 0.24 mV or more (0.24 to 3.12 mV). The trim after cancellation ran from 9 to 22 (sigma 3.3 codes), inside 0 to 31 with about 3.5 sigma on each side of the mean of 16.6. The 30 runs took 2060 s of user time, 68.7 s a sample, over the 63 s that CI allows for.
+
 ## Drawn core
 
 - **One drawn cell for three stages.** The first cut passed each stage's collector shunt, coupler and device size to `vband_gain_cell` as parameters, which an extracted netlist cannot take. The couplers and devices were the same in all three stages, so the cell lost its parameters and the shunts (25, 63 and 62 ohm) moved into `vband_top`, across each collector line. The cell bench now runs each stage's cell, shunt and lines in turn and reports the lowest gain. At tt that is stage 1, with 7.83 dB on the schematic against 9.78 and 9.17 dB for stages 2 and 3, so the per-stage budget row of 8 dB is now missed at tt by stage 1, which the input match loads.
