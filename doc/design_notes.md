@@ -81,7 +81,7 @@ Each entry is a failure met while building the circuit, with its cause and the f
   - The corner spread of the threshold came from the now hold's switch. Its 4 um NMOS closed one inverter delay before its PMOS and dummy, so the held node dipped by about 57 mV for some 60 ps (tt) just as the latch fired, and the follower and preamplifier carried it into the decision. The PMOS never conducts below 0.45 V, so it only added charge and a late edge. A 1 um NMOS alone with a 0.5 um dummy gives the same threshold (within 0.9 mV) whether the now hold closes on the strobe edge or 0.5 ns before it, at tt, ss_cold and ff_hot.
   - A second error had memory. The follower's mirror gate was kicked through the mirror's drain capacitance when vout stepped and recovered over about 3 ns, so a hold that opened on a level 0.3 V away still carried 18 mV of follower error 1 ns later and moved the threshold by 26 to 33 mV (ideal-input deck, tt). A 0.3 um mirror without its bypass capacitor still moved it by 23 to 33 mV. An 11 kohm rppd load cut it to 9 to 14 mV and a 6 kohm load is kept (about 75 uA a follower at tt). What remains is the follower's own settling, at most about 1.5 % of the step 1 ns after the hold opens, which in the search is a small share of the code-to-code step. The comparator benches now let both holds track through the detector's start-up, as they track the same reading through the offset phase, so the first sample no longer starts from the start-up level.
   - The latch's own offset dominated the random part (sigma about 9 mV over nine seeds at 5 kohm loads and a 4 by 0.13 um input pair). With 10 kohm loads and a 4 by 0.2 um latch pair it fell to about 4.5 mV, and the preamplifier pair was then widened from 12 to 16 by 0.4 um.
-  - The trim bits are built from one 0.5 by 4.6 um finger (1 to 16 fingers), with 15 fixed units on a1. With narrow single devices the threshold after cancellation sat at 2.1 mV at tt, above one LSB. The systematic threshold is now within about 1 mV of zero at every corner, so the crossing sits near trim 15.5. The LSB runs from 1.1 mV at ss_cold to 1.5 mV at ff_hot, above the 1 mV aim, because the range must hold 3.5 sigma of the random part (about 15 mV) at the corner with the smallest LSB.
+  - The trim bits are built from one 0.5 by 5.2 um finger (1 to 16 fingers), with 15 fixed units on a1. With narrow single devices the threshold after cancellation sat at 2.1 mV at tt, above one LSB. With 5.2 um fingers the systematic threshold at mid-range is within 1.6 mV of zero at every corner, so the crossing sits near trim 15.5 (trim 16 after cancellation at all five corners). The LSB is above the 1 mV aim, because the range must hold 3.5 sigma of the random part (about 16 mV at tt) at the corner with the smallest LSB. With 4.6 um fingers it reached 1.64 mV at ss.
   - The strobe drives the latch's tail and resets directly. The two delay inverters had let the old switch's transient pass. With them gone and the changes above, the comparator bench went from 356 to 326 ps at tt and from 575 to 520 ps at ss_cold.
   - Speed, three attempts at ss_cold on the ideal-input deck, none adopted. Both latch outputs fall to about 0.55 V, near both thresholds at 1.14 V and -20 C, and regenerate slowly from there, so outm needs about 210 ps to cross mid-supply and the output inverter another 250 ps, and the NOR latch adds about 120 ps. A tail of 12 um, an 8 by 0.2 um input pair, 4 um cross-coupled NMOS, skewed output inverters and 6 um NOR PMOS gave 574 ps against 590 ps at 3 mV. PMOS cross-coupled devices of 8 um gave 627 ps. A 12 um tail with 6 um NMOS and 8 um PMOS cross-coupled devices gave 578 ps. Closing 200 ps at ss_cold needs a latch that regenerates at low supply (a double-tail latch) or a much larger preamplifier gain, so that the latch starts from tens of millivolts.
   - Droop. With the 4 um switch and PMOS switch the best hold lost 4.9 mV over 60 ns at ff_hot, and with the 1 um switch 1.2 mV. The leak is the off switch's subthreshold current from the held 0.4 V to an input at 0 V. Three attempts to lower it: a 0.2 um switch length gave 3.9 mV (most likely a reverse short-channel effect, which puts the threshold voltage lower there than at 0.13 um), two 2 um switches in series gave 6.7 mV (the middle node's junction leaks to ground and takes both holds with it), and a 2 um switch gave 2.4 mV.
@@ -90,15 +90,22 @@ Each entry is a failure met while building the circuit, with its cause and the f
 | Row | tt | ss | ff | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
 | comparator_decisions (wrong) | 0 | 0 | 0 | 0 | 0 | 0 |
-| comparator_speed (ps) | 326 | 490 | 227 | 520 | 255 | 200 |
+| comparator_speed (ps) | 323 | 490 | 225 | 516 | 255 | 200 |
 | trim after cancellation | 16 | 16 | 16 | 16 | 16 | 0 to 31 |
-| threshold after cancellation (mV) | 0.95 | 0.90 | 1.69 | 0.40 | 1.86 | |
+| threshold after cancellation (mV) | 0.95 | 0.62 | 1.69 | 0.37 | 1.86 | |
+| threshold at trim 0, ideal inputs (mV) | -21.3 | -23.5 | -20.1 | -18.6 | -19.9 | |
+| threshold at trim 31, ideal inputs (mV) | 20.0 | 22.6 | 17.0 | 17.9 | 20.0 | |
+| LSB, ideal inputs (mV) | 1.33 | 1.49 | 1.20 | 1.18 | 1.29 | 1.5 |
 | hold_tracking (mV) | 1.56 | 1.43 | 1.56 | 2.08 | 1.52 | 1 |
 | hold_droop (mV) | 0.03 | 0.03 | 0.09 | 0.01 | 1.21 | 1 |
 
-The table is from `signoff sim signoff/vband.toml comparator hold_tracking hold_droop --corner tt,ss,ff,ss_cold,ff_hot --samples 0 -j 3` of this revision (schematic).
+The comparator rows at tt, ss, ff and ss_cold are from `signoff sim signoff/vband.toml comparator --corner NAME --samples 0` with 5.2 um trim units, the rest from `signoff sim signoff/vband.toml comparator hold_tracking hold_droop --corner tt,ss,ff,ss_cold,ff_hot --samples 0 -j 3` with 4.6 um units, which do not touch the holds (schematic). The trim 0 and trim 31 thresholds come from the ideal-input deck with 5.2 um units.
 
-- **Comparator mismatch run, third cut.** `signoff sim signoff/vband.toml comparator_offset --corner tt --samples 30 -j 3` gave a 3-sigma spread of 3.50 mV against 4 mV, and every sample at 0.24 mV or more (0.24 to 3.12 mV). The trim after cancellation ran from 9 to 22 (sigma 3.3 codes), inside 0 to 31 with about 3.5 sigma on each side of the mean of 16.6. The 30 runs took 2060 s of user time, 68.7 s a sample, over the 63 s that CI allows for.
+- **Crossings, third cut.** `signoff sim tests/cases/crossings.toml comparator hold_tracking hold_droop --corner ff_hot_low,ss_fast_passives,ff_slow_passives --samples 0 -j 3` (revision with 4.6 um trim units, schematic) made no wrong decision at any crossing, with trim 16, 15 and 16 after cancellation. The decision took 333 ps at fast and hot at 1.14 V, 511 ps with slow devices and fast passives and 217 ps with fast devices and slow passives, within the 1 ns strobe. Tracking gave 1.56, 1.00 and 1.89 mV and droop 1.21, 0.04 and 0.08 mV in the same order.
+- **Step size of the offset bench.** On the revision with 4.6 um trim units, the nominal comparator_offset run at tt gave trim 16 and 0.953 mV at the 2 ps step and trim 16 and 0.869 mV at 1 ps. It takes 73 s of user time at 2 ps and 101 s at 1 ps.
+- **Supply current.** Both holds and the comparator draw 265 uA at tt with the strobe low (operating point, trim 0, revision with 4.6 um trim units), of which the two followers take about 125 uA. The preamplifier's gain is 3.9 and the follower's 0.73 at a 0.2 V input.
+- **Comparator mismatch run, third cut.** On the revision with 4.6 um trim units, `signoff sim signoff/vband.toml comparator_offset --corner tt --samples 30 -j 3` gave a 3-sigma spread of 3.50 mV against 4 mV, and every sample at 0.24 mV or more (0.24 to 3.12 mV). The trim after cancellation ran from 9 to 22 (sigma 3.3 codes), inside 0 to 31 with about 3.5 sigma on each side of the mean of 16.6. The 30 runs took 2060 s of user time, 68.7 s a sample, over the 63 s that CI allows for.
+- **Comparator mismatch run with 5.2 um trim units.** The same command gave a 3-sigma spread of 3.11 mV and every sample at 0.10 mV or more (0.10 to 3.12 mV), with the trim after cancellation from 9 to 23 (sigma 3.5 codes). The 30 runs took 1988 s of user time (674 s of wall time on three cores), 66.3 s a sample, still over the 63 s that CI allows for. The holds tracking through the start-up and the two follower resistors are the likeliest reasons for the rise from the 64 s of the second cut, which was not traced further.
 
 ## Drawn core
 
