@@ -90,16 +90,16 @@ Each entry is a failure met while building the circuit, with its cause and the f
 | Row | tt | ss | ff | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
 | comparator_decisions (wrong) | 0 | 0 | 0 | 0 | 0 | 0 |
-| comparator_speed (ps) | 323 | 490 | 225 | 516 | 255 | 200 |
+| comparator_speed (ps) | 323 | 490 | 225 | 516 | 250 | 200 |
 | trim after cancellation | 16 | 16 | 16 | 16 | 16 | 0 to 31 |
-| threshold after cancellation (mV) | 0.95 | 0.62 | 1.69 | 0.37 | 1.86 | |
+| threshold after cancellation (mV) | 0.95 | 0.62 | 1.69 | 0.37 | 1.94 | |
 | threshold at trim 0, ideal inputs (mV) | -21.3 | -23.5 | -20.1 | -18.6 | -19.9 | |
 | threshold at trim 31, ideal inputs (mV) | 20.0 | 22.6 | 17.0 | 17.9 | 20.0 | |
 | LSB, ideal inputs (mV) | 1.33 | 1.49 | 1.20 | 1.18 | 1.29 | 1.5 |
 | hold_tracking (mV) | 1.56 | 1.43 | 1.56 | 2.08 | 1.52 | 1 |
 | hold_droop (mV) | 0.03 | 0.03 | 0.09 | 0.01 | 1.21 | 1 |
 
-The comparator rows at tt, ss, ff and ss_cold are from `signoff sim signoff/vband.toml comparator --corner NAME --samples 0` with 5.2 um trim units, the rest from `signoff sim signoff/vband.toml comparator hold_tracking hold_droop --corner tt,ss,ff,ss_cold,ff_hot --samples 0 -j 3` with 4.6 um units, which do not touch the holds (schematic). The trim 0 and trim 31 thresholds come from the ideal-input deck with 5.2 um units.
+The comparator rows are from `signoff sim signoff/vband.toml comparator --corner NAME --samples 0` with 5.2 um trim units, the hold rows from `signoff sim signoff/vband.toml comparator hold_tracking hold_droop --corner tt,ss,ff,ss_cold,ff_hot --samples 0 -j 3` with 4.6 um units, which do not touch the holds (schematic). The trim 0 and trim 31 thresholds come from the ideal-input deck with 5.2 um units.
 
 - **Crossings, third cut.** `signoff sim tests/cases/crossings.toml comparator hold_tracking hold_droop --corner ff_hot_low,ss_fast_passives,ff_slow_passives --samples 0 -j 3` (revision with 4.6 um trim units, schematic) made no wrong decision at any crossing, with trim 16, 15 and 16 after cancellation. The decision took 333 ps at fast and hot at 1.14 V, 511 ps with slow devices and fast passives and 217 ps with fast devices and slow passives, within the 1 ns strobe. Tracking gave 1.56, 1.00 and 1.89 mV and droop 1.21, 0.04 and 0.08 mV in the same order.
 - **Step size of the offset bench.** On the revision with 4.6 um trim units, the nominal comparator_offset run at tt gave trim 16 and 0.953 mV at the 2 ps step and trim 16 and 0.869 mV at 1 ps. It takes 73 s of user time at 2 ps and 101 s at 1 ps.
