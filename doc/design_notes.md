@@ -104,8 +104,8 @@ The comparator rows are from `signoff sim signoff/vband.toml comparator --corner
 - **Crossings, third cut.** `signoff sim tests/cases/crossings.toml comparator hold_tracking hold_droop --corner ff_hot_low,ss_fast_passives,ff_slow_passives --samples 0 -j 3` (revision with 4.6 um trim units, schematic) made no wrong decision at any crossing, with trim 16, 15 and 16 after cancellation. The decision took 333 ps at fast and hot at 1.14 V, 511 ps with slow devices and fast passives and 217 ps with fast devices and slow passives, within the 1 ns strobe. Tracking gave 1.56, 1.00 and 1.89 mV and droop 1.21, 0.04 and 0.08 mV in the same order.
 - **Step size of the offset bench.** On the revision with 4.6 um trim units, the nominal comparator_offset run at tt gave trim 16 and 0.953 mV at the 2 ps step and trim 16 and 0.869 mV at 1 ps. It takes 73 s of user time at 2 ps and 101 s at 1 ps.
 - **Supply current.** Both holds and the comparator draw 265 uA at tt with the strobe low (operating point, trim 0, revision with 4.6 um trim units), of which the two followers take about 125 uA. The preamplifier's gain is 3.9 and the follower's 0.73 at a 0.2 V input.
-- **Comparator mismatch run, third cut.** On the revision with 4.6 um trim units, `signoff sim signoff/vband.toml comparator_offset --corner tt --samples 30 -j 3` gave a 3-sigma spread of 3.50 mV against 4 mV, and every sample at 0.24 mV or more (0.24 to 3.12 mV). The trim after cancellation ran from 9 to 22 (sigma 3.3 codes), inside 0 to 31 with about 3.5 sigma on each side of the mean of 16.6. The 30 runs took 2060 s of user time, 68.7 s a sample, over the 63 s that CI allows for.
-- **Comparator mismatch run with 5.2 um trim units.** The same command gave a 3-sigma spread of 3.11 mV and every sample at 0.10 mV or more (0.10 to 3.12 mV), with the trim after cancellation from 9 to 23 (sigma 3.5 codes). The 30 runs took 1988 s of user time (674 s of wall time on three cores), 66.3 s a sample, still over the 63 s that CI allows for. The holds tracking through the start-up and the two follower resistors are the likeliest reasons for the rise from the 64 s of the second cut, which was not traced further.
+- **Comparator mismatch run, third cut.** On the revision with 4.6 um trim units, `signoff sim signoff/vband.toml comparator_offset --corner tt --samples 30 -j 3` gave a 3-sigma spread of 3.50 mV against 4 mV, and every sample at 0.24 mV or more (0.24 to 3.12 mV). The trim after cancellation ran from 9 to 22 (sigma 3.3 codes), inside 0 to 31 with about 3.5 sigma on each side of the mean of 16.6. The 30 runs took 2060 s of user time, 68.7 s a sample, against 63 s a sample for the bench of the first cut.
+- **Comparator mismatch run with 5.2 um trim units.** The same command gave a 3-sigma spread of 3.11 mV and every sample at 0.10 mV or more (0.10 to 3.12 mV), with the trim after cancellation from 9 to 23 (sigma 3.5 codes). The 30 runs took 1988 s of user time (674 s of wall time on three cores), 66.3 s a sample, against 63 s a sample for the bench of the first cut. The holds tracking through the start-up and the two follower resistors are the likeliest reasons for the rise from the 64 s of the second cut, which was not traced further.
 
 ## Drawn core
 
@@ -125,6 +125,8 @@ The comparator rows are from `signoff sim signoff/vband.toml comparator --corner
 - **Offset phase against a stale best sample.** In the first tt cal run of the offset phase (`signoff sim signoff/vband.toml cal --corner tt`, extracted core, first cut of the buffered holds), the best hold took its one reading in the phase's first cycle while both holds still carried about 0.62 V from before the start. The now hold dumped that charge onto vdet as it opened, vdet jumped by up to 150 mV, and the best hold closed on the recovering reading, 18.3 mV below vdet, where a best sample of the search sits 15.9 mV below it and a now sample 14.1 mV below. The cancellation therefore balanced a tie 2.4 mV away from the search's, every code from 5 to 13 beat the best with a reading up to 4 mV worse, and the search ended at code 13 with the best slot at code 4 (0.46 dB lost). Both holds now track through the settle cycle before the phase, and the best hold takes a fresh reading in the first cycle of every step, as it does at the end of a taken slot. The same run then trimmed to 30, lost codes 1, 3 and 4 by less than 1.2 mV and ended at code 2 with the best slot at code 4 (0.04 dB lost). The two new hold-window terms are registered a cycle ahead, because as gates they borrowed time at the now window's latch (-0.14 ns) and took the cmp path into trk_best to three gates (-0.09 ns), and a complemented copy of start carries them, since its extra load cost the full-cycle paths from start 0.006 ns at the slow Liberty.
 
 - **One best reading through the phase.** A variant in which the best hold read once, in the settle cycle, and closed 1.5 ns before the first strobe, as after a taken code, was run at tt, ss and ff_hot (`signoff sim signoff/vband.toml cal --corner tt,ss,ff_hot`, holds with resistor-loaded followers). Under the phase's five strobes the held best moved by 1 to 3 mV (kicks through the follower that did not fully return), so it sat about 3.5 mV below vdet when the search began, against 0.6 mV for a fresh best sample. Every code then won at tt and ff_hot, and both searches ended at code 15 (best slots 4 and 2). The fresh reading in every step was restored. The held values must settle within a fraction of a millivolt half a nanosecond after the best hold closes, which is the holds' and comparator's part of the budget.
+
+- **Tie of the offset phase against the search's at ff_hot.** With the third cut of the holds and comparator, the cal bench at five corners (`signoff sim signoff/vband.toml cal --corner tt,ss,ff_hot` and then all five, extracted core) ended on the best slot or within 0.12 dB of it at tt, ss, ff and ss_cold, but at ff_hot the offset phase stopped at trim 11 and every code of the search then won, down to a reading 4.1 mV worse than the best, so the search ended at code 15 (best slot 2, 0.69 dB lost). The saved trace shows why. In an offset step the best hold closes 0.5 ns before the strobe, and at ff_hot its held value is still 4 to 5 mV below vdet when the latch decides, while in the search the best sample is at least 1.5 ns old and within 0.5 mV of the reading that it took. The phase therefore cancels a transient that the search does not have. A delay cell on the strobe in `vband_top` (sg13g2_dlygate4sd3_1, about 0.35 ns), so that the latch decides after the now hold and its dip on vdet have settled, left tt, ss_cold and ff_hot as they were, moved ff from code 7 to code 4 (0.12 dB) and broke ss (code 15, best slot 0, 1.34 dB), so it was withdrawn. With the single best reading of the variant above, the best's drift under the phase's strobes gave the same fault at tt. These are the three attempts on the loop's own tie. What is left is in the holds: a held value must settle to a fraction of a millivolt within 0.5 ns of its switch opening at every corner, or the offset step must give the best hold as much time as a code slot does, which the 15 % budget on the cal run does not allow at two cycles a step.
 
 ## Logic and co-simulation
 
