@@ -141,7 +141,7 @@ The first cut was read block by block and run once from a clean clone at every c
 Review of the built specification and of the second-cut plan
 ------------------------------------------------------------
 
-The whole circuit was run from a clean clone at five corners and eight mismatch samples on the extracted core, and the saved search transients were read code by code. One further review read the second-cut plan against the specification, the circuits, the logic and the kit's mismatch data. The failing cases below quote that run (the revision before the RF chain's second cut). The fixes and figures quote the RF chain's second cut where it covers the row, and the rows marked open wait for the calibration loop's second cut.
+The whole circuit was run from a clean clone at five corners and eight mismatch samples on the extracted core, and the saved search transients were read code by code. One further review read the second-cut plan against the specification, the circuits, the logic and the kit's mismatch data. The failing cases below quote that run (the revision before the RF chain's second cut). The fixes and figures quote the RF chain's second cut or the second cut of the holds, comparator and logic where they cover the row, and the rows marked open wait for the detector and the search.
 
 .. list-table::
    :header-rows: 1
@@ -170,8 +170,8 @@ The whole circuit was run from a clean clone at five corners and eight mismatch 
    * - R26
      - The now hold reads 2 to 3 mV below vdet at ss and ss_cold, every strobe kicks both holds to about 0.5 V, and a held sample drifts 18.9 mV over 70 ns at ff_hot under repeated strobes.
      - high
-     - Open. No kickback path from the latch onto a hold, and a buffer per hold inside the cancelled loop.
-     - hold tracking and droop, listed in ``signoff/pending`` with scratch-deck figures.
+     - Partly fixed. Each hold drives its own PMOS follower with its own resistor load, and a static preamplifier sits between the followers and the StrongARM, so no node is shared between the two sides and the latch's charge lands on the preamplifier's outputs. The hold switch is a 1 um NMOS with a half-size dummy, which removed a 57 mV dip that the late PMOS edge left on the now hold as the latch fired. Held values move by 0.09 mV or less over 60 ns under a strobe every 4 ns at four corners, but by 1.21 mV at ff_hot through the off switch's subthreshold leakage. Tracking leaves 1.43 to 2.08 mV after 0.8 ns, about 0.9 mV of it vdet's own recovery.
+     - hold_tracking and hold_droop benches with rows (both listed), comparator bench (0 wrong decisions at five corners and three crossings).
    * - R27
      - The comment in ``vband_top`` says that the line lengths come from the wave sizing, but they came from the first model and a scan (stage 1's collector 179.9 um written against 108.8 um sized), and the two tests that compare them were listed misses.
      - high
@@ -180,12 +180,12 @@ The whole circuit was run from a clean clone at five corners and eight mismatch 
    * - R28
      - The strobe is high from 2.0 to 2.5 ns and the decision is registered at 3.0 ns. At the slow Liberty cmp reaches best_code at about 3.4 ns even with a 200 ps comparator, and at ss_cold the latch needs 600 to 700 ps but is reset at 2.5 ns. A fifth cycle a code would take the clean-clone run to about 33 minutes.
      - high
-     - Open. Keep 4 cycles a code, with the now hold from 1.0 to 1.5 ns, the strobe from 1.5 to 2.5 ns, the decision at 3.0 ns and the best hold from 3.0 to 3.9 ns, or timing that closes as well.
-     - flow bench (slack_slow, listed at -0.203 ns) and the comparator bench at ss_cold (comparator_speed, listed).
+     - Fixed for the slack, open for the comparator's speed. Four cycles a code are kept, with the now hold from 0.5 to 1.5 ns, the strobe from 1.5 to 2.5 ns, the decision at 3.0 ns and the best hold from 3.0 to 4.0 ns. Every logic output comes straight from a flop or from a latch open while the clock is low, cmp passes one gate of its own and one more, and the full-cycle logic is at most two gates deep. The flow gives 0.011 ns at the slow Liberty and 0.086 ns at the fast one with no routing violation. The comparator decides within the strobe at every corner and crossing (516 ps at ss_cold) but not within 200 ps.
+     - flow bench (slack_slow met), comparator bench at five corners and at the three crossings (comparator_speed, listed).
    * - R29
      - The clean-clone run took 27.8 minutes on 8 cores (191 CPU minutes), with 13 cal runs of 490 to 720 s each, close to the 30-minute aim before any new figure.
      - medium
-     - New figures come from short decks, and the number of cal runs does not grow. The RF chain's second cut adds only the spread bench, 72 s on one core. Its clean-clone ``.ci/run`` took 30.4 and 34.7 minutes on 8 cores in two runs of the same circuits, with cal runs of 533 to 897 s each, and 30.9 minutes with a one-core crossings run beside it, so the 30-minute aim is missed.
+     - New figures come from short decks, and the number of cal runs does not grow. The RF chain's second cut adds only the spread bench, 72 s on one core. Its clean-clone ``.ci/run`` took 30.4 and 34.7 minutes on 8 cores in two runs of the same circuits, with cal runs of 533 to 897 s each, and 30.9 minutes with a one-core crossings run beside it, so the 30-minute aim is missed. The second cut of the holds, comparator and logic lengthens the cal transient from 74.4 to 84 ns (13 %) for the offset phase and adds the hold_tracking and hold_droop benches, a few seconds each. Its ``signoff run`` took 41.5 minutes with three more cal runs beside it, with cal runs of 766 to 1075 s of analysis time, so the aim is missed further.
      - clean-clone ``.ci/run`` time recorded at every landing.
    * - R30
      - A search-decisions row that compares each verdict with the code that the logic holds passes at ss, because every code wins, so the best is always the previous code. Near code 0 each step is under the dead band, while the search loses 1.15 dB.
@@ -195,10 +195,10 @@ The whole circuit was run from a clean clone at five corners and eight mismatch 
    * - R31
      - A follower per hold the size of the detector's (8 by 0.13 um) mismatches by about 16 mV (3 sigma). Bringing the pair to 1 mV needs about 87 um2 a PMOS, 100 to 200 fF on the hold after bootstrapping, which a 20 uA pull-down cannot slew in a 0.5 ns window.
      - high
-     - Open. The buffers sit inside the start-up offset cancellation.
-     - comparator_offset (listed). Still to come: the 30-sample threshold run with the buffers and the trim.
+     - Fixed. The followers, the preamplifier and the latch sit inside the start-up offset cancellation, a binary search on a 5-bit current trim with an LSB of 1.2 to 1.5 mV, whose range covers -19 to +17 mV or more at every corner. Over 30 samples at tt the threshold after cancellation spreads by 3.11 mV (3 sigma) and every sample is at least 0.10 mV against better, with the trim between 9 and 23.
+     - comparator_offset and comparator_offset_sign (30 samples at tt, both met), logic bench (offset phase).
    * - R32
      - A sensing case that judges a best sample taken 6.5 ns earlier sees about 1 mV of droop, while a real search holds it for up to 60 ns under 14 strobes (about 16 mV at ff_hot, 0.8 dB at 20 mV/dB).
      - medium
-     - Open. A droop deck of holds and comparator without the tone, and a sensing case with a 60 ns old best sample.
-     - hold_droop (listed, scratch deck). Still to come: its bench and the sensing bench.
+     - Partly fixed. The droop deck runs both holds, their followers and the comparator without the tone under a strobe every 4 ns for 60 ns, and the held value moves by 0.09 mV or less at four corners and by 1.21 mV at ff_hot. The sensing case with a 60 ns old best sample comes with the sensing bench.
+     - hold_droop bench and row (listed at ff_hot). Still to come: the sensing bench.

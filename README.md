@@ -2,7 +2,7 @@
 
 puck-vband is a 59 to 66 GHz receive gain block for the IHP SG13G2 front end of a 60 GHz point-to-point link. Three npn13G2 common-emitter cells are chained, each matched by a shorted shunt line at its base and at its collector. The line lengths come from the transmission-line wave analysis of "Wave Analysis for Inductively Matched Millimeter Wave Amplifier Design" (section 2, Eqs. 14 and 15, checked against the full-wave Eqs. 5 and 7), because lumped sizing misplaces the longer lines. A 4-bit cap_cmim bank on each collector absorbs process spread. At start-up a peak search sets the code: a 62.5 GHz bench tone is amplified, a square-law detector reads the output, and a StrongARM comparator between two track/holds decides whether the present code beats the best so far. The search logic is synthesisable SystemVerilog.
 
-Every block is on transistors, and the gain cells and trim banks are drawn and simulated from their extracted layouts. The line lengths written in the circuit are the wave sizing's own, every corner calibrates inside the trim bank's codes, and the stage currents follow a PTAT law, so the calibrated gain spans 11.7 dB over the corners. The calibration runs to the end at every corner and over mismatch. The model agrees with the transistors' peak within 0.25 GHz at every corner, and the logic passes its self-checking bench and reset test and routes without violation through the kit's OpenROAD flow. The search itself, the comparator, the detector's settling and the flow's slow-corner slack are still open (see Status).
+Every block is on transistors, and the gain cells and trim banks are drawn and simulated from their extracted layouts. The line lengths written in the circuit are the wave sizing's own, every corner calibrates inside the trim bank's codes, and the stage currents follow a PTAT law, so the calibrated gain spans 11.7 dB over the corners. The calibration runs to the end at every corner and over mismatch. The model agrees with the transistors' peak within 0.25 GHz at every corner, and the logic passes its self-checking bench and reset test and routes without violation through the kit's OpenROAD flow. Each calibration first cancels the comparator's offset with a 5-bit trim and then searches, and the logic meets its timing at the kit's slow Liberty. The detector's slope and settling, the comparator's speed and the holds' tracking and droop are still open, and at ff_hot the search still loses 0.69 dB (see Status).
 
 ## Block diagram
 
@@ -20,7 +20,7 @@ Every block is on transistors, and the gain cells and trim banks are drawn and s
 
 ## Results
 
-Figures from `signoff run signoff/vband.toml` as run by `.ci/run` on a clean clone of this revision. The gain cells and trim banks are their extracted layouts (capacitance only, switch fingers merged), and every other block is its schematic with junction areas and estimated wire loads. In brackets is the figure of the clean-clone run before the RF chain's second cut (the first lines and bank, and stage currents held near 6 mA), on the extracted core too. The calibrated rows use the code that each bench finds for itself.
+Figures from `signoff run signoff/vband.toml` on this revision. The gain cells and trim banks are their extracted layouts (capacitance only, switch fingers merged), and every other block is its schematic with junction areas and estimated wire loads. In brackets is the figure of the clean-clone run before the RF chain's second cut (the first lines and bank, and stage currents held near 6 mA), and for the tone gain, search loss and detector settling the figure before the second cut of the holds, comparator and logic, both on the extracted core. The calibrated rows use the code that each bench finds for itself.
 
 | row | limit | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -32,15 +32,34 @@ Figures from `signoff run signoff/vband.toml` as run by `.ci/run` on a clean clo
 | highest abs(delta), 1 to 110 GHz, 16 codes | below 1 | 0.982 (0.982) | 0.982 (0.982) | 0.983 (0.983) | 0.982 (0.982) | 0.983 (0.983) |
 | peak offset at code 8 before trim (GHz) | reported | 0.50 (1.00) | -1.50 (0.00) | 2.75 (2.00) | 0.25 (0.25) | 0.75 (2.25) |
 | calibrated code (sparam bench) | 1 to 14 | 6 (4) | 2 (0) | 12 (14) | 6 (1) | 8 (8) |
-| power (mW) | at most 40 at tt | 23.9 (23.1) |  |  |  |  |
+| power (mW) | at most 40 at tt | 24.0 (23.1) |  |  |  |  |
 | stage current, error against the PTAT law (%) | at most 15 | 1.3 | 1.1 | 2.1 | 0.6 | 2.3 |
 | lowest cell gain, three stages (dB) | at least 8 at tt, 5.5 at ss | 8.20 (7.56) | 5.99 (4.81) |  |  |  |
-| tone gain after the on-chip search (dB) | at least 14 | 22.3 (24.2) | 14.9 (15.1) | 27.2 (30.9) | 18.8 (20.9) | 26.0 (25.6) |
-| search loss against the best code (dB) | at most 0.55 | 0.09 (0.00) | 1.35 (1.15) | 0.30 (0.19) | 0.15 (1.01) | 0.00 (0.00) |
-| detector settling after a code step (ns) | at most 1 | 1.15 (1.00) | 1.15 (1.16) | 0.75 (0.53) | 1.36 (1.45) | 0.89 (1.11) |
+| tone gain after the on-chip search (dB) | at least 14 | 22.4 (22.3) | 16.3 (14.9) | 27.5 (27.2) | 18.9 (18.8) | 25.3 (26.0) |
+| search loss against the best code (dB) | at most 0.55 | 0.04 (0.09) | 0.00 (1.35) | 0.09 (0.30) | 0.02 (0.15) | 0.69 (0.00) |
+| detector settling after a code step (ns) | at most 1 | 1.14 (1.15) | 1.15 (1.15) | 0.73 (0.75) | 1.33 (1.36) | 0.86 (0.89) |
 | lowest node conductance at a resonance, 16 codes (mS) | above 0 | 16.8 (13.7) | 20.4 (19.2) | 13.8 (8.6) | 17.8 (15.2) | 16.1 (12.0) |
 
-S21 at 62.5 GHz at the calibrated code spans 11.7 dB over the five corners (row gain_spread, at most 12 dB, from one run of the spread bench over all five; 16.0 dB before). Over 8 fixed-seed mismatch samples at tt the tone gain after the search runs from 20.5 to 22.7 dB (row function_mismatch, at least 14 dB), and the search loss from 0 to 0.63 dB (row search_loss_mismatch, at most 0.55 dB, missed at sample 1). The search loss is the 62.5 GHz gain of the best code less that of the code that the search left, both read from the search transient itself. Every search, at the five corners and over the eight samples, ends at code 0 or code 15, because the comparator gives the same verdict at every code. Before the second cut the 16 codes moved the 62.5 GHz gain too little for that to show in the loss rows, and with the larger bank they move it by 0.4 to 1.3 dB.
+S21 at 62.5 GHz at the calibrated code spans 11.7 dB over the five corners (row gain_spread, at most 12 dB, from one run of the spread bench over all five; 16.0 dB before). Over 8 fixed-seed mismatch samples at tt the tone gain after the search runs from 20.5 to 23.1 dB (row function_mismatch, at least 14 dB), and the search loss from 0 to 0.33 dB (row search_loss_mismatch, at most 0.55 dB). The search loss is the 62.5 GHz gain of the best code less that of the code that the search left, both read from the search transient itself. The table gives where each search ended against its best slot.
+
+| run | tt | ss | ff | ss_cold | ff_hot | sample 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| code left | 2 | 0 | 5 | 6 | 15 | 11 | 4 | 6 | 10 | 15 | 15 | 9 | 5 |
+| best slot | 4 | 0 | 8 | 4 | 2 | 4 | 6 | 8 | 10 | 8 | 8 | 10 | 0 |
+
+Four of the thirteen searches end at code 0 or 15, against all thirteen before the comparator's offset was cancelled, and at ss code 0 is the best slot itself. Read slot by slot from the saved searches, a code with a worse reading than the best so far still won in seven runs: at every code at ff_hot (by up to 3.6 mV), at 5 to 8 codes in samples 1, 5, 6 and 8 (up to 2.8 mV), and once by under 1 mV at ss_cold and in sample 4. At ff_hot the offset phase ended at trim 11, against the 16 that the comparator bench finds at every corner and the 16 of the tt cal run, and in those four samples and sample 4 it ended at 10 or 11 too. The phase then cancels a transient of the best hold that the search does not have (see Calibration). At tt, ss, ff and in samples 2, 3 and 7 no worse code won. The loss rows are met everywhere but ff_hot (0.69 dB) only because the 62.5 GHz gain changes by 0.4 to 1.3 dB over the 16 codes, so they do not show that the search works, and a row that judges every decision comes with the detector's second cut.
+
+The holds and comparator, from the block benches of the same run (schematic):
+
+| row | limit | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| wrong decisions at the threshold plus and minus 3 mV, after cancellation | 0 | 0 | 0 | 0 | 0 | 0 |
+| strobe to decision (ps) | at most 200 | 323 | 490 | 225 | 516 | 250 |
+| threshold after cancellation (mV) | reported | 0.95 | 0.62 | 1.69 | 0.37 | 1.94 |
+| hold error 0.8 ns after a 0.3 V step (mV) | at most 1 | 1.56 | 1.43 | 1.58 | 2.08 | 1.46 |
+| held value drift over 60 ns under strobes (mV) | at most 1 | 0.03 | 0.03 | 0.09 | 0.01 | 1.21 |
+
+Over 30 fixed-seed mismatch samples at tt the threshold after cancellation has a 3-sigma spread of 3.11 mV (row comparator_offset, at most 4 mV) and is at least 0.10 mV in every sample (row comparator_offset_sign, at least 0).
 
 The model, logic and flow rows, from the same run:
 
@@ -50,8 +69,8 @@ The model, logic and flow rows, from the same run:
 | logic bench failures | 0 | 0 |  |  |  |  |
 | unknown outputs after reset | 0 | 0 |  |  |  |  |
 | routed violations | 0 | 0 |  |  |  |  |
-| slack at the slow Liberty (ns) | at least 0 | -0.203 |  |  |  |  |
-| slack at the fast Liberty (ns) | at least 0 | 0.127 |  |  |  |  |
+| slack at the slow Liberty (ns) | at least 0 | 0.011 |  |  |  |  |
+| slack at the fast Liberty (ns) | at least 0 | 0.086 |  |  |  |  |
 
 The logic and flow benches run once, without corners; the flow's two Liberty corners are the platform's slow and fast files with a 5 % derate.
 
@@ -166,7 +185,20 @@ A calibration starts by cancelling the comparator's offset at code 8 with the to
 
 The binary search runs down from 31 and ends at the lowest trim at which a tie loses, so a worse code can never win. The buffers, the holds' pedestals and the latch all sit inside the loop, and their mismatch is cancelled with the latch's own offset. After code 15 the best code is applied and cal_done rises, 74 ns after the offset phase starts. rst_n and cal_start clear the best code, so nothing left on a hold from power-up or an earlier search can decide. rst_n also returns the code to 8 and the trim to 16.
 
-Since vdet falls as the output rises, the best hold's follower drives the comparator's positive input, and cmp is high when the present code reads lower. ERROR_BUDGET_PLACEHOLDER
+Since vdet falls as the output rises, the best hold's follower drives the comparator's positive input, and cmp is high when the present code reads lower.
+
+The error e is everything that moves one comparator input against the other during a search. The plan aims at about 1.5 mV, so that a decision is right whenever two codes differ by more than the dead band of 0.3 dB at a reading of 22 mV above the detector's zero. The table gives each item as measured on the schematic blocks (comparator, hold and detector benches at the five corners, and the cal bench's saved searches on the extracted core).
+
+| item | aim (mV) | measured (mV) | source |
+|---|---|---|---|
+| threshold left after cancellation | 0.5 | 0.37 to 1.94 (corners), 0.10 to 3.12 (30 samples at tt) | comparator, comparator_offset |
+| random part after cancellation, 3 sigma | folded into the threshold | 3.11 (30 samples at tt) | comparator_offset |
+| pedestal and hold transients, phase against search | 0.2 | about 0.5 at tt, 4 to 5 at ff_hot | cal trace |
+| droop of a best sample 60 ns old | 0.3 | 0.09 or less, 1.21 at ff_hot | hold_droop |
+| ripple | 0.3 | 0.16 to 0.30 | detector |
+| unsettled tail at the now sample (1.5 ns after the code step) | 0.2 | under 1, not read separately | settle |
+
+So e is about 3 mV at tt and about 8 mV at ff_hot, against the 1.5 mV aim. At ff_hot the best hold is still moving when an offset step's latch decides, 0.5 ns after that hold closed, while in the search the best sample is at least 1.5 ns old, so the phase cancels a transient that the search does not have (see Status).
 
 ## Layout
 
@@ -201,14 +233,15 @@ Magic extracts every finger of the bank's switches as a device of its own (120 a
 
 ## Status
 
-Of the rows in Results, every one is met at all five corners on the extracted core except detector settling (code_settle, 1.15 to 1.36 ns at tt, ss and ss_cold against 1 ns), the search loss at ss and over mismatch, and the slow-Liberty slack. Other rows of the specification are unmet too, below and in `signoff/pending`. `signoff run` ends in SIGNOFF OPEN on `signoff/vband.toml` and in SIGNOFF PASS on `signoff/vband_core.toml`, and `signoff/pending` lists every unmet row with its figure and every part not built yet. The main open items are:
+Of the rows in Results, every one is met at all five corners on the extracted core except detector settling (code_settle, 1.14 to 1.33 ns at tt, ss and ss_cold against 1 ns) and the search loss at ff_hot. Other rows of the specification are unmet too, below and in `signoff/pending`. `signoff run` ends in SIGNOFF OPEN on `signoff/vband.toml` and in SIGNOFF PASS on `signoff/vband_core.toml`, and `signoff/pending` lists every unmet row with its figure and every part not built yet. The main open items are:
 
-- The search, which ends at code 0 or code 15 at every corner and sample, because the comparator gives the same verdict at every code. It loses 1.35 dB at ss and up to 0.63 dB over the mismatch samples.
-- The comparator, which does not resolve at ss and ss_cold and takes 480 to 680 ps elsewhere against 200 ps. Its threshold spreads by about 15 mV (3-sigma) over mismatch against 4 mV. Three mends inside the latch failed (`doc/design_notes.md`), and an isolating input stage would change the sensing path, so it waits for review.
-- The detector's slope at the slow corner's level (8.7 to 13.9 mV/dB against 20) and its settling after a code step (up to 1.36 ns at ss_cold). The 1.5 times larger bank's gates settle about 20 % later, and tt now misses by 0.15 ns.
-- At the crossings (`make crossings`), the chain calibrates to code 0 with slow devices and fast passives, S11 reaches -4.8 dB with fast devices and slow passives, and the comparator does not decide at fast and hot at 1.14 V.
+- The tie that the offset phase finds is not always the search's. At ff_hot and in four of the eight samples worse codes win, and at ff_hot the search loses 0.69 dB. Three attempts on the loop's timing are recorded in `doc/design_notes.md`. What remains is in the holds, whose held value must settle within a fraction of a millivolt 0.5 ns after the switch opens.
+- The comparator decides within its 1 ns strobe at every corner and crossing, with no wrong decision, but takes 225 to 516 ps against 200 ps (three attempts on the latch).
+- The holds track a 0.3 V step to 1.4 to 2.1 mV in 0.8 ns against 1 mV, about 0.9 mV of it vdet's own recovery, and the held value drifts 1.21 mV over 60 ns at ff_hot through the off switch (three attempts).
+- The detector's slope at the slow corner's level (8.7 to 13.9 mV/dB against 20), its current at ff_hot (0.66 mA against 0.6 mA) and its settling after a code step (up to 1.33 ns at ss_cold). The reading also rises through the search whatever the gain, by 28 mV at ff_hot.
+- At the crossings (`make crossings`), the chain calibrates to code 0 with slow devices and fast passives and S11 reaches -4.8 dB with fast devices and slow passives.
 - S11 at ff is -8.7 dB at the worst code within 0.55 dB of the best, against the -10 dB stretch. The stage 1 shunt that brings the cell to 8 dB at tt costs it: at the calibrated code the model gives -10.1 dB at ff with a 32 ohm shunt and -9.5 dB with 43 ohm.
-- The flow's slack at the platform's slow Liberty (1.08 V, 125 C): -0.203 ns from cmp to best_code, with full-cycle paths at -0.20 ns (`make flow`). Three flow attempts are recorded, and the rest needs the RTL to change. Fast-corner slack is 0.127 ns and the router leaves no violation.
+- The cal transient grew from 74.4 to 84 ns with the offset phase, and the whole run takes more than the 30 minutes that CI aims at on 8 cores.
 
 Four faults are planted, each a patch applied to a copy by signoff: bit 1's bias resistor drawn end for end in the bank's layout (`trim_resistor_reversed`, caught by LVS in `signoff/vband_core.toml`), stage 1's base and collector line lengths swapped in `vband_top`, which moves the model's figures with the circuit's (`stage1_lines_swapped`, caught by s11_band, -0.59 dB at ff), the detector filter resistor drawn a tenth as long (`detector_filter_short`, caught by detector_ripple, 1.65 mV at ff), and the best code taken one cycle late in the logic (`best_code_late`, caught by logic_bench). The figures are from the faults check of the clean-clone run. The design review and the tests or runs that cover it are in `doc/design_review.rst`.
 

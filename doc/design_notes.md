@@ -124,7 +124,7 @@ The comparator rows are from `signoff sim signoff/vband.toml comparator --corner
 
 - **Offset phase against a stale best sample.** In the first tt cal run of the offset phase (`signoff sim signoff/vband.toml cal --corner tt`, extracted core, first cut of the buffered holds), the best hold took its one reading in the phase's first cycle while both holds still carried about 0.62 V from before the start. The now hold dumped that charge onto vdet as it opened, vdet jumped by up to 150 mV, and the best hold closed on the recovering reading, 18.3 mV below vdet, where a best sample of the search sits 15.9 mV below it and a now sample 14.1 mV below. The cancellation therefore balanced a tie 2.4 mV away from the search's, every code from 5 to 13 beat the best with a reading up to 4 mV worse, and the search ended at code 13 with the best slot at code 4 (0.46 dB lost). Both holds now track through the settle cycle before the phase, and the best hold takes a fresh reading in the first cycle of every step, as it does at the end of a taken slot. The same run then trimmed to 30, lost codes 1, 3 and 4 by less than 1.2 mV and ended at code 2 with the best slot at code 4 (0.04 dB lost). The two new hold-window terms are registered a cycle ahead, because as gates they borrowed time at the now window's latch (-0.14 ns) and took the cmp path into trk_best to three gates (-0.09 ns), and a complemented copy of start carries them, since its extra load cost the full-cycle paths from start 0.006 ns at the slow Liberty.
 
-- **One best reading through the phase.** A variant in which the best hold read once, in the settle cycle, and closed 1.5 ns before the first strobe, as after a taken code, was run at tt, ss and ff_hot (`signoff sim signoff/vband.toml cal --corner tt,ss,ff_hot`, holds with resistor-loaded followers). Under the phase's five strobes the held best moved by 1 to 3 mV (kicks through the follower that did not fully return), so it sat about 3.5 mV below vdet when the search began, against 0.6 mV for a fresh best sample. Every code then won at tt and ff_hot, and both searches ended at code 15 (best slots 4 and 2). The fresh reading in every step was restored. The held values must settle within a fraction of a millivolt half a nanosecond after the best hold closes, which is the holds' and comparator's part of the budget.
+- **One best reading through the phase.** A variant in which the best hold read once, in the settle cycle, and closed 1.5 ns before the first strobe, as after a taken code, was run at tt, ss and ff_hot (`signoff sim signoff/vband.toml cal --corner tt,ss,ff_hot`, holds with resistor-loaded followers). Under the phase's five strobes the held best moved by 1 to 3 mV (kicks through the follower that did not fully return), so it sat about 3.5 mV below vdet when the search began, against 0.6 mV for a fresh best sample. Every code then won at tt and ff_hot, and both searches ended at code 15 (best slots 4 and 2). The same variant with the third cut of the holds and comparator (`signoff sim signoff/vband.toml cal --corner tt,ss,ff_hot` in a scratch tree) again ended at code 15 at tt (0.68 dB lost) and at ff_hot (0.69 dB), and on the best slot at ss. The fresh reading in every step was restored. The held values must settle within a fraction of a millivolt half a nanosecond after the best hold closes, which is the holds' and comparator's part of the budget.
 
 - **Tie of the offset phase against the search's at ff_hot.** With the third cut of the holds and comparator, the cal bench at five corners (`signoff sim signoff/vband.toml cal --corner tt,ss,ff_hot` and then all five, extracted core) ended on the best slot or within 0.12 dB of it at tt, ss, ff and ss_cold, but at ff_hot the offset phase stopped at trim 11 and every code of the search then won, down to a reading 4.1 mV worse than the best, so the search ended at code 15 (best slot 2, 0.69 dB lost). The saved trace shows why. In an offset step the best hold closes 0.5 ns before the strobe, and at ff_hot its held value is still 4 to 5 mV below vdet when the latch decides, while in the search the best sample is at least 1.5 ns old and within 0.5 mV of the reading that it took. The phase therefore cancels a transient that the search does not have. A delay cell on the strobe in `vband_top` (sg13g2_dlygate4sd3_1, about 0.35 ns), so that the latch decides after the now hold and its dip on vdet have settled, left tt, ss_cold and ff_hot as they were, moved ff from code 7 to code 4 (0.12 dB) and broke ss (code 15, best slot 0, 1.34 dB), so it was withdrawn. With the single best reading of the variant above, the best's drift under the phase's strobes gave the same fault at tt. These are the three attempts on the loop's own tie. What is left is in the holds: a held value must settle to a fraction of a millivolt within 0.5 ns of its switch opening at every corner, or the offset step must give the best hold as much time as a code slot does, which the 15 % budget on the cal run does not allow at two cycles a step.
 
@@ -159,19 +159,18 @@ The second cut of the logic (offset phase, one-cycle windows, trim port) was tak
 - **start into the trim's keep flops.** start fans out to about 30 flops, and its buffer tree left 0.002 ns into the trim's keep flops. Only bit 4 needs clearing at the start of the phase, and it now gets it through its keep term, so start stays out of those flops.
 - **Half-cycle figure lost with the latches.** `flow/slack.tcl` asked for rise-to-fall paths, which the latch checks are not, so it returned INF and `flow/run.sh` stopped. It now times the paths into the level-sensitive registers (setup against the opening edge, before any borrowing) and counts data pins and outputs with no timed path. The flow bench fails if there are any. The first stage of the reset synchroniser is tied high and is reported as tied.
 
-Final figures (`signoff sim signoff/vband.toml flow`, routed, OpenRCX parasitics, 5 % derate):
+Final figures, after the hold windows of the offset phase were added (the flow bench of `signoff run signoff/vband.toml`, routed, OpenRCX parasitics, 5 % derate):
 
 | figure | slow | fast |
 |---|---|---|
-| worst slack (ns) | 0.027 (reset recovery at trim[4]) | 0.088 (hold) |
-| setup and recovery (ns) | 0.027 | 0.313 |
-| hold (ns) | 0.207 | 0.088 |
-| half-cycle setup into the window latches (ns) | 0.056 | 0.313 |
-| half-cycle hold into the window latches (ns) | 0.393 | 0.162 |
-| cmp to its flops (ns) | 0.045 | |
+| worst slack (ns) | 0.011 (setup) | 0.086 (hold) |
+| setup and recovery (ns) | 0.011 | 0.307 |
+| hold (ns) | 0.198 | 0.086 |
+| half-cycle setup into the window latches (ns) | 0.037 | 0.307 |
+| half-cycle hold into the window latches (ns) | 0.348 | 0.146 |
 | routed violations | 0 | |
 
-The block has 249 cells and 5307 um2 of cell area (core 14747 um2, 36 % used): 67 flops, the 2 window latches, 21 clock buffers and 36 buffers from timing repair. No path is untimed at either corner.
+Before those windows the same flow gave 0.027 ns at slow (reset recovery at trim[4]) and 0.088 ns at fast, with 249 cells and 5307 um2 of cell area (core 14747 um2, 36 % used): 67 flops, the 2 window latches, 21 clock buffers and 36 buffers from timing repair. No path is untimed at either corner.
 
 ## Recorded runs
 
