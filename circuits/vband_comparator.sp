@@ -39,8 +39,9 @@ xv3 a1 vcc us3 gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.4p ad=0.4p ps=3.1u pd=3.1
 xv4 a1 gnd us4 gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=0.4p ad=0.4p ps=5u pd=5u
 
 * STRONGARM LATCH
-* The strobe drives the tail and the resets directly. The delay inverters that once let the now
-* hold's closing transient pass are not needed with the smaller hold switch.
+* The strobe drives the tail and the resets directly. With the 1 um hold switch the threshold in
+* the comparator bench moved by under 0.9 mV when the now hold closed 0.5 ns before the strobe
+* instead of on its edge, so the delay inverters of the first cut were dropped.
 xmt tail strobe gnd gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=1.2p ad=1.2p ps=13u pd=13u
 xm1 x1 a2 tail gnd sg13_lv_nmos w=4u l=0.2u ng=2 as=0.8p ad=0.8p ps=9u pd=9u
 xm2 x2 a1 tail gnd sg13_lv_nmos w=4u l=0.2u ng=2 as=0.8p ad=0.8p ps=9u pd=9u

@@ -185,7 +185,7 @@ The whole circuit was run from a clean clone at five corners and eight mismatch 
    * - R29
      - The clean-clone run took 27.8 minutes on 8 cores (191 CPU minutes), with 13 cal runs of 490 to 720 s each, close to the 30-minute aim before any new figure.
      - medium
-     - New figures come from short decks, and the number of cal runs does not grow. The RF chain's second cut adds only the spread bench, 72 s on one core. Its clean-clone ``.ci/run`` took 30.4 and 34.7 minutes on 8 cores in two runs of the same circuits, with cal runs of 533 to 897 s each, and 30.9 minutes with a one-core crossings run beside it, so the 30-minute aim is missed. The second cut of the holds, comparator and logic lengthens the cal transient from 74.4 to 84 ns (13 %) for the offset phase and adds the hold_tracking and hold_droop benches, a few seconds each. Its ``signoff run`` took 41.5 minutes with three more cal runs beside it, with cal runs of 766 to 1075 s of analysis time, so the aim is missed further.
+     - New figures come from short decks, and the number of cal runs does not grow. The RF chain's second cut adds only the spread bench, 72 s on one core. Its clean-clone ``.ci/run`` took 30.4 and 34.7 minutes on 8 cores in two runs of the same circuits, with cal runs of 533 to 897 s each, and 30.9 minutes with a one-core crossings run beside it, so the 30-minute aim is missed. The second cut of the holds, comparator and logic lengthens the cal transient from 74.4 to 84 ns (13 %) for the offset phase and adds the hold_tracking and hold_droop benches, a few seconds each. Its clean-clone ``.ci/run`` took 39.5 minutes on 8 cores, with cal runs of 686 to 823 s of analysis time, so the aim is missed further.
      - clean-clone ``.ci/run`` time recorded at every landing.
    * - R30
      - A search-decisions row that compares each verdict with the code that the logic holds passes at ss, because every code wins, so the best is always the previous code. Near code 0 each step is under the dead band, while the search loses 1.15 dB.

@@ -187,7 +187,7 @@ The binary search runs down from 31 and ends at the lowest trim at which a tie l
 
 Since vdet falls as the output rises, the best hold's follower drives the comparator's positive input, and cmp is high when the present code reads lower.
 
-The error e is everything that moves one comparator input against the other during a search. The plan aims at about 1.5 mV, so that a decision is right whenever two codes differ by more than the dead band of 0.3 dB at a reading of 22 mV above the detector's zero. The table gives each item as measured on the schematic blocks (comparator, hold and detector benches at the five corners, and the cal bench's saved searches on the extracted core).
+The error e is everything that moves one comparator input against the other during a search. We aim at about 1.5 mV, so that a decision is right whenever two codes differ by more than the dead band of 0.3 dB at a reading of 22 mV above the detector's zero. The table gives each item as measured on the schematic blocks (comparator, hold and detector benches at the five corners, and the cal bench's saved searches on the extracted core).
 
 | item | aim (mV) | measured (mV) | source |
 |---|---|---|---|

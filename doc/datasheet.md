@@ -37,19 +37,19 @@ The calibrated rows use the code that each bench finds for itself. The noise fig
 | figure | unit | limit | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | S21 at 62.5 GHz, calibrated code | dB | at least 14 | 23.2 | 16.7 | 28.4 | 19.6 | 26.7 |
-| Lowest S21, 59 to 66 GHz | dB | at least 11 | 21.3 | 14.9 | 25.4 | 17.6 | 24.8 |
+| Lowest S21, 59 to 66 GHz | dB | at least 11 | 21.2 | 14.9 | 25.4 | 17.6 | 24.8 |
 | Highest S11, 59 to 66 GHz | dB | at most -7 (stretch at most -10) | -9.08 | -10.5 | -8.66 | -9.45 | -8.81 |
 | Noise figure at 62.5 GHz, 290 K | dB | at most 8 (stretch at most 6) | 5.24 | 6.74 | 4.25 | 5.39 | 5.33 |
 | Lowest Rollett K, 1 to 110 GHz, 16 codes |  | at least 1 | 14.4 | 37.2 | 5.00 | 16.8 | 12.0 |
 | Highest abs(delta), 1 to 110 GHz, 16 codes |  | at most 1 | 0.982 | 0.982 | 0.983 | 0.982 | 0.983 |
 | Lowest node conductance at a resonance, 16 codes | mS | at least 0 | 16.8 | 20.4 | 13.8 | 17.8 | 16.1 |
-| Supply power after calibration | mW | at most 40 | 23.9 |  |  |  |  |
-| Tone gain after the on-chip search | dB | at least 14 | 22.3 | 14.9 | 27.2 | 18.8 | 26.0 |
-| Search loss against the best code | dB | at most 0.55 | 0.090 | 1.35 | 0.300 | 0.155 | 0.00 |
+| Supply power after calibration | mW | at most 40 | 24.0 |  |  |  |  |
+| Tone gain after the on-chip search | dB | at least 14 | 22.4 | 16.3 | 27.5 | 18.9 | 25.3 |
+| Search loss against the best code | dB | at most 0.55 | 0.044 | 0.00 | 0.086 | 0.023 | 0.686 |
 | Calibrated code (sparam bench) |  | at least 1, at most 14 | 6 | 2 | 12 | 6 | 8 |
 | Peak offset at code 8 before trim | GHz | reported | 0.500 | -1.50 | 2.75 | 0.250 | 0.750 |
 
-Over the fixed-seed mismatch samples at tt, the tone gain after the search runs from 20.5 to 22.7 dB (8 samples), and the search loss runs from 0.00 to 0.628 dB (8 samples).
+Over the fixed-seed mismatch samples at tt, the tone gain after the search runs from 20.5 to 23.1 dB (8 samples), and the search loss runs from 0.00 to 0.334 dB (8 samples).
 
 ## S-parameters
 
@@ -71,7 +71,7 @@ The left plot gives, at each frequency, the lowest Rollett K over all 16 codes. 
 
 ## Calibration
 
-The trace is the search at tt with the logic acting on the circuit (cal bench, -35 dBm tone), sampled every 25 ps. Each code is held for 4 ns. The now hold tracks vdet from 1.5 to 2.0 ns into the slot, the comparator is strobed from 2.0 to 2.5 ns, and the best hold tracks from 3.0 to 3.5 ns when the code is better. After code 15 the best code is applied.
+The trace is the calibration at tt with the logic acting on the circuit (cal bench, -35 dBm tone), sampled every 25 ps. It starts with the offset phase at code 8, in which both holds read the same level and a binary search sets the comparator's 5-bit offset trim, ending one step on the side where a tie loses. Each code of the search is then held for 4 ns. The now hold tracks vdet from 0.5 to 1.5 ns into the slot, the comparator is strobed from 1.5 to 2.5 ns, its decision is registered at 3.0 ns, and the best hold tracks from 3.0 to 4.0 ns when the code is better. After code 15 the best code is applied.
 
 ![Code, detector and holds during the search at tt (the last `signoff run signoff/vband.toml`, extracted gain cells and trim banks, schematic elsewhere)](datasheet_cal.png)
 
@@ -90,7 +90,7 @@ Every row of `signoff/vband.toml` with its figure at each corner (the last `sign
 | row | description | limit | unit | tt | ss | ff | ss_cold | ff_hot | mismatch at tt | status |
 |---|---|---|---|---|---|---|---|---|---|---|
 | `s21_center` | S21 at 62.5 GHz | at least 14 | dB | 23.2 | 16.7 | 28.4 | 19.6 | 26.7 |  | met |
-| `s21_band` | lowest S21 from 59 to 66 GHz | at least 11 | dB | 21.3 | 14.9 | 25.4 | 17.6 | 24.8 |  | met |
+| `s21_band` | lowest S21 from 59 to 66 GHz | at least 11 | dB | 21.2 | 14.9 | 25.4 | 17.6 | 24.8 |  | met |
 | `centre_offset` | peak-S21 frequency at the reset code 8 less 62.5 GHz, before trim; reported | no limit | GHz | 0.500 | -1.50 | 2.75 | 0.250 | 0.750 |  | measured (stretch) |
 | `s11_band` | highest S11 from 59 to 66 GHz | at most -7 | dB | -9.08 | -10.5 | -8.66 | -9.45 | -8.81 |  | met |
 | `s11_band_stretch` | highest S11 from 59 to 66 GHz | at most -10 | dB | -9.08 | -10.5 | -8.66 | -9.45 | -8.81 |  | missed (stretch) |
@@ -98,19 +98,19 @@ Every row of `signoff/vband.toml` with its figure at each corner (the last `sign
 | `noise_figure_stretch` | noise figure at 62.5 GHz from .noise | at most 6 | dB | 5.24 | 6.74 | 4.25 | 5.39 | 5.33 |  | missed (stretch) |
 | `rollett_k` | lowest Rollett K from 1 to 110 GHz over all 16 codes; must stay above 1 | at least 1 |  | 14.4 | 37.2 | 5.00 | 16.8 | 12.0 |  | met |
 | `rollett_delta` | highest \|delta\| from 1 to 110 GHz over all 16 codes; must stay below 1 | at most 1 |  | 0.982 | 0.982 | 0.983 | 0.982 | 0.983 |  | met |
-| `power` | supply power after calibration, from a transient | at most 40 | mW | 23.9 |  |  |  |  |  | met |
-| `function_typical` | 62.5 GHz tone gain after the on-chip peak search, whole circuit with the logic acting | at least 14 | dB | 22.3 |  |  |  |  |  | met |
-| `function` | 62.5 GHz tone gain after the on-chip peak search, whole circuit with the logic acting | at least 14 | dB | 22.3 | 14.9 | 27.2 | 18.8 | 26.0 |  | met |
-| `function_mismatch` | the same at the typical corner over fixed-seed mismatch | at least 14 | dB |  |  |  |  |  | 20.5 to 22.7 (8 samples) | met |
-| `code_settle` | detector output settled after a trim code step | at most 1 | ns | 1.15 | 1.15 | 0.746 | 1.36 | 0.893 |  | missed |
+| `power` | supply power after calibration, from a transient | at most 40 | mW | 24.0 |  |  |  |  |  | met |
+| `function_typical` | 62.5 GHz tone gain after the on-chip peak search, whole circuit with the logic acting | at least 14 | dB | 22.4 |  |  |  |  |  | met |
+| `function` | 62.5 GHz tone gain after the on-chip peak search, whole circuit with the logic acting | at least 14 | dB | 22.4 | 16.3 | 27.5 | 18.9 | 25.3 |  | met |
+| `function_mismatch` | the same at the typical corner over fixed-seed mismatch | at least 14 | dB |  |  |  |  |  | 20.5 to 23.1 (8 samples) | met |
+| `code_settle` | detector output settled after a trim code step | at most 1 | ns | 1.14 | 1.15 | 0.730 | 1.33 | 0.862 |  | missed |
 | `model_peak` | model peak-gain frequency less the transistors', absolute | at most 2 | GHz | 0.00 | 0.00 | 0.00 | 0.250 | 0.00 |  | met |
 | `logic_bench` | failed checks of the self-checking bench around the model | at most 0 |  | 0.00 |  |  |  |  |  | met |
 | `logic_reset` | outputs unknown after reset in Icarus | at most 0 |  | 0.00 |  |  |  |  |  | met |
 | `flow_violations` | violations after detailed routing | at most 0 |  | 0.00 |  |  |  |  |  | met |
-| `slack_slow` | worst setup or hold slack at the slow corner, 5% derate | at least 0 | ns | -0.203 |  |  |  |  |  | missed |
-| `slack_fast` | worst setup or hold slack at the fast corner, 5% derate | at least 0 | ns | 0.127 |  |  |  |  |  | met |
-| `search_loss` | 62.5 GHz AC gain of the code that the search left, below the best of the 16 codes | at most 0.55 | dB | 0.090 | 1.35 | 0.300 | 0.155 | 0.00 |  | missed |
-| `search_loss_mismatch` | the same at the typical corner over fixed-seed mismatch | at most 0.55 | dB |  |  |  |  |  | 0.00 to 0.628 (8 samples) | missed |
+| `slack_slow` | worst setup or hold slack at the slow corner, 5% derate | at least 0 | ns | 0.011 |  |  |  |  |  | met |
+| `slack_fast` | worst setup or hold slack at the fast corner, 5% derate | at least 0 | ns | 0.086 |  |  |  |  |  | met |
+| `search_loss` | 62.5 GHz AC gain of the code that the search left, below the best of the 16 codes | at most 0.55 | dB | 0.044 | 0.00 | 0.086 | 0.023 | 0.686 |  | missed |
+| `search_loss_mismatch` | the same at the typical corner over fixed-seed mismatch | at most 0.55 | dB |  |  |  |  |  | 0.00 to 0.334 (8 samples) | met |
 | `gain_spread` | S21 at 62.5 GHz at the calibrated code, highest corner less the lowest | at most 12 | dB | 11.7 |  |  |  |  |  | met |
 | `node_conductance` | lowest net conductance at any parallel resonance of a base or collector, all 16 codes, 1 to 110 GHz | at least 0 | mS | 16.8 | 20.4 | 13.8 | 17.8 | 16.1 |  | met |
 | `transient_against_sp` | 62.5 GHz gain from a 0.5 ps trapezoidal transient less the .sp S21, same code | at least -0.3, at most 0.3 | dB | -0.027 |  |  |  |  |  | met |
@@ -123,13 +123,15 @@ Every row of `signoff/vband.toml` with its figure at each corner (the last `sign
 | `bias_current` | largest stage current error against the law 6 mA * T / 300.15 K at the corner's temperature | at most 15 | % | 1.28 | 1.10 | 2.10 | 0.559 | 2.31 |  | met |
 | `bias_own_current` | current of the bias block itself | at most 2 | mA | 1.33 | 1.45 | 1.22 | 1.18 | 1.51 |  | met |
 | `detector_slope` | detector slope at -19 dBm, the slow corner's level | at least 20 | mV/dB | 11.2 | 9.62 | 13.9 | 13.9 | 8.75 |  | missed |
-| `detector_ripple` | 62.5 and 125 GHz ripple left on vdet | at most 0.3 | mV | 0.212 | 0.159 | 0.236 | 0.196 | 0.224 |  | met |
+| `detector_ripple` | 62.5 and 125 GHz ripple left on vdet | at most 0.3 | mV | 0.237 | 0.160 | 0.299 | 0.196 | 0.284 |  | met |
 | `detector_load` | tone loss the detector adds at rf_out | at most 0.3 | dB | 0.205 | 0.229 | 0.191 | 0.218 | 0.197 |  | met |
 | `detector_current` | detector supply current | at most 0.6 | mA | 0.440 | 0.347 | 0.592 | 0.280 | 0.658 |  | missed |
-| `comparator_decisions` | wrong decisions at the threshold plus and minus 3 mV, both orders, real detector and holds | at most 0 |  |  |  |  |  |  |  | not measured |
-| `comparator_speed` | strobe to decision | at most 200 | ps |  |  |  |  |  |  | not measured |
-| `comparator_offset` | 3-sigma spread of the threshold about its mean, detector, holds and comparator | at most 4 | mV |  |  |  |  |  | -7.13 to 23.4 (3-sigma band, 30 samples) | missed |
-| `comparator_offset_sign` | threshold of every mismatch sample against better | at least 0 | mV |  |  |  |  |  | -2.21 to 17.9 (30 samples) | missed |
+| `comparator_decisions` | wrong decisions at the threshold plus and minus 3 mV after offset cancellation, now or best level moved, real detector, holds and buffers | at most 0 |  | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |  | met |
+| `comparator_speed` | strobe to decision | at most 200 | ps | 323 | 490 | 225 | 516 | 250 |  | missed |
+| `hold_tracking` | now hold fed by the detector output stage, error of vheld 0.8 ns after the hold opens on a 0.3 V rising or falling step of vdet (the detector's full swing where that is smaller), the worse of the two | at most 1 | mV | 1.56 | 1.43 | 1.58 | 2.08 | 1.46 |  | missed |
+| `hold_droop` | both holds, buffers and comparator without a tone, trim 16, a strobe every 4 ns, largest change of a held value over 60 ns, read before each strobe | at most 1 | mV | 0.032 | 0.029 | 0.093 | 0.005 | 1.21 |  | missed |
+| `comparator_offset` | 3-sigma spread of the threshold about its mean after offset cancellation, detector, buffers, holds and trimmed comparator | at most 4 | mV |  |  |  |  |  | -0.734 to 3.11 (3-sigma band, 30 samples) | met |
+| `comparator_offset_sign` | threshold of every mismatch sample against better | at least 0 | mV |  |  |  |  |  | 0.104 to 3.12 (30 samples) | met |
 
 ## Open items
 
@@ -137,18 +139,13 @@ The rows and parts below are listed in `signoff/pending` with the reason given t
 
 | item | state | reason |
 |---|---|---|
-| `vband:spec:code_settle` | unmet | 1.36 ns at ss_cold, 1.15 ns at ss and 1.15 ns at tt against 1 ns (0.75 ns at ff, 0.89 ns at ff_hot), extracted core with the 1.5 times larger bank, whose gates settle about 20 % later; three attempts on the detector filter and pull-down in doc/design_notes.md |
-| `vband:spec:search_loss` | unmet | the search leaves code 15 at ss, 1.35 dB below the best code, because the comparator never decides there (0 to 0.30 dB at tt, ff, ss_cold and ff_hot), extracted core |
-| `vband:spec:search_loss_mismatch` | unmet | 0.63 dB at tt sample 1, where the search ends at code 15 (0 to 0.38 dB over the other 7 samples, each ending at code 0 or 15), extracted core; with the larger bank the 16 codes move the 62.5 GHz gain by 0.4 to 1.3 dB, so a search that takes every code or none now loses more than 0.55 dB |
+| `vband:spec:code_settle` | unmet | 1.33 ns at ss_cold, 1.15 ns at ss and 1.14 ns at tt against 1 ns (0.73 ns at ff, 0.86 ns at ff_hot), extracted core; three attempts on the detector filter and pull-down in doc/design_notes.md |
+| `vband:spec:search_loss` | unmet | at ff_hot the offset phase cancels a transient of the best hold that the search does not have, every code then wins and the search leaves code 15, 0.69 dB below the best slot (code 2); three attempts on the loop's tie in doc/design_notes.md, extracted core |
 | `vband:spec:detector_slope` | unmet | 8.7 to 13.9 mV/dB at -19 dBm against 20 mV/dB (best 13.9 at ff, 9.6 at ss); three attempts in doc/design_notes.md |
 | `vband:spec:detector_current` | unmet | 0.66 mA at ff_hot against 0.6 mA (0.28 to 0.59 mA at the other corners) |
-| `vband:spec:comparator_decisions` | unmet | the latch does not resolve at ss and ss_cold, where kickback lifts both holds by about 0.3 V and starves the PMOS pair; no wrong decision at tt, ff and ff_hot; three attempts in doc/design_notes.md, and a follower input stage is not built until it is reviewed |
-| `vband:spec:comparator_speed` | unmet | 479 to 675 ps from strobe to decision at tt, ff and ff_hot against 200 ps, and no decision at ss and ss_cold |
-| `vband:spec:comparator_offset` | unmet | the threshold over 30 mismatch samples at tt has a 3-sigma spread of about 15 mV against 4 mV (signoff reads -7.1 to 23.4 mV about the mean) |
-| `vband:spec:comparator_offset_sign` | unmet | two of 30 mismatch samples at tt fall below 0 mV (lowest -2.21 mV) |
-| `vband:spec:slack_slow` | unmet | -0.203 ns at the slow Liberty (1.08 V, 125 C, 5% derate) on the routed vband_cal, from cmp to best_code against its half-cycle budget; full-cycle paths reach -0.20 ns, outputs -0.13 ns and the half-cycle paths to the falling-edge registers -0.11 ns; three flow attempts did not close it |
-| `crossing_comparator` | unmet | no decision at fast and hot at 1.14 V and at slow devices with fast passives (make crossings), as at ss and ss_cold |
+| `vband:spec:comparator_speed` | unmet | 225 to 516 ps from strobe to decision (516 ps at ss_cold, 323 ps at tt) against 200 ps, within the 1 ns strobe at every corner; three attempts on the latch in doc/design_notes.md |
+| `vband:spec:hold_tracking` | unmet | 1.43 to 2.08 mV left 0.8 ns after a 0.3 V step against 1 mV (2.08 mV at ss_cold); about 0.9 mV of it is vdet still recovering from the charge that the hold draws; attempts in doc/design_notes.md |
+| `vband:spec:hold_droop` | unmet | 1.21 mV over 60 ns at ff_hot against 1 mV (0.09 mV or less at the other corners), subthreshold leakage of the off switch; three attempts in doc/design_notes.md |
+| `crossing_comparator` | unmet | no wrong decision at the three crossings, but 217 to 511 ps from strobe to decision against 200 ps, and droop of 1.21 mV at fast and hot at 1.14 V (make crossings' benches, run with signoff sim) |
 | `crossing_chain` | unmet | at slow devices with fast passives the chain calibrates to code 0 (S21 at 62.5 GHz 15.34 dB, sparam bench), and at fast devices with slow passives S11 reaches -4.78 dB at the worst code within 0.55 dB of the best (-5.86 dB with the lines and bank before the second cut); fast and hot at 1.14 V calibrates to code 6 with S11 at -8.97 dB (make crossings, extracted core) |
-| `cal_run_time` | open | every cal run now rejects one time point (533 to 897 s of analysis time over three clean-clone runs, ff_hot the longest; the final run took 34.7 minutes on 8 cores against the 30-minute aim), since rf_out at ff sits about 4 dB lower than before; the 19-minute jump of the first cut is not reproduced |
-| `hold_tracking` | unmet | a 0.34 V step tracks in 0.5 ns to 3.4 mV falling and 1.5 mV rising at tt, 44.5 and 10.0 mV at ss_cold, 1.6 and 1.2 mV at ff_hot (0.27 V step), against 1 mV; scratch deck, no bench yet |
-| `hold_droop` | unmet | at ff_hot with a strobe every 4 ns the held value drifts 18.9 mV over 70 ns (kickback that does not fully return); 0.83 mV without strobes; scratch deck, no bench yet |
+| `cal_run_time` | open | the offset phase lengthens the cal transient from 74.4 to 84 ns (13 %); in the signoff run of this revision, with three more cal runs beside it, the 13 cal runs took 766 to 1075 s of analysis time against 533 to 897 s before, and the whole run takes more than the 30 minutes that CI aims at on 8 cores |

@@ -185,3 +185,4 @@ Before those windows the same flow gave 0.027 ns at slow (reset recovery at trim
 - **Calibration over 30 mismatch samples.** `make cal-mismatch RECORD_JOBS=7` (the cal bench of `tests/cases/records.toml` at tt, nominal run and 30 fixed-seed mismatch samples of every device, extracted core, seven runs at a time on an otherwise idle machine) finished every search. The tone gain after the search runs from 17.32 to 26.93 dB (mean 23.48 dB, sigma 2.10 dB; lowest at sample 19), all above 14 dB, and the search loss from 0 to 0.45 dB (mean 0.09 dB; highest at sample 1), all within 0.55 dB. Sixteen samples leave the best code itself. The comparator's threshold spread over mismatch (3-sigma about 15 mV at tt, row comparator_offset) cost no sample more than 0.45 dB; each sample's own threshold was not read out, so how close a sample came to a wrong decision is not known. The 31 runs took 539 to 797 s of analysis time each, 53 minutes of wall time and 329 CPU minutes.
 - **Crossings after the RF chain's second cut.** `make crossings`, now with the sparam bench, ran once outside CI on the extracted core (lines, shunts, bank and bias of this revision). The calibrated code is 6 at fast and hot at 1.14 V (S21 at 62.5 GHz 26.2 dB, S11 -8.97 dB), 0 with slow devices and fast passives (15.34 dB, S11 -10.84 dB) and 9 with fast devices and slow passives (30.35 dB). At that last crossing S11 reaches -4.78 dB at the worst code within 0.55 dB of the best, against -7 dB. The revision before the second cut, run the same way, gave code 0 and 14.01 dB with slow devices and fast passives and -5.86 dB of S11 with fast devices and slow passives, so both misses were there before. Stage 1 of the cell now gives 5.62 dB with slow devices and fast passives (was 4.34 dB). The trim bank (steps 2.04 to 2.99 fF, Q 12.3 to 14.2) and the bias (errors 0.7 to 2.2 %) meet their rows at all three, and the detector and comparator miss the same rows as before. The chain's misses are listed as crossing_chain.
 - **Clean-clone runs of the RF chain's second cut.** `.ci/run` on a clean clone (shared/ beside it, empty HOME, 8 cores) took 1852 s with `make crossings` running on one more core beside it. Its 13 cal runs took 590 to 805 s of analysis time each: tt 613 s, ss 609 s, ff 728 s, ss_cold 614 s, ff_hot 805 s, and 590 to 656 s for the 8 mismatch samples. A second clean-clone run of the same circuits, with nothing beside it, took 1822 s, with cal runs of 533 to 740 s: tt 547 s, ss 542 s, ff 631 s, ss_cold 533 s, ff_hot 740 s, and 545 to 638 s for the samples. A third clean-clone run, of the final revision (the same circuits, comments and documents changed), took 2084 s with nothing beside it, with cal runs of 581 to 897 s (ff_hot 897 s). Every cal run rejected one time point, and the three runs gave the same figures. The run is over the 30 minutes that CI aims at, by 0.4 to 4.7 minutes, and the cal runs take longer than the 490 to 720 s of the revision before (larger bank, lower ff output level). The spread bench takes 72 s on one core.
+- **Clean-clone run of the comparator and logic second cut.** `.ci/run` on a clean clone (shared/ beside it, empty HOME, 8 cores, nothing beside it) took 2367 s. Its 13 cal runs took 686 to 823 s of analysis time each: tt 704 s, ss 686 s, ff 823 s, ss_cold 718 s, ff_hot 776 s, and 709 to 809 s for the 8 mismatch samples. The cal transient is 84 ns against 74.4 ns before (the offset phase and its settle cycle), 13 % longer, and the tt run took 15 to 29 % longer than in the three clean-clone runs before, so the offset phase costs more than the 15 % aimed at against two of those runs. The signoff run of the working tree, with three more cal runs and the model tests beside it, took 41.5 minutes.
