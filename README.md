@@ -179,11 +179,11 @@ A calibration starts by cancelling the comparator's offset at code 8 with the to
 
 | phase | cycles | what happens |
 |---|---|---|
-| settle | 1 | code 8; the now hold tracks from half a cycle before, the best hold for the whole cycle |
-| offset | 10 | five 2-cycle steps, MSB first: the now hold tracks from 0.5 to 1.5 ns, the strobe is high from 1.5 to 2.5 ns, and the trim bit under test is kept if now still wins the tie |
+| settle | 1 | code 8; the best hold tracks through the cycle and the now hold from its middle |
+| offset | 10 | five 2-cycle steps, MSB first: the best hold tracks in the first cycle, the now hold from 0.5 to 1.5 ns, the strobe is high from 1.5 to 2.5 ns, and the trim bit under test, cleared at the step's start, is set again if now still wins the tie |
 | search | 64 | 16 codes of 4 cycles: the now hold tracks from 0.5 to 1.5 ns, the strobe is high from 1.5 to 2.5 ns, the decision is registered at 3.0 ns, and the best hold tracks from 3.0 to 4.0 ns if the code is better or is the first |
 
-The binary search runs down from 31 and ends at the lowest trim at which a tie loses, so a worse code can never win. The buffers, the holds' pedestals and the latch all sit inside the loop, and their mismatch is cancelled with the latch's own offset. After code 15 the best code is applied and cal_done rises, 74 ns after the offset phase starts. rst_n and cal_start clear the best code, so nothing left on a hold from power-up or an earlier search can decide. rst_n also returns the code to 8 and the trim to 16.
+The binary search runs down from 31 and ends at the lowest trim at which a tie loses, so that in the search a tie, and with it a worse code, loses. The buffers, the holds' pedestals and the latch all sit inside the loop, and their mismatch is cancelled with the latch's own offset. After code 15 the best code is applied and cal_done rises, 74 ns after the offset phase starts. rst_n and cal_start clear the best code, so nothing left on a hold from power-up or an earlier search can decide. rst_n also returns the code to 8 and the trim to 16.
 
 Since vdet falls as the output rises, the best hold's follower drives the comparator's positive input, and cmp is high when the present code reads lower.
 
