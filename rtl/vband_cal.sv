@@ -29,13 +29,15 @@ module vband_cal (
   assign reset_n = reset_sync[1];
 
   // START SYNCHRONISER
-  // start is registered because it restarts most of the flops below.
-  logic [1:0] start_sync;
+  // Three stages, so that stopping can be registered from the second one without the first
+  // stage's metastability reaching logic. start is registered because it restarts most of
+  // the flops below.
+  logic [2:0] start_sync;
   logic       start_seen;
   logic       start_next;
   logic       start;
 
-  assign start_next = start_sync[1] && !start_seen;
+  assign start_next = start_sync[2] && !start_seen;
 
   // start_n is the complement of start for the hold windows, which keeps the load off start.
   // A plain copy would be merged with start by synthesis.
@@ -51,40 +53,54 @@ module vband_cal (
       start_seen <= 1'b0;
       start      <= 1'b0;
     end else begin
-      start_sync <= {start_sync[0], cal_start};
-      start_seen <= start_sync[1];
+      start_sync <= {start_sync[1:0], cal_start};
+      start_seen <= start_sync[2];
       start      <= start_next;
     end
 
   // OFFSET PHASE SEQUENCE
-  // One-hot over the cycles from the start: step[0] holds code 8 for the detector to settle,
-  // step[1] to step[10] are the offset phase and step[11] is the first cycle of the search.
-  logic [11:0] step;
-  logic        offsetting;
+  // step[0] and step[1] are the two cycles after the start, with code 8 while both holds track.
+  // Five code slots at code 8 follow, one a trim bit from bit 4 down. trim_slot marks the bit
+  // one-hot and moves on after the strobe cycle, trim_deciding is high where the slot decides,
+  // and searching is high from the last cycle of the offset phase.
+  logic [1:0] step;
+  logic [4:0] trim_slot;
+  logic [4:0] trim_deciding;
+  logic       searching;
+  logic [2:0] slot;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      step       <= '0;
-      offsetting <= 1'b0;
+      step      <= '0;
+      trim_slot <= '0;
+      searching <= 1'b0;
     end else begin
-      step       <= start ? 12'd1 : {step[10:0], 1'b0};
-      offsetting <= !start && (step[0] || (offsetting && !step[10]));
+      step      <= start ? 2'b01 : {step[0], 1'b0};
+      trim_slot <= start ? 5'd0 : step[1] ? 5'b10000 : slot[1] ? trim_slot >> 1 : trim_slot;
+      searching <= !start && (searching || trim_deciding[0]);
     end
 
+  always_ff @(posedge clk) trim_deciding <= {5{start_n && slot[1]}} & trim_slot;
+
   // SLOT RING
-  // One-hot over the cycles of a step: two cycles a trim bit, four a code. Both start and
-  // start_next clear the flops that step the code, so a restart never steps it.
+  // One-hot over the cycles of a slot, four a trim bit or a code. The offset slots run the ring
+  // exactly as the search does, so the tie that they cancel has the search's timing. Both start
+  // and start_next clear the flops that step the code, so a restart never steps it.
   logic [3:0] index;         // code of the slot, for everything but the code port
-  logic [2:0] slot;
   logic       first;         // the next code is taken without a comparison
   logic       last;          // code 15 is applied
   logic       judging_last;  // cycle that ends with the decision on code 15
   logic       advance;       // last cycle of a slot before code 15
   logic       finish;        // last cycle of code 15
   logic       stepping;      // advance or finish
+  logic       judging_code;  // slot[2] of a code slot, never of an offset slot
+  logic       clear_index;   // index returns to 0, at the start and after the offset phase
   logic       stopping;
 
-  assign stopping = start_next || start;
+  // stopping is start_next or start, taken from a flop of its own to keep it off the slot paths.
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) stopping <= 1'b0;
+    else          stopping <= (start_sync[1] && !start_sync[2]) || start_next;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
@@ -95,51 +111,50 @@ module vband_cal (
       advance      <= 1'b0;
       finish       <= 1'b0;
       stepping     <= 1'b0;
+      judging_code <= 1'b0;
+      clear_index  <= 1'b0;
     end else begin
-      slot         <= start ? 3'd0
-                            : {slot[1] && !offsetting, slot[0],
-                               step[0] || (slot[1] && offsetting) || advance};
-      first        <= start || (first && !slot[2]);
+      slot         <= start ? 3'd0 : {slot[1], slot[0], step[1] || advance};
+      first        <= start || (first && !judging_code);
       last         <= index == 4'd15;
       judging_last <= !stopping && slot[1] && last;
       advance      <= !stopping && slot[2] && !last;
       finish       <= !stopping && slot[2] && last;
-      stepping     <= !stopping && slot[2];
+      stepping     <= !stopping && judging_code;
+      judging_code <= start_n && slot[1] && searching;
+      clear_index  <= start_next || trim_deciding[0];
     end
 
   // TRIM CONTROL
-  // The binary search works down from 31. Each step clears its own bit, which is set again if
-  // cmp is high at the end of the next step's first cycle (a tie still lets now win). The
-  // search ends at the lowest trim at which a tie loses, the result plus one of a search that
-  // sets bits from 0, without an adder after the last decision.
-  logic [4:0] trim_deciding;
+  // The binary search works down from 31. Each slot clears its own bit, which is set again if
+  // cmp is high where a code slot decides (a tie still lets now win). The search ends at the
+  // lowest trim at which a tie loses, the result plus one of a search that sets bits from 0,
+  // without an adder after the last decision. first stays high through the offset slots, so
+  // each of them takes a fresh best reading in its last cycle, as a taken code does.
   logic [4:0] trim_keep;   // the edge ending this cycle leaves the bit alone
   logic [4:0] trim_force;
 
-  assign trim_deciding = {step[3], step[5], step[7], step[9], step[11]};
   assign trim_force    = {1'b0, {4{step[0]}}};
 
-  // The best hold takes a fresh reading in the first cycle of every step, as it does at the end
-  // of a code slot. It also tracks through the settle cycle, together with the now hold, so the
-  // charge left on both holds from before the start is gone from vdet before the first sample.
-  // best_force is registered from the terms one cycle ahead, so that the cmp path into trk_best
-  // keeps a single gate after its decision gate.
+  // Both holds track through the two settle cycles, so the charge left on them from before the
+  // start is gone from vdet before the first sample. best_force is registered from the terms one
+  // cycle ahead, so that the cmp path into trk_best keeps a single gate after its decision gate.
   logic best_force;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) best_force <= 1'b0;
-    else          best_force <= start_next || !start_n || step[1] || step[3] || step[5] || step[7];
+    else          best_force <= start_next || !start_n;
 
   // Bit 4 is cleared at the start of the phase through its keep term, the others are forced
-  // to 1 there, so start (a net of high fanout) stays out of these flops.
+  // to 1 there, so start (a net of high fanout) stays out of these flops. Each later bit is
+  // cleared at the end of the slot before its own, where trim_slot has already moved on.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) trim_keep <= '1;
-    else          trim_keep <= ~({step[2], step[4], step[6], step[8], step[10]}
-                                 | {1'b0, step[1], step[3], step[5], step[7]});
+    else          trim_keep <= ~({5{slot[1] || slot[2]}} & trim_slot);
 
   // DECISION REGISTERS
-  // trk_best is high for the settle cycle, the first cycle of each offset step and the last
-  // cycle of a slot whose code is taken, taken is the same without the offset phase, and last_taken is high
+  // trk_best is high for the settle cycles and the last cycle of an offset slot or of a slot
+  // whose code is taken, taken is high after a slot whose code is taken, and last_taken is high
   // at the end of code 15 if it is taken.
   logic       taken;
   logic       last_taken;
@@ -195,22 +210,26 @@ module vband_cal (
 
   assign code_step = ({4{stepping}} & next_code) | {4{last_taken}} | {start, 3'b000};
 
+  // These flops and trim_deciding have no reset, which keeps the reset tree within its recovery
+  // time. Their inputs come from reset flops, so they are defined by the second edge after
+  // rst_n is asserted, before the synchroniser can release.
+  always_ff @(posedge clk) begin
+    code_up   <= index + 4'd1;
+    next_code <= last ? best_code : code_up;
+  end
+
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       code         <= RESET_CODE;
       code_inverse <= ~RESET_CODE;
       index        <= '0;
-      code_up      <= '0;
-      next_code    <= '0;
       best_code    <= '0;
       hold_code    <= 1'b1;
       cal_done     <= 1'b0;
     end else begin
-      code_up   <= index + 4'd1;
-      next_code <= last ? best_code : code_up;
-      hold_code <= !start_next && (start || !(step[9] || slot[2]));
+      hold_code <= !start_next && (start || !(judging_code || trim_deciding[0]));
 
-      if (start)        index <= '0;
+      if (clear_index)  index <= '0;
       else if (advance) index <= code_up;
 
       if (step[0])    best_code <= '0;
@@ -223,16 +242,16 @@ module vband_cal (
     end
 
   // HALF-CYCLE WINDOWS
-  // Latches open while clk is low copy the first two cycles of a step half a cycle late. Their
+  // Latches open while clk is low copy the first two cycles of a slot half a cycle late. Their
   // inputs come straight from flops and settle in the high phase, so the windows cannot glitch.
-  // now_cycle has its own flop, the first cycle of every step and the settle cycle, so the latch
-  // takes it straight from a register and the window cannot borrow time.
+  // now_cycle has its own flop, the first cycle of every slot and the first settle cycle, so the
+  // latch takes it straight from a register and the window cannot borrow time.
   logic now_cycle;
   logic strobe_cycle;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) now_cycle <= 1'b0;
-    else          now_cycle <= !start_n || step[0] || (slot[1] && offsetting) || advance;
+    else          now_cycle <= !start_n || step[1] || advance;
 
   assign strobe_cycle = slot[1];
 

@@ -187,10 +187,10 @@ module vband_cal_tb;
   endtask
 
   // EXPECTED SEQUENCE
-  // The offset phase from p: both holds track through the cycle before p, then five two-cycle
-  // steps, each with a fresh best reading in its first cycle. The trim starts
-  // at 15, each step clears its bit at its start, and the bit is set again 3 ns later if the
-  // step's strobe found that a tie still wins. The search follows at p + 10 ns.
+  // p is the start of the first of five offset slots at code 8. Both holds track through the two
+  // cycles before p, then each offset slot runs as a code slot whose code is always taken. The
+  // trim starts at 15, each slot clears its bit at its start, and the bit is set again where the
+  // slot decides if its strobe found that a tie still wins. The search follows at p + 20 ns.
   int expected_trim;
   int expected_final;
 
@@ -203,7 +203,6 @@ module vband_cal_tb;
                                          input int trim_before, input logic done_before);
     int  setting;
     int  previous;
-    int  tested[5];
     int  best;
     real held;
     real tie;
@@ -211,38 +210,34 @@ module vband_cal_tb;
 
     want_count = 0;
     tie = detector(8);
-    if (code_before != 8) expect_event(p - 1.0, CODE, 8);
-    if (done_before) expect_event(p - 1.0, DONE, 0);
-    expect_event(p - 1.0, BEST, 1);
-    expect_event(p + 1.0, BEST, 0);
-    expect_event(p - 0.5, NOW, 1);
-    expect_event(p + 1.5, NOW, 0);
-
-    for (int i = 0; i < 5; i++) begin
-      if (i > 0) begin
-        expect_pulse(BEST, p + 2 * i);
-        expect_pulse(NOW, p + 2 * i + 0.5);
-      end
-      expect_pulse(STROBE, p + 2 * i + 1.5);
-    end
+    if (code_before != 8) expect_event(p - 2.0, CODE, 8);
+    if (done_before) expect_event(p - 2.0, DONE, 0);
+    expect_event(p - 2.0, BEST, 1);
+    expect_event(p, BEST, 0);
+    expect_pulse(NOW, p - 1.5);
 
     setting = trim_before;
-    for (int c = 0; c < 12; c++) begin
+    if (setting != 15) expect_event(p - 1.0, TRIM, 15);
+    setting = 15;
+    for (int i = 0; i < 5; i++) begin
+      t0 = p + 4 * i;
+      expect_pulse(NOW, t0 + 0.5);
+      expect_pulse(STROBE, t0 + 1.5);
+      expect_pulse(BEST, t0 + 3.0);
       previous = setting;
-      if (c == 0) setting = 15;
-      if (c % 2 == 0 && c >= 2 && c <= 8) setting &= ~(1 << (4 - c / 2));
-      if (c % 2 == 1 && c >= 3
-          && better(tie + pedestal_now, tie + pedestal_best, tested[(c - 3) / 2]))
-        setting |= 1 << (4 - (c - 3) / 2);
-      if (setting != previous) expect_event(p + c, TRIM, setting);
-      if (c % 2 == 1 && c <= 9) tested[(c - 1) / 2] = setting;
+      if (better(tie + pedestal_now, tie + pedestal_best, setting)) setting |= 1 << (4 - i);
+      if (setting != previous) expect_event(t0 + 3.0, TRIM, setting);
+      if (i < 4) begin
+        setting &= ~(1 << (3 - i));
+        expect_event(t0 + 4.0, TRIM, setting);
+      end
     end
     expected_trim = setting;
 
     best = 0;
     held = 0.0;
     for (int k = 0; k < 16; k++) begin
-      t0 = p + 10.0 + 4 * k;
+      t0 = p + 20.0 + 4 * k;
       expect_event(t0, CODE, k);
       expect_pulse(NOW, t0 + 0.5);
       expect_pulse(STROBE, t0 + 1.5);
@@ -253,8 +248,8 @@ module vband_cal_tb;
       end
     end
     expected_final = best;
-    if (best != 15) expect_event(p + 74.0, CODE, best);
-    expect_event(p + 74.0, DONE, 1);
+    if (best != 15) expect_event(p + 84.0, CODE, best);
+    expect_event(p + 84.0, DONE, 1);
   endfunction
 
   // SEARCH TASKS
@@ -304,7 +299,7 @@ module vband_cal_tb;
     done_before = cal_done;
 
     // p is 1.5 ns before the first rise of strobe that comes later than the synchronisers
-    // allow. Both holds already track from the cycle before p, and a strobe of the phase that
+    // allow. Both holds already track from two cycles before p, and a strobe of the phase that
     // cal_start cuts short can still rise after it.
     p = -1.0;
     for (int i = 0; i < seen_count && p < 0.0; i++)
@@ -314,7 +309,7 @@ module vband_cal_tb;
       @(posedge strobe);
       if ($realtime > started + 5.0) p = $realtime - 1.5;
     end
-    check(p - started > 4.0 && p - started < 5.0 + TOLERANCE,
+    check(p - started > 6.0 && p - started < 7.0 + TOLERANCE,
           $sformatf("%s: offset phase starts %0.3f ns after cal_start", what, p - started));
     check(code === 4'd8, {what, ": code 8 at the start of the offset phase"});
     from = cut_short > 0.0 ? p - 0.25 : 0.0;
@@ -327,7 +322,7 @@ module vband_cal_tb;
           default: ;
         endcase
 
-    for (int cycle = 0; cycle < 90 && cal_done !== 1'b1; cycle++) @(posedge clk);
+    for (int cycle = 0; cycle < 100 && cal_done !== 1'b1; cycle++) @(posedge clk);
     check(cal_done === 1'b1, {what, ": search finishes"});
     if (cal_done === 1'b1) searches++;
 
