@@ -47,7 +47,7 @@ xdut rf_in rf_out ibias code0 code1 code2 code3 trk_now trk_best strobe trim0 tr
 
 * SEARCH AND READOUT
 .control
-save v(rf_out) v(code0) v(code1) v(code2) v(code3) v(done) v(vcc)
+save v(rf_out) v(code0) v(code1) v(code2) v(code3) v(done) v(vcc) v(trk_best)
 tran 0.25p 84n 5n 0.5p
 rusage time traniter tranpoints accept rejected
 .endc

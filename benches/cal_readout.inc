@@ -35,6 +35,7 @@ let rf_sin = v(rf_out)*sin(w*time)
 let applied = (v(code3) gt half)*8 + (v(code2) gt half)*4 + (v(code1) gt half)*2 + (v(code0) gt half)
 let slot_gain = vector(16)
 let slot_wrong = 1 - inside
+let misplaced = 0
 let k = 0
 while k < 16
   let from = t_start + k*4n + 1.5n
@@ -44,12 +45,15 @@ while k < 16
   meas tran im_k integ rf_sin from=$&from to=$&to
   meas tran code_k find applied at=$&middle
   if code_k ne k
-    let slot_wrong = slot_wrong + 1
+    let misplaced = misplaced + 1
   end
 * the output amplitude is 2 sqrt(re^2 + im^2)/T, against half the open-circuit tone
   let slot_gain[k] = 20*log10(4*sqrt(re_k^2 + im_k^2)/2n/11.25e-3)
   let k = k + 1
 end
+let slot_wrong = slot_wrong + misplaced
+let slots_read = 0
+let slots_read = (misplaced eq 0) & (t_start + 64n le run_end)
 let best_slot = 0
 let k = 1
 while k < 16
@@ -60,6 +64,55 @@ while k < 16
 end
 let loss_db = slot_gain[best_slot] - slot_gain[code]
 echo "best_code = $&best_slot"
+
+* DECISIONS AFTER EVERY SLOT
+* trk_best is high in the last cycle of a slot whose code is taken (code 0 always is), so the
+* logic's best code after slot k is the last code taken up to k. A slot counts as a miss when
+* that code's gain lies more than D = 0.3 dB below the best slot so far. The pulses of the
+* offset phase all come before t_start.
+* No count is printed unless trk_best is low in the third cycle of every slot, at a logic level
+* in the last and high in slot 0, because a stuck, shifted or weak trace would still give a
+* plausible count.
+let dead_band = 0.3
+let trk_read = 0
+let trk_read = length(v(trk_best)) eq length(time)
+let best_taken = 0
+let best_seen = slot_gain[0]
+let decision_misses = 0
+set taken_codes = ""
+if slots_read & trk_read
+  let low = vcc_end/4
+  let high = 3*vcc_end/4
+  let k = 0
+  while k < 16
+    let third_cycle = t_start + k*4n + 2.5n
+    let last_cycle = third_cycle + 1n
+    meas tran trk_third find v(trk_best) at=$&third_cycle
+    meas tran trk_last find v(trk_best) at=$&last_cycle
+    let trk_read = trk_read & (trk_third lt low) & ((trk_last lt low) | (trk_last gt high))
+    let trk_read = trk_read & ((k gt 0) | (trk_last gt half))
+    if trk_last > half
+      let best_taken = k
+      set taken_codes = "$taken_codes $&k"
+    end
+    if slot_gain[k] > best_seen
+      let best_seen = slot_gain[k]
+    end
+    if best_seen - slot_gain[best_taken] > dead_band
+      let decision_misses = decision_misses + 1
+    end
+    let k = k + 1
+  end
+end
+
+* The code left must be the last one taken.
+if slots_read & trk_read
+  if code ne best_taken
+    let slot_wrong = slot_wrong + 1
+  end
+  echo "decision_misses = $&decision_misses"
+  echo "taken codes:$taken_codes"
+end
 echo "slot_wrong = $&slot_wrong"
 
 * 62.5 GHZ COMPONENT OF THE OUTPUT AFTER THE SEARCH, 150 TONE PERIODS
