@@ -48,7 +48,7 @@ xdut rf_in rf_out ibias code0 code1 code2 code3 trk_now trk_best strobe trim0 tr
 * SEARCH AND READOUT
 .control
 save v(rf_out) v(code0) v(code1) v(code2) v(code3) v(done) v(vcc) v(trk_best)
-tran 0.25p 95n 5n 0.5p
+tran 0.25p 96n 5n 0.5p
 rusage time traniter tranpoints accept rejected
 .endc
 .include $ROOT/benches/cal_readout.inc
@@ -65,7 +65,7 @@ let vnow_t = v(xdut.vnow)
 let vbest_t = v(xdut.vbest)
 let cmp_t = v(cmp)
 let trim_t = (v(trim4) gt v(vcc)/2)*16 + (v(trim3) gt v(vcc)/2)*8 + (v(trim2) gt v(vcc)/2)*4 + (v(trim1) gt v(vcc)/2)*2 + (v(trim0) gt v(vcc)/2)
-let trace_time = 5n + 25p*vector(3601)
+let trace_time = 5n + 25p*vector(3641)
 setplot new
 let time = tran1.trace_time
 setscale time
