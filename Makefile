@@ -14,7 +14,7 @@ export PYTHONPATH := $(CURDIR)/model
 include tb/logic.mk
 include flow/flow.mk
 
-.PHONY: setup tables model bench cal test model-test gds extracted layout layout-png crossings datasheet compression cal-mismatch check-corner clean
+.PHONY: setup tables model bench cal test model-test gds extracted layout layout-png crossings datasheet compression drift cal-mismatch check-corner clean
 
 # SET-UP
 $(SETUP): requirements.txt
@@ -115,6 +115,17 @@ compression: $(SETUP) extracted
 	@grep -q '^op1db_dbm = ' build/records/compression.txt || \
 	  { echo "compression: no 1 dB compression point" | tee -a build/records/compression.txt >&2; exit 1; }
 
+drift: $(SETUP) extracted
+	@mkdir -p build/records && : > build/records/drift.txt
+	$(SIGNOFF) sim $(RECORDS) drift --corner tt,ss,ff,ss_cold,ff_hot --samples 0 -j $(RECORD_JOBS) --out build/records/drift \
+	  > build/records/drift.log 2>&1 || echo "signoff sim failed, see build/records/drift.log" >> build/records/drift.txt
+	@for corner in tt ss ff ss_cold ff_hot; do \
+	  log=build/records/drift/spec/drift/$$corner/run.log; \
+	  echo "$$corner code $$(sed -n 's/^code = //p' $$log 2>/dev/null | tail -1) drift_mv $$(sed -n 's/^drift_mv = //p' $$log 2>/dev/null)"; \
+	  done >> build/records/drift.txt
+	@cat build/records/drift.txt
+	@! grep -q -e 'drift_mv $$' -e 'failed' build/records/drift.txt
+
 cal-mismatch: $(SETUP) cosim extracted
 	@mkdir -p build/records && : > build/records/cal_mismatch.txt
 	$(SIGNOFF) sim $(RECORDS) cal --corner tt --samples 30 -j $(RECORD_JOBS) --out build/records/cal_mismatch \
@@ -122,14 +133,19 @@ cal-mismatch: $(SETUP) cosim extracted
 	@for sample in $$(seq 1 30); do \
 	  log=build/records/cal_mismatch/spec/cal/tt_sample_$$sample/run.log; \
 	  gain=$$(sed -n 's/^gain_db = //p' $$log 2>/dev/null); loss=$$(sed -n 's/^loss_db = //p' $$log 2>/dev/null); \
-	  echo "sample $$sample gain_db $${gain:-none} loss_db $${loss:-none}"; done >> build/records/cal_mismatch.txt
+	  code=$$(sed -n 's/^code = //p' $$log 2>/dev/null); best=$$(sed -n 's/^best_code = //p' $$log 2>/dev/null); \
+	  misses=$$(sed -n 's/^decision_misses = //p' $$log 2>/dev/null); \
+	  echo "sample $$sample gain_db $${gain:-none} loss_db $${loss:-none} code $${code:-none} best_slot $${best:-none} decision_misses $${misses:-none}"; \
+	  done >> build/records/cal_mismatch.txt
 	@awk '$$1 != "sample" { next } $$4 == "none" || $$6 == "none" { missing++; next } \
 	  { n++; gain += $$4; gain2 += $$4*$$4; loss += $$6; loss2 += $$6*$$6; \
 	    if (n == 1 || $$4 < gmin) gmin = $$4; if (n == 1 || $$4 > gmax) gmax = $$4; \
-	    if (n == 1 || $$6 < lmin) lmin = $$6; if (n == 1 || $$6 > lmax) lmax = $$6 } \
+	    if (n == 1 || $$6 < lmin) lmin = $$6; if (n == 1 || $$6 > lmax) lmax = $$6; \
+	    atbest += $$8 == $$10; missed += $$12 != 0 } \
 	  END { if (n) { gvar = gain2/n - (gain/n)^2; lvar = loss2/n - (loss/n)^2; \
 	    printf "tone gain %.2f to %.2f dB, mean %.2f, sigma %.2f; search loss %.2f to %.2f dB, mean %.2f, sigma %.2f; %d samples\n", \
 	    gmin, gmax, gain/n, sqrt(gvar > 0 ? gvar : 0), lmin, lmax, loss/n, sqrt(lvar > 0 ? lvar : 0), n }; \
+	    if (n) printf "%d of %d searches ended at their best slot, %d had a decision miss\n", atbest, n, missed; \
 	    if (missing) printf "%d samples gave no result\n", missing }' \
 	  build/records/cal_mismatch.txt > build/records/cal_mismatch.spread
 	@cat build/records/cal_mismatch.spread >> build/records/cal_mismatch.txt && rm build/records/cal_mismatch.spread

@@ -1,6 +1,7 @@
 import argparse
 import csv
 import json
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -17,6 +18,7 @@ DOC = ROOT / "doc"
 CONFIG = ROOT / "signoff" / "vband.toml"
 PENDING = ROOT / "signoff" / "pending"
 LAYOUT_PICTURES = ["vband_gain_cell.png", "vband_trim_bank.png"]
+CAL_PLOTS = ["tt", "ss"]
 NETLIST = "extracted gain cells and trim banks, schematic elsewhere"
 
 PORTS = [
@@ -101,6 +103,17 @@ def read_columns(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
+def printed(log, names):
+    """The one value that a run echoed as 'name = value' for each name."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{name} = (\S+)$", log, re.MULTILINE)
+        if len(found) != 1:
+            raise ValueError(f"expected one {name} in the cal run's log, found {len(found)}")
+        values[name] = float(found[0])
+    return values
+
+
 def load_pending():
     items = []
     for line in need(PENDING).read_text().splitlines():
@@ -133,12 +146,18 @@ def gather(run):
             "noise": read_columns(folder / "calibrated_noise.txt"),
             "k_floor": read_columns(folder / "k_floor.txt"),
         }
-    trace = read_columns(run / "spec" / "cal" / "tt" / "cal_trace.txt")
+    traces = {}
+    for corner in CAL_PLOTS:
+        folder = run / "spec" / "cal" / corner
+        traces[corner] = {
+            "columns": read_columns(folder / "cal_trace.txt"),
+            "printed": printed(need(folder / "run.log").read_text(), ("code", "best_code", "decision_misses")),
+        }
     for name in LAYOUT_PICTURES:
         need(DOC / name)
     return {
         "specs": specs, "corners": corners, "names": names, "extracted": extracted, "values": values,
-        "verdict": report["verdict"], "sparam": sparam, "trace": trace, "pending": load_pending(),
+        "verdict": report["verdict"], "sparam": sparam, "traces": traces, "pending": load_pending(),
     }
 
 
@@ -296,13 +315,17 @@ def plot_stability(data, source):
     return save(figure, "datasheet_stability.png")
 
 
-def plot_trace(data, source):
-    trace = data["trace"]
+def plot_trace(data, source, corner):
+    trace = data["traces"][corner]["columns"]
+    printed_values = data["traces"][corner]["printed"]
     time = trace["time"] * 1e9
     figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(9, 6.4), sharex=True,
                                                  gridspec_kw={"height_ratios": [1, 2, 1]})
     top.step(time, trace["code"], where="post", color="black", label="code")
     top.step(time, trace["trim"], where="post", color="tab:green", label="offset trim")
+    best = printed_values["best_code"]
+    top.axhline(best, color="tab:red", linestyle="--", linewidth=0.8,
+                label=f"best slot {best:.0f}, search ends at {printed_values['code']:.0f}")
     top.set_ylabel("code, trim")
     top.set_yticks([0, 8, 16, 24, 31])
     top.legend(fontsize=8, loc="upper right")
@@ -316,9 +339,9 @@ def plot_trace(data, source):
     bottom.set_xlabel("time (ns)")
     for axis in (top, middle, bottom):
         axis.grid(True, color="0.85")
-    footer(figure, f"{source}, tt, {NETLIST}")
+    footer(figure, f"{source}, {corner}, {NETLIST}")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    return save(figure, "datasheet_cal.png")
+    return save(figure, f"datasheet_cal_{corner}.png")
 
 
 # SHEET
@@ -423,17 +446,21 @@ def write_sheet(data, source, plots):
     out.append("## Calibration")
     out.append("")
     out.append(
-        "The trace is the calibration at tt with the logic acting on the circuit (cal bench, -35 dBm tone), "
-        "sampled every 25 ps. It starts with the offset phase at code 8, in which both holds read the same "
-        "level and a binary search sets the comparator's 5-bit offset trim, ending one step on the side where "
-        "a tie loses. Each code of the search is then held for 4 ns. The now hold tracks vdet from 0.5 to "
+        "The traces are the calibration at tt and at ss with the logic acting on the circuit (cal bench, "
+        "-35 dBm tone), sampled every 25 ps. Every code slot is 4 ns. The now hold tracks vdet from 0.5 to "
         "1.5 ns into the slot, the comparator is strobed from 1.5 to 2.5 ns, its decision is registered at "
-        "3.0 ns, and the best hold tracks from 3.0 to 4.0 ns when the code is better. After code 15 the best "
-        "code is applied."
+        "3.0 ns, and the best hold tracks from 3.0 to 4.0 ns when the code is better. The calibration starts "
+        "with two cycles in which both holds track at code 8, then five such slots at code 8 in which the best "
+        "hold always takes a fresh reading and a binary search sets the comparator's 5-bit offset trim, ending "
+        "one step on the side where a tie loses. The 16 codes follow, and after code 15 the best code is "
+        "applied. The dashed line is the slot with the highest 62.5 GHz gain in the same run."
     )
     out.append("")
-    out.append(f"![Code, detector and holds during the search at tt ({source}, {NETLIST})]({plots['cal']})")
-    out.append("")
+    for corner in CAL_PLOTS:
+        misses = data["traces"][corner]["printed"]["decision_misses"]
+        out.append(f"![Code, detector and holds during the calibration at {corner}, {misses:.0f} decision misses "
+                   f"({source}, {NETLIST})]({plots['cal'][corner]})")
+        out.append("")
 
     out.append("## Layout")
     out.append("")
@@ -489,7 +516,7 @@ def main():
             "sparam": plot_sparam(data, plain),
             "noise": plot_noise(data, plain),
             "stability": plot_stability(data, plain),
-            "cal": plot_trace(data, plain),
+            "cal": {corner: plot_trace(data, plain, corner) for corner in CAL_PLOTS},
         }
         text = write_sheet(data, source, plots)
     except (Missing, ValueError, KeyError, OSError) as error:

@@ -18,7 +18,8 @@ set_max_delay 0.5 -ignore_clock_latency -from [get_ports cmp]
 set_min_delay 0 -ignore_clock_latency -from [get_ports cmp]
 
 # ASYNCHRONOUS INPUTS
-# rst_n and cal_start each enter a two-stage synchroniser, so only their wire to the first stage is bounded.
+# rst_n and cal_start each enter a synchroniser (two and three stages), so only their wire to the first
+# stage is bounded.
 set_input_delay 0 -clock clk [get_ports {rst_n cal_start}]
 set_max_delay 0.5 -ignore_clock_latency -from [get_ports {rst_n cal_start}]
 set_false_path -hold -from [get_ports {rst_n cal_start}]

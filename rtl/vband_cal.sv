@@ -61,8 +61,8 @@ module vband_cal (
   // OFFSET PHASE SEQUENCE
   // step[0] and step[1] are the two cycles after the start, with code 8 while both holds track.
   // Five code slots at code 8 follow, one a trim bit from bit 4 down. trim_slot marks the bit
-  // one-hot and moves on after the strobe cycle, trim_deciding is high where the slot decides,
-  // and searching is high from the last cycle of the offset phase.
+  // one-hot and moves on where the slot decides, trim_deciding is high in that cycle, and
+  // searching is high from the last cycle of the offset phase.
   logic [1:0] step;
   logic [4:0] trim_slot;
   logic [4:0] trim_deciding;
@@ -76,7 +76,7 @@ module vband_cal (
       searching <= 1'b0;
     end else begin
       step      <= start ? 2'b01 : {step[0], 1'b0};
-      trim_slot <= start ? 5'd0 : step[1] ? 5'b10000 : slot[1] ? trim_slot >> 1 : trim_slot;
+      trim_slot <= start ? 5'd0 : step[1] ? 5'b10000 : slot[2] ? trim_slot >> 1 : trim_slot;
       searching <= !start && (searching || trim_deciding[0]);
     end
 
@@ -136,21 +136,22 @@ module vband_cal (
 
   assign trim_force    = {1'b0, {4{step[0]}}};
 
-  // Both holds track through the two settle cycles, so the charge left on them from before the
-  // start is gone from vdet before the first sample. best_force is registered from the terms one
-  // cycle ahead, so that the cmp path into trk_best keeps a single gate after its decision gate.
+  // Both holds track from the start cycle on, the best hold for three cycles and the now hold for
+  // two, so the charge left on them from before the start is gone from vdet before the first
+  // offset slot. best_force is registered from the terms one cycle ahead, so that the cmp path
+  // into trk_best keeps a single gate after its decision gate.
   logic best_force;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) best_force <= 1'b0;
-    else          best_force <= start_next || !start_n;
+    else          best_force <= (start_sync[1] && !start_sync[2]) || start_next || !start_n;
 
   // Bit 4 is cleared at the start of the phase through its keep term, the others are forced
   // to 1 there, so start (a net of high fanout) stays out of these flops. Each later bit is
-  // cleared at the end of the slot before its own, where trim_slot has already moved on.
+  // cleared at the end of the slot before its own.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) trim_keep <= '1;
-    else          trim_keep <= ~({5{slot[1] || slot[2]}} & trim_slot);
+    else          trim_keep <= ~(({5{slot[1]}} & trim_slot) | ({5{slot[2]}} & {1'b0, trim_slot[4:1]}));
 
   // DECISION REGISTERS
   // trk_best is high for the settle cycles and the last cycle of an offset slot or of a slot
@@ -244,16 +245,21 @@ module vband_cal (
   // HALF-CYCLE WINDOWS
   // Latches open while clk is low copy the first two cycles of a slot half a cycle late. Their
   // inputs come straight from flops and settle in the high phase, so the windows cannot glitch.
-  // now_cycle has its own flop, the first cycle of every slot and the first settle cycle, so the
-  // latch takes it straight from a register and the window cannot borrow time.
+  // now_cycle (the first cycle of every slot and the start and first settle cycles) and
+  // strobe_cycle (the second cycle of a slot) have flops of their own, so each latch takes its
+  // window straight from a lightly loaded register and cannot borrow time. strobe_cycle leaves
+  // out a slot that a restart cuts short, which keeps synthesis from merging it with slot[1].
   logic now_cycle;
   logic strobe_cycle;
 
   always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) now_cycle <= 1'b0;
-    else          now_cycle <= !start_n || step[1] || advance;
-
-  assign strobe_cycle = slot[1];
+    if (!reset_n) begin
+      now_cycle    <= 1'b0;
+      strobe_cycle <= 1'b0;
+    end else begin
+      now_cycle    <= start_next || !start_n || step[1] || advance;
+      strobe_cycle <= slot[0] && !stopping;
+    end
 
   always_latch
     if (!reset_n) begin

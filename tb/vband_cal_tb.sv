@@ -187,8 +187,9 @@ module vband_cal_tb;
   endtask
 
   // EXPECTED SEQUENCE
-  // p is the start of the first of five offset slots at code 8. Both holds track through the two
-  // cycles before p, then each offset slot runs as a code slot whose code is always taken. The
+  // p is the start of the first of five offset slots at code 8. The best hold tracks through the
+  // three cycles before p and the now hold through the two half a cycle later, then each offset
+  // slot runs as a code slot whose code is always taken. The
   // trim starts at 15, each slot clears its bit at its start, and the bit is set again where the
   // slot decides if its strobe found that a tie still wins. The search follows at p + 20 ns.
   int expected_trim;
@@ -212,9 +213,10 @@ module vband_cal_tb;
     tie = detector(8);
     if (code_before != 8) expect_event(p - 2.0, CODE, 8);
     if (done_before) expect_event(p - 2.0, DONE, 0);
-    expect_event(p - 2.0, BEST, 1);
+    expect_event(p - 3.0, BEST, 1);
     expect_event(p, BEST, 0);
-    expect_pulse(NOW, p - 1.5);
+    expect_event(p - 2.5, NOW, 1);
+    expect_event(p - 0.5, NOW, 0);
 
     setting = trim_before;
     if (setting != 15) expect_event(p - 1.0, TRIM, 15);
@@ -299,8 +301,8 @@ module vband_cal_tb;
     done_before = cal_done;
 
     // p is 1.5 ns before the first rise of strobe that comes later than the synchronisers
-    // allow. Both holds already track from two cycles before p, and a strobe of the phase that
-    // cal_start cuts short can still rise after it.
+    // allow. Both holds already track before p, and a strobe of the phase that cal_start cuts
+    // short can still rise after it.
     p = -1.0;
     for (int i = 0; i < seen_count && p < 0.0; i++)
       if (seen_signal[i] == STROBE && seen_value[i] == 1 && seen_time[i] > started + 5.0)

@@ -7,3 +7,10 @@ include = "signoff/vband.toml"
 name = "compression"
 deck = "benches/compression.sp"
 minutes = 30
+
+# At each corner: an AC search for the best code, then a 96 ns transient at that code with the
+# cal bench's tone and supply, read at the now samples of the cal bench's search.
+[[bench]]
+name = "drift"
+deck = "benches/drift.sp"
+minutes = 30
