@@ -61,3 +61,25 @@ def test_deck_without_figures_fails():
 def test_aborted_run_fails():
     with pytest.raises(RuntimeError, match="timestep too small"):
         level.check_log("doAnalyses: TRAN:  Timestep too small\ntran simulation(s) aborted\n")
+
+
+def run_main(tmp_path, monkeypatch, bench_log):
+    deck = tmp_path / "example.sp"
+    deck.write_text(DECK)
+    logs = iter(["code = 6\ngain_db = 23.2\n", bench_log])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(level.spice, "from_signoff", lambda: Source("* header\n", "* cells\n", "tt"))
+    monkeypatch.setattr(level.spice, "run", lambda deck, outputs, workdir: ("", next(logs)))
+    return level.main(["level", str(deck)])
+
+
+def test_main_prints_figures_and_level(tmp_path, monkeypatch, capsys):
+    assert run_main(tmp_path, monkeypatch, "wrong = 0\nheld_mv = 3.61\n") == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed == ["wrong = 0", "held_mv = 3.61", "chain_code = 6", "chain_s21_db = 23.2000",
+                       "level_dbm = -11.8000"]
+
+
+def test_main_fails_on_a_garbled_run(tmp_path, monkeypatch):
+    with pytest.raises(RuntimeError):
+        run_main(tmp_path, monkeypatch, "wrong = 0\nheld_mv = $&held\n")
