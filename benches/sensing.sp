@@ -7,32 +7,32 @@
 vcc vcc 0 {vdd}
 
 * TONE
-* plevel through the offset phase, then one level a 4 ns slot from 13 ns. Slots 0 to 15 form one
+* plevel through the offset phase, then one level a 4 ns slot from 25 ns. Slots 0 to 15 form one
 * search, whose best sample is taken in slot 0 and judged 55 and 59 ns later in slots 14 and 15.
 * The fillers between lie 0.6 to 1.5 dB below plevel, so a right verdict never takes them. A second search
 * starts at slot 16 and steps between plevel and plevel plus and minus dband.
 vamp amp 0 pwl(0 {tone(plevel)}
-+ 17n {tone(plevel)} 17.02n {tone(plevel-0.6)}
-+ 21n {tone(plevel-0.6)} 21.02n {tone(plevel-1.2)}
-+ 25n {tone(plevel-1.2)} 25.02n {tone(plevel-0.9)}
-+ 29n {tone(plevel-0.9)} 29.02n {tone(plevel-1.5)}
-+ 33n {tone(plevel-1.5)} 33.02n {tone(plevel-0.6)}
-+ 37n {tone(plevel-0.6)} 37.02n {tone(plevel-1.1)}
-+ 41n {tone(plevel-1.1)} 41.02n {tone(plevel-0.8)}
-+ 45n {tone(plevel-0.8)} 45.02n {tone(plevel-1.4)}
-+ 49n {tone(plevel-1.4)} 49.02n {tone(plevel-0.7)}
-+ 53n {tone(plevel-0.7)} 53.02n {tone(plevel-1.0)}
-+ 57n {tone(plevel-1.0)} 57.02n {tone(plevel-1.3)}
-+ 61n {tone(plevel-1.3)} 61.02n {tone(plevel-0.6)}
-+ 65n {tone(plevel-0.6)} 65.02n {tone(plevel-0.9)}
-+ 69n {tone(plevel-0.9)} 69.02n {tone(plevel-dband)}
-+ 73n {tone(plevel-dband)} 73.02n {tone(plevel+dband)}
-+ 77n {tone(plevel+dband)} 77.02n {tone(plevel-dband)}
-+ 81n {tone(plevel-dband)} 81.02n {tone(plevel)}
-+ 85n {tone(plevel)} 85.02n {tone(plevel-dband)}
-+ 89n {tone(plevel-dband)} 89.02n {tone(plevel+dband)}
-+ 93n {tone(plevel+dband)} 93.02n {tone(plevel)}
-+ 97n {tone(plevel)})
++ 29n {tone(plevel)} 29.02n {tone(plevel-0.6)}
++ 33n {tone(plevel-0.6)} 33.02n {tone(plevel-1.2)}
++ 37n {tone(plevel-1.2)} 37.02n {tone(plevel-0.9)}
++ 41n {tone(plevel-0.9)} 41.02n {tone(plevel-1.5)}
++ 45n {tone(plevel-1.5)} 45.02n {tone(plevel-0.6)}
++ 49n {tone(plevel-0.6)} 49.02n {tone(plevel-1.1)}
++ 53n {tone(plevel-1.1)} 53.02n {tone(plevel-0.8)}
++ 57n {tone(plevel-0.8)} 57.02n {tone(plevel-1.4)}
++ 61n {tone(plevel-1.4)} 61.02n {tone(plevel-0.7)}
++ 65n {tone(plevel-0.7)} 65.02n {tone(plevel-1.0)}
++ 69n {tone(plevel-1.0)} 69.02n {tone(plevel-1.3)}
++ 73n {tone(plevel-1.3)} 73.02n {tone(plevel-0.6)}
++ 77n {tone(plevel-0.6)} 77.02n {tone(plevel-0.9)}
++ 81n {tone(plevel-0.9)} 81.02n {tone(plevel-dband)}
++ 85n {tone(plevel-dband)} 85.02n {tone(plevel+dband)}
++ 89n {tone(plevel+dband)} 89.02n {tone(plevel-dband)}
++ 93n {tone(plevel-dband)} 93.02n {tone(plevel)}
++ 97n {tone(plevel)} 97.02n {tone(plevel-dband)}
++ 101n {tone(plevel-dband)} 101.02n {tone(plevel+dband)}
++ 105n {tone(plevel+dband)} 105.02n {tone(plevel)}
++ 109n {tone(plevel)})
 bsrc src 0 v = v(amp)*sin(2*pi*62.5e9*time)
 rsrc src rf_out 50
 rload rf_out 0 50
@@ -47,51 +47,50 @@ xbcm cmp cmpr vcc 0 sg13g2_buf_1
 xload cmp_l cmp vcc 0 sg13g2_buf_1                            ; the logic's input, as in the cal bench
 
 * HOLD AND STROBE TIMING
-* Settle cycle from 2 ns, offset steps every 2 ns from 3 ns and search slots every 4 ns from 13 ns,
-* as in the logic. Both holds also track through the 2 ns of detector start-up.
-vtn1 tn_a 0 pwl(0 {vdd} 4.5n {vdd} 4.52n 0 5.5n 0 5.52n {vdd} 6.5n {vdd} 6.52n 0
-+ 7.5n 0 7.52n {vdd} 8.5n {vdd} 8.52n 0 9.5n 0 9.52n {vdd} 10.5n {vdd} 10.52n 0
-+ 11.5n 0 11.52n {vdd} 12.5n {vdd} 12.52n 0)
-vtn2 tn_src tn_a pulse(0 {vdd} 13.5n 20p 20p 0.98n 4n)
+* As in the logic: five offset slots at plevel from 5 ns and search slots from 25 ns, every one
+* with the now hold from 0.5 to 1.5 ns, the strobe from 1.5 to 2.5 ns and the decision at 3 ns.
+* Both holds track from the start, the best hold until the first offset slot and the now hold
+* until half a cycle before it, and the best hold takes a fresh reading at the end of every
+* offset slot.
+vtn1 tn_a 0 pwl(0 {vdd} 4.5n {vdd} 4.52n 0)
+vtn2 tn_src tn_a pulse(0 {vdd} 5.5n 20p 20p 0.98n 4n)
 rtn tn_src tn_in 100
 xbtn tnow tn_in vcc 0 sg13g2_buf_1
 xitn tnowb tnow vcc 0 sg13g2_inv_1
-* The best hold takes slots 0, 15, 16, 17 and 19, as the logic would.
-vtb tb_src 0 pwl(0 {vdd} 4n {vdd} 4.02n 0 5n 0 5.02n {vdd} 6n {vdd} 6.02n 0
-+ 7n 0 7.02n {vdd} 8n {vdd} 8.02n 0 9n 0 9.02n {vdd} 10n {vdd} 10.02n 0 11n 0 11.02n {vdd} 12n {vdd} 12.02n 0
-+ 16n 0 16.02n {vdd} 17n {vdd} 17.02n 0
-+ 76n 0 76.02n {vdd} 77n {vdd} 77.02n 0 80n 0 80.02n {vdd} 81n {vdd} 81.02n 0
-+ 84n 0 84.02n {vdd} 85n {vdd} 85.02n 0 92n 0 92.02n {vdd} 93n {vdd} 93.02n 0)
+* The best hold takes the offset slots and search slots 0, 15, 16, 17 and 19, as the logic would.
+vtb tb_src 0 pwl(0 {vdd} 5n {vdd} 5.02n 0
++ 8n 0 8.02n {vdd} 9n {vdd} 9.02n 0 12n 0 12.02n {vdd} 13n {vdd} 13.02n 0
++ 16n 0 16.02n {vdd} 17n {vdd} 17.02n 0 20n 0 20.02n {vdd} 21n {vdd} 21.02n 0
++ 24n 0 24.02n {vdd} 25n {vdd} 25.02n 0 28n 0 28.02n {vdd} 29n {vdd} 29.02n 0
++ 88n 0 88.02n {vdd} 89n {vdd} 89.02n 0 92n 0 92.02n {vdd} 93n {vdd} 93.02n 0
++ 96n 0 96.02n {vdd} 97n {vdd} 97.02n 0 104n 0 104.02n {vdd} 105n {vdd} 105.02n 0)
 rtb tb_src tb_in 100
 xbtb tbest tb_in vcc 0 sg13g2_buf_1
 xitb tbestb tbest vcc 0 sg13g2_inv_1
-vst1 st_a 0 pwl(0 0 4.5n 0 4.52n {vdd} 5.5n {vdd} 5.52n 0 6.5n 0 6.52n {vdd} 7.5n {vdd} 7.52n 0
-+ 8.5n 0 8.52n {vdd} 9.5n {vdd} 9.52n 0 10.5n 0 10.52n {vdd} 11.5n {vdd} 11.52n 0
-+ 12.5n 0 12.52n {vdd} 13.5n {vdd} 13.52n 0)
-vst2 st_src st_a pulse(0 {vdd} 14.5n 20p 20p 0.98n 4n)
+vst st_src 0 pulse(0 {vdd} 6.5n 20p 20p 0.98n 4n)
 rst st_src st_in 100
 xbst strb st_in vcc 0 sg13g2_buf_1
 
 * OFFSET SEARCH
-* Trim 16 until the settle cycle ends at 3 ns, then 15. Each bit is cleared at the start of its
-* step and set again at the clock edge 3 ns later if cmp is high. The search runs inside the
-* transient, so the trim moves at the logic's edges while the holds and latch carry on. Ideal
-* samples of cmp taken 50 to 300 ps before each edge stand in for the logic's flops.
-vpre4 pre4 0 pwl(0 {vdd} 3n {vdd} 3.02n 0)
-vpre3 pre3 0 pwl(0 0 3n 0 3.02n {vdd} 5n {vdd} 5.02n 0)
-vpre2 pre2 0 pwl(0 0 3n 0 3.02n {vdd} 7n {vdd} 7.02n 0)
-vpre1 pre1 0 pwl(0 0 3n 0 3.02n {vdd} 9n {vdd} 9.02n 0)
-vpre0 pre0 0 pwl(0 0 3n 0 3.02n {vdd} 11n {vdd} 11.02n 0)
-vwin4 win4 0 pwl(0 0 5.7n 0 5.72n 1 5.93n 1 5.95n 0)
-vwin3 win3 0 pwl(0 0 7.7n 0 7.72n 1 7.93n 1 7.95n 0)
-vwin2 win2 0 pwl(0 0 9.7n 0 9.72n 1 9.93n 1 9.95n 0)
-vwin1 win1 0 pwl(0 0 11.7n 0 11.72n 1 11.93n 1 11.95n 0)
-vwin0 win0 0 pwl(0 0 13.7n 0 13.72n 1 13.93n 1 13.95n 0)
-vsel4 sel4 0 pwl(0 0 6n 0 6.02n 1)
-vsel3 sel3 0 pwl(0 0 8n 0 8.02n 1)
-vsel2 sel2 0 pwl(0 0 10n 0 10.02n 1)
-vsel1 sel1 0 pwl(0 0 12n 0 12.02n 1)
-vsel0 sel0 0 pwl(0 0 14n 0 14.02n 1)
+* Trim 16 until 4 ns, then 15. Each bit is cleared at the start of its slot and set again at the
+* slot's decision edge, 3 ns into it, if cmp is high. The search runs inside the transient, so
+* the trim moves at the logic's edges while the holds and latch carry on. Ideal samples of cmp
+* taken 50 to 300 ps before each edge stand in for the logic's flops.
+vpre4 pre4 0 pwl(0 {vdd} 4n {vdd} 4.02n 0)
+vpre3 pre3 0 pwl(0 0 4n 0 4.02n {vdd} 9n {vdd} 9.02n 0)
+vpre2 pre2 0 pwl(0 0 4n 0 4.02n {vdd} 13n {vdd} 13.02n 0)
+vpre1 pre1 0 pwl(0 0 4n 0 4.02n {vdd} 17n {vdd} 17.02n 0)
+vpre0 pre0 0 pwl(0 0 4n 0 4.02n {vdd} 21n {vdd} 21.02n 0)
+vwin4 win4 0 pwl(0 0 7.7n 0 7.72n 1 7.93n 1 7.95n 0)
+vwin3 win3 0 pwl(0 0 11.7n 0 11.72n 1 11.93n 1 11.95n 0)
+vwin2 win2 0 pwl(0 0 15.7n 0 15.72n 1 15.93n 1 15.95n 0)
+vwin1 win1 0 pwl(0 0 19.7n 0 19.72n 1 19.93n 1 19.95n 0)
+vwin0 win0 0 pwl(0 0 23.7n 0 23.72n 1 23.93n 1 23.95n 0)
+vsel4 sel4 0 pwl(0 0 8n 0 8.02n 1)
+vsel3 sel3 0 pwl(0 0 12n 0 12.02n 1)
+vsel2 sel2 0 pwl(0 0 16n 0 16.02n 1)
+vsel1 sel1 0 pwl(0 0 20n 0 20.02n 1)
+vsel0 sel0 0 pwl(0 0 24n 0 24.02n 1)
 bflop4 0 d4 i = 0.1*v(win4)*(v(cmp) - v(d4))
 bflop3 0 d3 i = 0.1*v(win3)*(v(cmp) - v(d3))
 bflop2 0 d2 i = 0.1*v(win2)*(v(cmp) - v(d2))
@@ -130,7 +129,7 @@ xbr0 r0 tr0_in vcc 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-tran 0.85p 96n 0 0.85p
+tran 0.85p 109n 0 0.85p
 rusage time
 let vsupply = @vcc[dc]
 let vhigh = 0.8*vsupply
@@ -139,11 +138,11 @@ let wrong = 0
 
 * TRIM
 * A flop that sampled cmp between the rails has no defined bit, so it counts as a wrong decision.
-meas tran bit0 find v(d0) at=95n
-meas tran bit1 find v(d1) at=95n
-meas tran bit2 find v(d2) at=95n
-meas tran bit3 find v(d3) at=95n
-meas tran bit4 find v(d4) at=95n
+meas tran bit0 find v(d0) at=107n
+meas tran bit1 find v(d1) at=107n
+meas tran bit2 find v(d2) at=107n
+meas tran bit3 find v(d3) at=107n
+meas tran bit4 find v(d4) at=107n
 let bits = vector(5)
 let bits[0] = bit0
 let bits[1] = bit1
@@ -174,7 +173,7 @@ compose judged values 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 1 1 1 1
 let heldmv = vector(21)
 let j = 0
 while j < 21
-  let tslot = 13e-9 + 4e-9*j
+  let tslot = 25e-9 + 4e-9*j
   let tread = tslot + 2.45e-9
   meas tran vb find v(vbest_held) at=$&tread
   meas tran vn find v(vnow_held) at=$&tread

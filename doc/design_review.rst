@@ -160,8 +160,8 @@ The whole circuit was run from a clean clone at five corners and eight mismatch 
    * - R24
      - With the code stepping, vdet rises through the search by 24 mV at tt and 10 mV at ff_hot. At ff_hot and in tt sample 2 the slot gains peak at code 8 while vdet rises at every code, so the reading drifts by as much as the code-to-code signal (0.5 to 3 mV).
      - high
-     - Open. The cause (bias settling, self-heating after the tone starts or the supply) is to be found and fixed where it arises.
-     - still to come: a held-code search-length transient.
+     - Fixed. Most of the rise was the signal: past the peak code the 62.5 GHz gain falls by about 0.7 dB over the search, and vdet follows it at about 40 mV/dB. With the code held, vdet rose by 1.9 mV at tt with a time constant of about 8 ns after the tone started, because the last stage's mean base current shifts under the large swing and its base feed (1.5 kohm) charges the cell's 5.7 pF of base decoupling, which took 1.5 % off that stage's current. The offset phase, now 22 cycles, doubles as the wait, and the held reading moves by 0.10 mV over the search at tt, against e / 2 of 0.75 mV.
+     - ``make drift`` (held-code transient of the search's length at the corner's best code, read at the search's now samples), recorded in ``doc/design_notes.md``.
    * - R25
      - A square-law reading changes by 23 % per dB. With a 6 mV threshold and a 4 mV offset budget the error is 10 mV, so a decision at a 0.3 dB dead band needs 145 mV above the detector's zero at ss and 2.3 V at the top of even a 12 dB spread. A PTAT share removes only the temperature part of the 16.0 dB spread, since process alone gives about 10 dB.
      - high
@@ -190,8 +190,8 @@ The whole circuit was run from a clean clone at five corners and eight mismatch 
    * - R30
      - A search-decisions row that compares each verdict with the code that the logic holds passes at ss, because every code wins, so the best is always the previous code. Near code 0 each step is under the dead band, while the search loses 1.15 dB.
      - high
-     - Open. After each slot, the gain of the logic's best code must be within the dead band of the best slot gain seen so far.
-     - still to come: the search_decisions row of the cal bench, and a model test of the readout with a comparator stuck on each verdict.
+     - Fixed. After each slot the cal bench reads the logic's best code from trk_best, which is high in the slot's last cycle exactly when its code is taken, and counts the slots after which that code's gain is more than 0.3 dB below the best slot gain so far. A search that ends on another code than the last one taken counts as wrong.
+     - search_decisions (five corners) and search_decisions_mismatch (8 samples at tt) in the cal bench. The readout's model test runs a synthetic search with an ideal comparator, with one stuck on each verdict and with one verdict flipped each way, on profiles with steps of 0.4 dB, 0.12 dB and a valley, and with a garbled or missing trk_best, which must give no count.
    * - R31
      - A follower per hold the size of the detector's (8 by 0.13 um) mismatches by about 16 mV (3 sigma). Bringing the pair to 1 mV needs about 87 um2 a PMOS, 100 to 200 fF on the hold after bootstrapping, which a 20 uA pull-down cannot slew in a 0.5 ns window.
      - high

@@ -44,10 +44,12 @@ S21 at 62.5 GHz at the calibrated code spans 11.7 dB over the five corners (row 
 
 | run | tt | ss | ff | ss_cold | ff_hot | sample 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| code left | 2 | 0 | 5 | 6 | 15 | 11 | 4 | 6 | 10 | 15 | 15 | 9 | 5 |
+| code left | 2 | 0 | 8 | 5 | 0 | 2 | 4 | 6 | 9 | 9 | 7 | 9 | 0 |
 | best slot | 4 | 0 | 8 | 4 | 2 | 4 | 6 | 8 | 10 | 8 | 8 | 10 | 0 |
+| loss (dB) | 0.046 | 0 | 0 | 0.007 | 0.015 | 0.053 | 0.014 | 0.015 | 0.004 | 0.001 | 0.021 | 0.011 | 0 |
+| decision misses | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
-Four of the thirteen searches end at code 0 or 15, against all thirteen before the comparator's offset was cancelled, and at ss code 0 is the best slot itself. Read slot by slot from the saved searches, a code with a worse reading than the best so far still won in seven runs: at every code at ff_hot (by up to 3.6 mV), at 5 to 8 codes in samples 1, 5, 6 and 8 (up to 2.8 mV), and once by under 1 mV at ss_cold and in sample 4. At ff_hot the offset phase ended at trim 11, against the 16 that the comparator bench finds at every corner and the 16 of the tt cal run, and in those four samples and sample 4 it ended at 10 or 11 too. The phase then cancels a transient of the best hold that the search does not have (see Calibration). At tt, ss, ff and in samples 2, 3 and 7 no worse code won. The loss rows are met everywhere but ff_hot (0.69 dB) only because the 62.5 GHz gain changes by 0.4 to 1.3 dB over the 16 codes, so they do not show that the search works, and a row that judges every decision comes with the detector's second cut.
+This table comes from `signoff sim signoff/vband.toml cal` runs of this revision at the five corners and the 8 samples (extracted core), before the clean-clone run. Every search ends on its best slot or one or two codes from it, within 0.06 dB, and after no slot is the logic's best code more than 0.3 dB below the best slot seen so far. Near the peak the codes differ by 0.01 to 0.04 dB, under the comparator's resolution, so a search that stops a code or two short of the best slot has made no wrong decision. At ss, where every code is worse than the one before, code 0 is kept through all 16 slots. The sensing bench, which runs the detector, holds and comparator alone at the corner's own output level from the chain's AC search, makes no wrong decision at the five corners and the 8 samples, with held differences of 3.2 to 13 mV for the 0.3 dB steps.
 
 The holds and comparator, from the block benches of the same run (schematic):
 
@@ -179,11 +181,11 @@ A calibration starts by cancelling the comparator's offset at code 8 with the to
 
 | phase | cycles | what happens |
 |---|---|---|
-| settle | 1 | code 8; the best hold tracks through the cycle and the now hold from its middle |
-| offset | 10 | five 2-cycle steps, MSB first: the best hold tracks in the first cycle, the now hold from 0.5 to 1.5 ns, the strobe is high from 1.5 to 2.5 ns, and the trim bit under test, cleared at the step's start, is set again if now still wins the tie |
+| settle | 2 | code 8; the best hold tracks from the start cycle on for three cycles and the now hold for two, half a cycle later |
+| offset | 20 | five code slots at code 8, MSB first, each run as a search slot whose code is always taken; the trim bit under test is cleared at the slot's start and set again if now still wins the tie |
 | search | 64 | 16 codes of 4 cycles: the now hold tracks from 0.5 to 1.5 ns, the strobe is high from 1.5 to 2.5 ns, the decision is registered at 3.0 ns, and the best hold tracks from 3.0 to 4.0 ns if the code is better or is the first |
 
-The binary search runs down from 31 and ends at the lowest trim at which a tie loses, so that in the search a tie, and with it a worse code, loses. The buffers, the holds' pedestals and the latch all sit inside the loop, and their mismatch is cancelled with the latch's own offset. After code 15 the best code is applied and cal_done rises, 74 ns after the offset phase starts. rst_n and cal_start clear the best code, so nothing left on a hold from power-up or an earlier search can decide. rst_n also returns the code to 8 and the trim to 16.
+The binary search runs down from 31 and ends at the lowest trim at which a tie loses, so that in the search a tie, and with it a worse code, loses. Because every offset slot has the search's own windows, the tie is cancelled with the pedestals, kicks and hold ages that a search decision sees. The buffers, the holds' pedestals and the latch all sit inside the loop, and their mismatch is cancelled with the latch's own offset. The offset phase also covers the start-up wait in which the chain's bias settles after the tone starts. After code 15 the best code is applied and cal_done rises, 84 ns after the offset phase starts. rst_n and cal_start clear the best code, so nothing left on a hold from power-up or an earlier search can decide. rst_n also returns the code to 8 and the trim to 16.
 
 Since vdet falls as the output rises, the best hold's follower drives the comparator's positive input, and cmp is high when the present code reads lower.
 
@@ -193,12 +195,12 @@ The error e is everything that moves one comparator input against the other duri
 |---|---|---|---|
 | threshold left after cancellation | 0.5 | 0.37 to 1.94 (corners), 0.10 to 3.12 (30 samples at tt) | comparator, comparator_offset |
 | random part after cancellation, 3 sigma | folded into the threshold | 3.11 (30 samples at tt) | comparator_offset |
-| pedestal and hold transients, phase against search | 0.2 | about 0.5 at tt, 4 to 5 at ff_hot | cal trace |
+| pedestal and hold transients, phase against search | 0.2 | cancelled with the search's own windows since the offset slots run them; trim 15 to 16 at the five corners | cal trace |
 | droop of a best sample 60 ns old | 0.3 | 0.09 or less, 1.21 at ff_hot | hold_droop |
 | ripple | 0.3 | 0.16 to 0.30 | detector |
 | unsettled tail at the now sample (1.5 ns after the code step) | 0.2 | under 1, not read separately | settle |
 
-So e is about 3 mV at tt and about 8 mV at ff_hot, against the 1.5 mV aim. At ff_hot the best hold is still moving when an offset step's latch decides, 0.5 ns after that hold closed, while in the search the best sample is at least 1.5 ns old, so the phase cancels a transient that the search does not have (see Status).
+With the offset slots run as code slots the phase-against-search item no longer shows in the cal traces, and e is set by the threshold left after cancellation (up to about 3 mV over the samples) and droop at ff_hot (1.2 mV), against the 1.5 mV aim. The drift of the reading with a held code over the search is 0.10 mV at tt (`make drift`, one corner run).
 
 ## Layout
 
@@ -235,13 +237,12 @@ Magic extracts every finger of the bank's switches as a device of its own (120 a
 
 Of the rows in Results, every one is met at all five corners on the extracted core except detector settling (code_settle, 1.14 to 1.33 ns at tt, ss and ss_cold against 1 ns) and the search loss at ff_hot. Other rows of the specification are unmet too, below and in `signoff/pending`. `signoff run` ends in SIGNOFF OPEN on `signoff/vband.toml` and in SIGNOFF PASS on `signoff/vband_core.toml`, and `signoff/pending` lists every unmet row with its figure and every part not built yet. The main open items are:
 
-- The tie that the offset phase finds is not always the search's. At ff_hot and in four of the eight samples worse codes win, and at ff_hot the search loses 0.69 dB. Three attempts on the loop's timing are recorded in `doc/design_notes.md`. What remains is in the holds, whose held value must settle within a fraction of a millivolt 0.5 ns after the switch opens.
 - The comparator decides within its 1 ns strobe at every corner and crossing, with no wrong decision, but takes 225 to 516 ps against 200 ps (three attempts on the latch).
 - The holds track a 0.3 V step to 1.4 to 2.1 mV in 0.8 ns against 1 mV, about 0.9 mV of it vdet's own recovery, and the held value drifts 1.21 mV over 60 ns at ff_hot through the off switch (three attempts).
 - The detector's slope at the slow corner's level (8.7 to 13.9 mV/dB against 20), its current at ff_hot (0.66 mA against 0.6 mA) and its settling after a code step (up to 1.33 ns at ss_cold). The reading also rises through the search whatever the gain, by 28 mV at ff_hot.
 - At the crossings (`make crossings`), the chain calibrates to code 0 with slow devices and fast passives and S11 reaches -4.8 dB with fast devices and slow passives.
 - S11 at ff is -8.7 dB at the worst code within 0.55 dB of the best, against the -10 dB stretch. The stage 1 shunt that brings the cell to 8 dB at tt costs it: at the calibrated code the model gives -10.1 dB at ff with a 32 ohm shunt and -9.5 dB with 43 ohm.
-- The cal transient grew from 74.4 to 84 ns with the offset phase, and the whole run takes more than the 30 minutes that CI aims at on 8 cores.
+- The cal transient grew from 74.4 to 96 ns with the offset phase, and the whole run takes more than the 30 minutes that CI aims at on 8 cores.
 
 Four faults are planted, each a patch applied to a copy by signoff: bit 1's bias resistor drawn end for end in the bank's layout (`trim_resistor_reversed`, caught by LVS in `signoff/vband_core.toml`), stage 1's base and collector line lengths swapped in `vband_top`, which moves the model's figures with the circuit's (`stage1_lines_swapped`, caught by s11_band, -0.59 dB at ff), the detector filter resistor drawn a tenth as long (`detector_filter_short`, caught by detector_ripple, 1.65 mV at ff), and the best code taken one cycle late in the logic (`best_code_late`, caught by logic_bench). The figures are from the faults check of the clean-clone run. The design review and the tests or runs that cover it are in `doc/design_review.rst`.
 

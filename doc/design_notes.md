@@ -128,6 +128,12 @@ The comparator rows are from `signoff sim signoff/vband.toml comparator --corner
 
 - **Tie of the offset phase against the search's at ff_hot.** With the third cut of the holds and comparator, the cal bench at five corners (`signoff sim signoff/vband.toml cal --corner tt,ss,ff_hot` and then all five, extracted core) ended on the best slot or within 0.12 dB of it at tt, ss, ff and ss_cold, but at ff_hot the offset phase stopped at trim 11 and every code of the search then won, down to a reading 4.1 mV worse than the best, so the search ended at code 15 (best slot 2, 0.69 dB lost). The saved trace shows why. In an offset step the best hold closes 0.5 ns before the strobe, and at ff_hot its held value is still 4 to 5 mV below vdet when the latch decides, while in the search the best sample is at least 1.5 ns old and within 0.5 mV of the reading that it took. The phase therefore cancels a transient that the search does not have. A delay cell on the strobe in `vband_top` (sg13g2_dlygate4sd3_1, about 0.35 ns), so that the latch decides after the now hold and its dip on vdet have settled, left tt, ss_cold and ff_hot as they were, moved ff from code 7 to code 4 (0.12 dB) and broke ss (code 15, best slot 0, 1.34 dB), so it was withdrawn. With the single best reading of the variant above, the best's drift under the phase's strobes gave the same fault at tt. These are the three attempts on the loop's own tie. What is left is in the holds: a held value must settle to a fraction of a millivolt within 0.5 ns of its switch opening at every corner, or the offset step must give the best hold as much time as a code slot does, which the 15 % budget on the cal run does not allow at two cycles a step.
 
+- **Offset slots with the search's own timing.** The fourth attempt on the tie gives each trim bit a whole code slot at code 8, run by the same slot ring as the search: the now hold tracks from 0.5 to 1.5 ns, the strobe is high from 1.5 to 2.5 ns, the decision is registered at 3.0 ns, and the best hold always takes a fresh reading from 3.0 to 4.0 ns, so at every decision the best sample is exactly as old as after a taken code. The offset phase grows from 10 to 20 cycles and the cal transient from 84 to 96 ns. With it (`signoff sim signoff/vband.toml cal --corner tt,ff_hot`, extracted core) the ff_hot phase ended at trim 15, against 11 before, and the search at code 0 with the best slot at code 2 (0.015 dB), with no decision more than 0.3 dB wrong. ss then failed the other way: the phase ended at trim 15, every code from 0 to 13 won while each was worse than the one before by 0.4 to 1.1 mV at the holds, and the search lost 1.03 dB (9 decision misses). The trace showed that only the first offset slot, which decides bit 4, had said that a tie loses at trim 15, and every later slot said that a tie wins. In that slot the best hold had tracked for 2 ns from the 0.66 V left on it since before the start and closed 1 mV below the settled reading. The best hold now tracks for three cycles and the now hold for two from the start cycle, with no cycle added, and the five corners end on or within 0.05 dB of the best slot with no decision miss (trim 16 at ss, 15 at ff_hot).
+- **Reading drift with a held code.** A scratch run of the whole chain held at code 8 with the cal bench's tone and supply for 84 ns (tt, ff_hot and ss_cold, extracted core) showed vdet rising by 1.9 mV at tt with a time constant of about 8 ns, flat after 40 ns. Stage 3's current falls by 1.5 % over the same time (6.34 to 6.24 mA at tt) and the output amplitude by 0.06 dB, while stage 1's moves by 0.2 %. The large swing of the last stage shifts its mean base current when the tone starts, and the base feed (1 kohm in the cell and 0.5 kohm from the bias block) charges the cell's 5.7 pF of base decoupling with that time constant. With the search at 16.5 ns the held reading still moved by 0.5 mV (tt) and 0.6 mV (ff_hot) over the search. The longer offset phase doubles as the wait, and `make drift` (the search's now samples read from a 96 ns held-code transient at the corner's best code) gives 0.10 mV at tt against e / 2 of 0.75 mV.
+
+- **Sensing bench.** `python3 -m vband_model.level benches/sensing.sp` takes the corner's own output level from the chain's AC search (-35 dBm plus S21 at the best code) and runs the detector, both holds and the comparator alone at that level: the offset search with the logic's slot windows inside the transient, one search whose best sample is judged 55 and 59 ns later at the level less and plus 0.3 dB, and the four cases of both orders. `signoff sim signoff/vband.toml sensing` at the five corners and 8 samples (schematic blocks) gave no wrong decision, trim 15 to 16 at the corners and 17 to 23 over the samples, with held differences of 3.2 mV (ss) to 13 mV. A run takes about 3.5 CPU minutes, 47 s of it the chain deck. With the dead band set to 0.01 dB the bench reported 3 wrong decisions at tt, so it does see them.
+- **Detector second cut, not adopted.** A revision with a 7 kohm load, a 1 kohm base feed, a two-section filter and a narrower replica mirror met ripple, load and current at the five corners, raised the slope at -19 dBm to 10.2 to 19.2 mV/dB and the reading at the ss level from 47 to 63 mV, and brought code_settle to 0.89 ns at tt, 1.07 ns at ss, 0.61 ns at ff and 0.85 ns at ff_hot (settle bench, extracted core). At ss_cold the settle deck found no operating point (timestep too small), and the last revision that ran there gave 1.28 ns. Three attempts on settling are behind it: a halved filter resistor with 40 or 80 fF on the cascode node (0.87 to 1.10 ns for the detector alone), no filter with 37 fF on vdet (0.58 to 0.67 ns but 2.8 mV of ripple at ff), and the two-section filter (0.77 to 0.84 ns alone). With a 500 ohm base feed the load row failed at 0.40 dB. At ss_cold the chain's own envelope takes 0.64 to 0.94 ns to come within 0.02 dB after a code edge, so half the budget is spent before the detector settles. The detector of the revision before stays in place.
+
 ## Logic and co-simulation
 
 - **$isunknown on a concatenation.** Icarus 13 read `$isunknown({...})` as true inside an if, which gave 764 false unknown-output failures. The testbench tests with a reduction XOR against x instead.
@@ -171,6 +177,21 @@ Final figures, after the hold windows of the offset phase were added (the flow b
 | routed violations | 0 | |
 
 Before those windows the same flow gave 0.027 ns at slow (reset recovery at trim[4]) and 0.088 ns at fast, with 249 cells and 5307 um2 of cell area (core 14747 um2, 36 % used): 67 flops, the 2 window latches, 21 clock buffers and 36 buffers from timing repair. No path is untimed at either corner.
+
+The offset slots with the search's timing were taken through the same flow (`SIGNOFF_DIR=$PWD/build/flow bash flow/run.sh`, worst paths from a report script run in the flow's own make) at each step below.
+
+- **Offset slots on a 22-cycle one-hot.** A one-hot step register over the whole phase, with the index, first and hold terms gated by an offsetting flop, gave -0.171 ns at slow, from that flop through three gates into the index flops.
+- **Gating moved into flops.** A flop of its own for the index's clear and for the decision cycle of a code slot gave -0.036 ns, now from start through an inverter into finish and judging_last. stopping (start_next or start) became a flop fed from the start synchroniser, which took a third stage so that no logic reads the first, and gave -0.027 ns, now on the reset's recovery into 80 flops through two buffer levels.
+- **Fewer flops.** The 22-cycle one-hot became two settle flops, a one-hot of the five trim slots and a searching flag, and the trim's decision cycles a registered vector. The next-code flops and that vector lost their reset, since their inputs come from reset flops and are defined two edges after rst_n, before the synchroniser releases. With the decision vector's restart term taken from start_n and the strobe window from a flop of its own, which no longer shares slot[1]'s fifteen loads, the slack is as below.
+
+| figure | slow | fast |
+|---|---|---|
+| worst slack (ns) | 0.034 (setup) | 0.083 (hold) |
+| setup and recovery (ns) | 0.034 | 0.319 |
+| hold (ns) | 0.191 | 0.083 |
+| half-cycle setup into the window latches (ns) | 0.105 | 0.335 |
+| half-cycle hold into the window latches (ns) | 0.330 | 0.138 |
+| routed violations | 0 | |
 
 ## Recorded runs
 
