@@ -202,3 +202,8 @@ The whole circuit was run from a clean clone at five corners and eight mismatch 
      - medium
      - Partly fixed. The droop deck runs both holds, their followers and the comparator without the tone under a strobe every 4 ns for 60 ns, and the held value moves by 0.09 mV or less at four corners and by 1.21 mV at ff_hot. The sensing case with a 60 ns old best sample comes with the sensing bench.
      - hold_droop bench and row (listed at ff_hot). Still to come: the sensing bench.
+   * - R33
+     - Documents gave noiseless search figures unqualified, ibias as 100 uA (benches add 100 kohm), a search-loss miss at ff_hot that this logic lacks, and every corner calibrating inside the bank.
+     - medium
+     - Fixed: each statement says what holds.
+     - README, datasheet.

@@ -2,7 +2,7 @@
 
 puck-vband is a 59 to 66 GHz receive gain block for the IHP SG13G2 front end of a 60 GHz point-to-point link. Three npn13G2 common-emitter cells are chained, each matched by a shorted shunt line at its base and at its collector. The line lengths come from the transmission-line wave analysis of "Wave Analysis for Inductively Matched Millimeter Wave Amplifier Design" (section 2, Eqs. 14 and 15, checked against the full-wave Eqs. 5 and 7), because lumped sizing misplaces the longer lines. A 4-bit cap_cmim bank on each collector absorbs process spread. At start-up a peak search sets the code: a 62.5 GHz bench tone is amplified, a square-law detector reads the output, and a StrongARM comparator between two track/holds decides whether the present code beats the best so far. The search logic is synthesisable SystemVerilog.
 
-Every block is on transistors, and the gain cells and trim banks are drawn and simulated from their extracted layouts. The line lengths written in the circuit are the wave sizing's own, every corner calibrates inside the trim bank's codes, and the stage currents follow a PTAT law, so the calibrated gain spans 11.7 dB over the corners. The calibration runs to the end at every corner and over mismatch. The model agrees with the transistors' peak within 0.25 GHz at every corner, and the logic passes its self-checking bench and reset test and routes without violation through the kit's OpenROAD flow. Each calibration first cancels the comparator's offset with a 5-bit trim and then searches, and the logic meets its timing at the kit's slow Liberty. The detector's slope and settling, the comparator's speed and the holds' tracking and droop are still open, and at ff_hot the search still loses 0.69 dB (see Status).
+Every block is on transistors, and the gain cells and trim banks are drawn and simulated from their extracted layouts. The line lengths written in the circuit are the wave sizing's own, the AC search calibrates every corner inside the trim bank's codes (the on-chip search at ss ends at code 0, the end of the bank), and the stage currents follow a PTAT law, so the calibrated gain spans 11.7 dB over the corners. The calibration runs to the end at every corner and over mismatch. The model agrees with the transistors' peak within 0.25 GHz at every corner, and the logic passes its self-checking bench and reset test and routes without violation through the kit's OpenROAD flow. Each calibration first cancels the comparator's offset with a 5-bit trim and then searches, and the logic meets its timing at the kit's slow Liberty. The detector's slope and settling, the comparator's speed and the holds' tracking and droop are still open (see Status).
 
 ## Block diagram
 
@@ -20,12 +20,12 @@ Every block is on transistors, and the gain cells and trim banks are drawn and s
 
 ## Results
 
-Figures from `signoff run signoff/vband.toml` on this revision. The gain cells and trim banks are their extracted layouts (capacitance only, switch fingers merged), and every other block is its schematic with junction areas and estimated wire loads. In brackets is the figure of the clean-clone run before the RF chain's second cut (the first lines and bank, and stage currents held near 6 mA), and for the tone gain, search loss and detector settling the figure before the second cut of the holds, comparator and logic, both on the extracted core. The calibrated rows use the code that each bench finds for itself.
+Figures from `signoff run signoff/vband.toml` in `make test` on a clean clone of revision 205702b, whose circuits, logic and benches are this revision's. The gain cells and trim banks are their extracted layouts (capacitance only, switch fingers merged), and every other block is its schematic with junction areas and estimated wire loads. In brackets is the figure of the clean-clone run before the RF chain's second cut (the first lines and bank, and stage currents held near 6 mA), and for the tone gain, search loss and detector settling the figure before the second cut of the holds, comparator and logic, both on the extracted core. The calibrated rows use the code that each bench finds for itself.
 
 | row | limit | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | S21 at 62.5 GHz, calibrated code (dB) | at least 14 | 23.2 (24.8) | 16.7 (16.6) | 28.4 (32.6) | 19.6 (22.5) | 26.7 (26.0) |
-| lowest S21, 59 to 66 GHz (dB) | at least 11 | 21.3 (20.5) | 14.9 (14.4) | 25.4 (25.5) | 17.6 (18.9) | 24.8 (20.8) |
+| lowest S21, 59 to 66 GHz (dB) | at least 11 | 21.2 (20.5) | 14.9 (14.4) | 25.4 (25.5) | 17.6 (18.9) | 24.8 (20.8) |
 | highest S11, 59 to 66 GHz (dB) | at most -7 (stretch -10) | -9.1 (-10.6) | -10.5 (-13.8) | -8.7 (-8.5) | -9.4 (-10.8) | -8.8 (-9.2) |
 | noise figure at 62.5 GHz (dB) | at most 8 (stretch 6) | 5.24 (5.62) | 6.74 (7.32) | 4.25 (4.44) | 5.39 (5.57) | 5.33 (5.90) |
 | lowest Rollett K, 1 to 110 GHz, 16 codes | above 1 | 14.4 (10.7) | 37.2 (32.4) | 5.00 (2.66) | 16.8 (12.1) | 12.0 (9.11) |
@@ -35,12 +35,12 @@ Figures from `signoff run signoff/vband.toml` on this revision. The gain cells a
 | power (mW) | at most 40 at tt | 24.0 (23.1) |  |  |  |  |
 | stage current, error against the PTAT law (%) | at most 15 | 1.3 | 1.1 | 2.1 | 0.6 | 2.3 |
 | lowest cell gain, three stages (dB) | at least 8 at tt, 5.5 at ss | 8.20 (7.56) | 5.99 (4.81) |  |  |  |
-| tone gain after the on-chip search (dB) | at least 14 | 22.4 (22.3) | 16.3 (14.9) | 27.5 (27.2) | 18.9 (18.8) | 25.3 (26.0) |
-| search loss against the best code (dB) | at most 0.55 | 0.04 (0.09) | 0.00 (1.35) | 0.09 (0.30) | 0.02 (0.15) | 0.69 (0.00) |
+| tone gain after the on-chip search (dB) | at least 14 | 22.4 (22.3) | 16.3 (14.9) | 27.6 (27.2) | 19.0 (18.8) | 26.0 (26.0) |
+| search loss against the best code (dB) | at most 0.55 | 0.05 (0.09) | 0.00 (1.35) | 0.00 (0.30) | 0.01 (0.15) | 0.02 (0.00) |
 | detector settling after a code step (ns) | at most 1 | 1.14 (1.15) | 1.15 (1.15) | 0.73 (0.75) | 1.33 (1.36) | 0.86 (0.89) |
 | lowest node conductance at a resonance, 16 codes (mS) | above 0 | 16.8 (13.7) | 20.4 (19.2) | 13.8 (8.6) | 17.8 (15.2) | 16.1 (12.0) |
 
-S21 at 62.5 GHz at the calibrated code spans 11.7 dB over the five corners (row gain_spread, at most 12 dB, from one run of the spread bench over all five; 16.0 dB before). Over 8 fixed-seed mismatch samples at tt the tone gain after the search runs from 20.5 to 23.1 dB (row function_mismatch, at least 14 dB), and the search loss from 0 to 0.33 dB (row search_loss_mismatch, at most 0.55 dB). The search loss is the 62.5 GHz gain of the best code less that of the code that the search left, both read from the search transient itself. The table gives where each search ended against its best slot.
+S21 at 62.5 GHz at the calibrated code spans 11.7 dB over the five corners (row gain_spread, at most 12 dB, from one run of the spread bench over all five; 16.0 dB before). Over 8 fixed-seed mismatch samples at tt the tone gain after the search runs from 20.7 to 23.2 dB (row function_mismatch, at least 14 dB), and the search loss from 0 to 0.05 dB (row search_loss_mismatch, at most 0.55 dB). The search loss is the 62.5 GHz gain of the best code less that of the code that the search left, both read from the search transient itself. With device noise, decisions near the peak are random, and the search at ss can end more than 0.55 dB below its best slot. The table gives where each search ended against its best slot.
 
 | run | tt | ss | ff | ss_cold | ff_hot | sample 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -49,7 +49,7 @@ S21 at 62.5 GHz at the calibrated code spans 11.7 dB over the five corners (row 
 | loss (dB) | 0.046 | 0 | 0 | 0.007 | 0.015 | 0.053 | 0.014 | 0.015 | 0.004 | 0.001 | 0.021 | 0.011 | 0 |
 | decision misses | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
-This table comes from `signoff sim signoff/vband.toml cal` runs of this revision at the five corners and the 8 samples (extracted core), before the clean-clone run. Every search ends on its best slot or one or two codes from it, within 0.06 dB, and after no slot is the logic's best code more than 0.3 dB below the best slot seen so far. Near the peak the codes differ by 0.01 to 0.04 dB, under the comparator's resolution, so a search that stops a code or two short of the best slot has made no wrong decision. At ss, where every code is worse than the one before, code 0 is kept through all 16 slots. The sensing bench, which runs the detector, holds and comparator alone at the corner's own output level from the chain's AC search, makes no wrong decision at the five corners and the 8 samples, with held differences of 3.2 to 13 mV for the 0.3 dB steps.
+This table comes from the cal bench of the same run at the five corners and the 8 samples (extracted core). In these noiseless transients every search ends on its best slot or one or two codes from it, within 0.06 dB, and after no slot is the logic's best code more than 0.3 dB below the best slot seen so far. Near the peak the codes differ by 0.01 to 0.04 dB, under the comparator's resolution, so a search that stops a code or two short of the best slot has made no wrong decision. At ss, where every code is worse than the one before, code 0 is kept through all 16 slots. The sensing bench, which runs the detector, holds and comparator alone at the corner's own output level from the chain's AC search, makes no wrong decision at the five corners and the 8 samples, with held differences of 3.2 to 13 mV for the 0.3 dB steps.
 
 The holds and comparator, from the block benches of the same run (schematic):
 
@@ -71,8 +71,8 @@ The model, logic and flow rows, from the same run:
 | logic bench failures | 0 | 0 |  |  |  |  |
 | unknown outputs after reset | 0 | 0 |  |  |  |  |
 | routed violations | 0 | 0 |  |  |  |  |
-| slack at the slow Liberty (ns) | at least 0 | 0.011 |  |  |  |  |
-| slack at the fast Liberty (ns) | at least 0 | 0.086 |  |  |  |  |
+| slack at the slow Liberty (ns) | at least 0 | 0.034 |  |  |  |  |
+| slack at the fast Liberty (ns) | at least 0 | 0.083 |  |  |  |  |
 
 The logic and flow benches run once, without corners; the flow's two Liberty corners are the platform's slow and fast files with a 5 % derate.
 
@@ -109,7 +109,7 @@ An unknown corner stops with a message that lists the corners (tt, ss, ff, ss_co
 | rf_in | input | 50 ohm RF input, AC-coupled |
 | rf_out | output | 50 ohm RF output, AC-coupled |
 | vcc, gnd | supply | 1.14 to 1.26 V for RF, bias, detector, comparator and logic |
-| ibias | input | 100 uA drawn out of the pin by the chip's bias generator |
+| ibias | input | drawn out of the pin by the chip's bias generator; every bench draws 100 uA with 100 kohm in parallel, and the figures are for that source |
 | clk | input | 1 GHz calibration clock |
 | rst_n | input | asynchronous reset, active low; the code returns to 8 |
 | cal_start | input | a rising edge starts a search |
@@ -126,7 +126,7 @@ The three stage currents follow a PTAT law, so that the chain loses less gain wh
 |---|---|---|---|
 | I_stage = 6 mA * T / 300.15 K | 5.06 mA | 6.00 mA | 7.16 mA |
 
-`vband_bias` makes the reference from a Widlar cell fed by the ibias pre-mirror, with an rppd that takes Vbe/R from the cell's input to steepen its slope to the law and to cancel the rppd spread to first order. The cell's current reaches the reference diode through a PMOS mirror, and nothing feeds back, so the block needs no start-up. The row bias_current holds every stage within 15 % of the law at the corner's own temperature. The law removes most of the temperature part of the gain spread, and the row gain_spread bounds what is left (highest corner less lowest, from one run of the spread bench over all five corners).
+`vband_bias` makes the reference from a Widlar cell fed by the ibias pre-mirror, with an rppd that takes Vbe/R from the cell's input to steepen its slope to the law and to cancel the rppd spread to first order. The cell's current reaches the reference diode through a PMOS mirror, and nothing feeds back, so the block needs no start-up. The row bias_current holds every stage within 15 % of the law at the corner's own temperature, for the benches' ibias source of 100 uA with 100 kohm in parallel. The law removes most of the temperature part of the gain spread, and the row gain_spread bounds what is left (highest corner less lowest, from one run of the spread bench over all five corners).
 
 ## Line sizing
 
@@ -173,7 +173,7 @@ The model cascades each cell as a five-port (input and both ends of both lines, 
 
 The chain's noise in the model is that of the network of its parts. Each block run gives, with its Y-parameters, the short-circuit noise current correlation of its ports (ngspice's .sp noise option), and each line, passive at the corner's temperature, adds 2kT (Y + Y^H). The parts are stamped into one nodal network between the 50 ohm source and load, and the noise figure is the output noise that they add over the source's own, referred to 290 K. The transistors' figure is the NF of a .sp run of the whole chain at the calibrated code, moved to 290 K as in the sparam bench. The two agree within 0.005 dB because the lines' 2kT (Y + Y^H) is the noise of the resistors in their ladders; the noise of each cell and block is ngspice's own, so the agreement checks the cascade, not the device noise.
 
-The figures are from the model bench of the clean-clone `.ci/run` of this revision at each corner (extracted core, 0.25 GHz grid). The first model, with grounded cold ends, read 2.8 dB high on three stages, and `doc/design_notes.md` records the search for the cause.
+The figures are from the model bench of the run that Results names, at each corner (extracted core, 0.25 GHz grid). The first model, with grounded cold ends, read 2.8 dB high on three stages, and `doc/design_notes.md` records the search for the cause.
 
 ## Calibration
 
@@ -189,7 +189,7 @@ The binary search runs down from 31 and ends at the lowest trim at which a tie l
 
 Since vdet falls as the output rises, the best hold's follower drives the comparator's positive input, and cmp is high when the present code reads lower.
 
-The error e is everything that moves one comparator input against the other during a search. We aim at about 1.5 mV, so that a decision is right whenever two codes differ by more than the dead band of 0.3 dB at a reading of 22 mV above the detector's zero. The table gives each item as measured on the schematic blocks (comparator, hold and detector benches at the five corners, and the cal bench's saved searches on the extracted core).
+The error e is everything that moves one comparator input against the other during a search. We aim at about 1.5 mV, so that in a noiseless transient a decision is right whenever two codes differ by more than the dead band of 0.3 dB at a reading of 22 mV above the detector's zero. The table gives each item as measured on the schematic blocks (comparator, hold and detector benches at the five corners, and the cal bench's saved searches on the extracted core).
 
 | item | aim (mV) | measured (mV) | source |
 |---|---|---|---|
@@ -199,6 +199,7 @@ The error e is everything that moves one comparator input against the other duri
 | droop of a best sample 60 ns old | 0.3 | 0.09 or less, 1.21 at ff_hot | hold_droop |
 | ripple | 0.3 | 0.16 to 0.30 | detector |
 | unsettled tail at the now sample (1.5 ns after the code step) | 0.2 | under 1, not read separately | settle |
+| device noise of the detector and holds | none set | left out: ngspice's devices make no noise in a transient, so every cal and sensing run decides between noiseless readings; near the peak this noise is larger than the differences between codes | none |
 
 With the offset slots run as code slots the phase-against-search item no longer shows in the cal traces, and e is set by the threshold left after cancellation (up to about 3 mV over the samples) and droop at ff_hot (1.2 mV), against the 1.5 mV aim. The drift of the reading with a held code over the search is 0.10 mV at tt (`make drift`, one corner run).
 
@@ -235,7 +236,7 @@ Magic extracts every finger of the bank's switches as a device of its own (120 a
 
 ## Status
 
-Of the rows in Results, every one is met at all five corners on the extracted core except detector settling (code_settle, 1.14 to 1.33 ns at tt, ss and ss_cold against 1 ns) and the search loss at ff_hot. Other rows of the specification are unmet too, below and in `signoff/pending`. `signoff run` ends in SIGNOFF OPEN on `signoff/vband.toml` and in SIGNOFF PASS on `signoff/vband_core.toml`, and `signoff/pending` lists every unmet row with its figure and every part not built yet. The main open items are:
+Of the rows in Results, every one is met at all five corners on the extracted core except detector settling (code_settle, 1.14 to 1.33 ns at tt, ss and ss_cold against 1 ns). Other rows of the specification are unmet too, below and in `signoff/pending`. `signoff run` ends in SIGNOFF OPEN on `signoff/vband.toml` and in SIGNOFF PASS on `signoff/vband_core.toml`, and `signoff/pending` lists every unmet row with its figure and every part not built yet. The main open items are:
 
 - The comparator decides within its 1 ns strobe at every corner and crossing, with no wrong decision, but takes 225 to 516 ps against 200 ps (three attempts on the latch).
 - The holds track a 0.3 V step to 1.4 to 2.1 mV in 0.8 ns against 1 mV, about 0.9 mV of it vdet's own recovery, and the held value drifts 1.21 mV over 60 ns at ff_hot through the off switch (three attempts).
